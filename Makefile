@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# Makefile: layout, tests and sign-off of rajprim
+# ---------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+SIGNOFF  := signoff run signoff/rajprim.toml
+
+# cells drawn by the primitives' generators; their netlists are committed
+PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
+              rp_guard_ring rp_guard_ring_gap3
+
+PACKAGE := $(wildcard rajprim/*.tcl)
+LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
+
+.PHONY: all layout test tests signoff netlists clean
+
+all: layout
+
+layout: $(LAYOUTS)
+
+# One Magic run draws a cell and writes its .mag, GDS and netlist.
+build/mag/%.mag: layout/%.tcl $(PACKAGE) tools/magic_run.tcl
+	@mkdir -p build/log
+	@echo "layout $*"
+	@RP_SCRIPT=$< $(MAGIC) tools/magic_run.tcl > build/log/$*.log 2>&1 \
+	    || { grep -E '^error|rror' build/log/$*.log | tail -5; exit 1; }
+	@test -f $@ -a -f build/spice/$*.spice -a -f build/gds/$*.gds \
+	    || { echo "layout $*: a view is missing after the run"; exit 1; }
+
+# Copies the generated netlists into cells/ after a deliberate change.
+netlists: layout
+	@for cell in $(PRIMITIVES); do cp build/spice/$$cell.spice cells/$$cell.spice; done
+
+# tcltest suite inside Magic; writes build/tests/counts
+tests:
+	@mkdir -p build/tests build/log
+	@rm -f build/tests/status build/tests/counts
+	@$(MAGIC) tests/all.tcl 2>&1 | tee build/log/tests.log | grep -a -v '^\(Loading\|Sourcing\|Scaled\|Input style\|2 Magic\|    ubm\|The following types\|Using \|Processing\|Switching\|Starting\|Magic 8\|WARNING: RLIMIT\|Root cell\|Creating new\)'
+	@test -f build/tests/status && exit $$(cat build/tests/status)
+
+signoff: layout
+	$(SIGNOFF)
+
+# Every step runs; the last line counts the tcltest cases.
+test: layout
+	@status=0; \
+	$(MAKE) --no-print-directory tests || status=1; \
+	$(SIGNOFF) || status=1; \
+	echo "pending items (signoff/pending):"; grep -v '^#' signoff/pending | grep -a -v '^$$' | sed 's/^/  /'; \
+	tclsh tools/counts.tcl build/tests/counts || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

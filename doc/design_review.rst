@@ -1,0 +1,133 @@
+.. --------------------------------------------------------------------------
+.. design_review.rst: design review findings and what answers them
+.. --------------------------------------------------------------------------
+
+Design review of rajprim
+========================
+
+1. Scope
+--------
+
+The plan ("rajprim architecture") was reviewed twice against the requirements
+("Requirements of rajprim") before design work. The first review gave findings
+R1 to R14 ("rajprim design review"); the plan was changed for each of them. The
+second review gave cases S1 to S4, which were found by reading; each was then
+run as the shortest simulation that shows it. The decks and their figures are
+in the studies ("Design-review studies: figures", sections 2 to 5), run with
+``docs/studies/run.sh CASE``.
+
+Severity is *high* where a binding row or a check would fail, or would pass
+on a faulty design; *medium* where a budget or a margin is lost; *low* where
+only a figure is misread.
+
+2. Findings
+-----------
+
+The table below gives each finding with its fix and the test or run that
+covers it. A row whose part is not built yet names the pending item that
+carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - R1
+     - Rings closed on every layer leave no way in for VN, the gate nets, RF and IF.
+     - high
+     - Tap, li1 and met1 closed with their cuts; via stack to met5 all round but at declared gaps (side, position, width, layers). A gap narrower than one wire at minimum space is refused.
+     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. The block-level check of declared crossings is open (checks:layout_rules:rp_rxmix).
+   * - R2
+     - A quarter-size final LO stage cannot fail a mid-level duty.
+     - high
+     - nfet-gate duty read where the switch turns on.
+     - open: rp_lodrv and tools/measure.tcl are not built (rajprim:spec:lo_duty, rajprim:faults:lo_final_quarter).
+   * - R3
+     - The op bench misses fingers of the rc netlist.
+     - high
+     - Match GNP, GNP__* and the like; fail unless the finger count equals the recorded count.
+     - open: the op bench is not built (rajprim:spec:overdrive). The recorded count comes from rp::mos, whose nf is checked against the drawn gates by netlist-switch-nfet.
+   * - R4
+     - CI time of the long transients.
+     - medium
+     - 125 ns tran, a 45 ns offset bench, only measured nets saved.
+     - open: see S4, which shows the plan's budget still too long.
+   * - R5
+     - The lo_final_quarter copy runs serially.
+     - medium
+     - The short tran of R4; patience 2.
+     - open: rajprim:faults:lo_final_quarter.
+   * - R6
+     - mc500 cannot run on extracted transients.
+     - medium
+     - mc500 on the schematic with the short benches.
+     - open: mc:mc500:rp_rxmix.
+   * - R7
+     - A 0.2 V sine LO cannot be squared at 1.2 V.
+     - high
+     - The fixture's LO is a CMOS square; the series LO switch passes full swing.
+     - open: rp_lodrv is not built (rajprim:lvs:rp_lodrv).
+   * - R8
+     - EN low does not turn the channel off.
+     - high
+     - EN stops the chain at rail rest states; row cg_off.
+     - open: rajprim:spec:cg_off.
+   * - R9
+     - Gates read unsettled; start-up overstress unseen.
+     - high
+     - Settling check in measure.tcl; vox_max over the whole run.
+     - open: rajprim:spec:vox_max (S2 extends it).
+   * - R10
+     - The VN shield check can pass vacuously.
+     - high
+     - Expectations from the floorplan and route records.
+     - open: checks:layout_rules:rp_rxmix, rajprim:faults:vn_shield_deleted.
+   * - R11
+     - The bias current as planned is 47 to 50 uA.
+     - high
+     - The reference is the VN diode current; small VP and VCM branches.
+     - open: rajprim:spec:bias_current.
+   * - R12
+     - VN noise left out the chain that VN rides on.
+     - high
+     - VN filtered to VSSA through res_high_po into the decoupling.
+     - open: rajprim:spec:vn_noise.
+   * - R13
+     - Area only fits with MOS decoupling.
+     - medium
+     - MOS or in-ring MIM decoupling.
+     - open: stretch:area:rp_rxmix.
+   * - R14
+     - Per-finger mismatch differs between schematic and extraction.
+     - medium
+     - Answered by R3: one overdrive per switch from the mean vth of its fingers.
+     - open with R3.
+   * - Model trap
+     - nfet_01v8_lvt at L 0.15 um, w=4 with nf 2 or 4, reported to stop ngspice at ff 85 C. Not reproduced with ngspice 45: that size solves at all seven corners with and without the model's parameter checks.
+     - high
+     - Every device size a signed-off cell uses is screened at all seven corners, with the parameter checks on, so that a negative Pclm stops the run.
+     - The device screen (cases screen-MODEL-wW-lL-nfN) on every size in cells/, in the schematic and the per-finger form; screen-self-pclm shows the check stopping pfet_01v8 W 0.54 L 7.9 at ff 85 C, screen-self-bad a size under the kit's bins.
+   * - S1
+     - The pfet half of the quad never conducts. pfet_01v8 W 40 L 0.15 with its gate at -0.5 V and its well on VDDA carries 1.4 % of the nfet's conductance at tt 27 C and 0.03 % at ss -40 C (studies, section 2). The rows would still pass on an nfet-only mixer.
+     - high
+     - Rule for rp_quad: pfet switches are pfet_01v8_lvt, L 0.35 um or more, with the n-well on VCM; that gives 28 % (tt) and 19.5 % (ss -40 C). A row for pfet on-conductance at the LO peak is needed at all corners; the specification is locked, so it goes to the lead. rp_switch_array_plvt40 (pfet_01v8_lvt W 40 L 0.35) is drawn and signed off for it.
+     - not built yet: listed on rajprim:lvs:rp_quad.
+   * - S2
+     - Restarting the LO with EN high overstresses a gate. With ideal drivers and Cc = 19 Cg, a pfet gate resting at VP falls to -1.01 V (|VGB| 2.21 V with the well on VDDA) and an nfet gate resting at VN rises to 2.13 V at ss -40 C (|VGB| 2.13 V with the body on 0 V), against vox_max 1.95 V (studies, section 3).
+     - high
+     - Rule for rp_quad and the tran bench: switch wells and the nfets' isolated p-well on VCM, which gives 1.32 V and 1.83 V; vox_max gets a run with EN high, the LO stopped at each level until the gates settle, then restarted.
+     - not built yet: listed on rajprim:spec:vox_max.
+   * - S3
+     - The ideal IREF source hides lost headroom. At ss -40 C with VCM 0.45 V the IREF pin is 22 mV under VDDA, and a real 1:1 pfet_01v8 L 1 um mirror delivers 5.0 uA (W 8) or 6.3 uA (W 32) instead of 10 uA. The diode's VGS at 10 uA is 0.59 to 0.73 V, not the 0.45 V the plan assumes for VN (studies, section 4).
+     - high
+     - Rule for rp_biasgen and its benches: IREF from a pfet mirror on VDDA in every bench, only its output branch counted in bias_current; V(VDDA) - V(IREF) at least 0.15 V at all corners; the diode's body on its source (deep n-well) gains 70 mV.
+     - not built yet: listed on rajprim:spec:bias_current.
+   * - S4
+     - CI time. The extracted quad (two nfet and two pfet arrays, 579 equations) takes 115 s of CPU for 125 ns at 2 ps on one thread; CPU time grows as N^1.43 with netlist size. A block about 4 times the quad gives 8,300 s (linear) to 15,000 s (measured growth) for a whole run on 2 cores; KLU (6,400 s) still misses 3,600 s (studies, section 5).
+     - medium
+     - No fix within the project: the corners and samples are the specification's. The lead decides between the reviewer's split (extracted tran at tt and two extremes in CI, the rest before release) and shorter benches; KLU is to be set once benches exist.
+     - still open: listed on rajprim:spec:cg.

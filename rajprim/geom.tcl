@@ -1,0 +1,163 @@
+# ---------------------------------------------------------------------------
+# geom.tcl: reads drawn geometry back as GDS layer boxes
+# ---------------------------------------------------------------------------
+#
+# The layout is written as CIF in the kit's GDS output style, so what is
+# read is what the mask data holds (cuts, implants), not Magic's tile types.
+
+namespace eval rp::geom {}
+
+# Boxes of a loaded cell, flattened: a dict from CIF layer name (MET1,
+# VIA2, TAP ...) to a list of {x0 y0 x1 y1} in nm.
+proc rp::geom::boxes {cell} {
+    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
+        error "rp::geom::boxes: no cell $cell is loaded"
+    }
+    # Magic adds the .cif extension itself
+    set stem [file join [tempdir] $cell]
+    set file $stem.cif
+    file delete -force $file
+    load $cell -silent
+    cif ostyle gdsii
+    cif write $stem
+    set boxes [readCif $file $cell]
+    file delete -force $file
+    return $boxes
+}
+
+proc rp::geom::tempdir {} {
+    set dir [file join [pwd] build tmp]
+    file mkdir $dir
+    return $dir
+}
+
+# Parses Magic's CIF: DS scale, L layer, B length width cx cy, and calls
+# C into the symbols it defines.  Anything else in a symbol is an error.
+proc rp::geom::readCif {file top} {
+    set in [open $file]
+    set text [read $in]
+    close $in
+    set symbols {}
+    set names {}
+    set symbol ""
+    set layer ""
+    set scale 1.0
+    foreach statement [split [string map {\n " "} $text] ";"] {
+        set statement [string trim $statement]
+        if {$statement eq "" || [string match "(*" $statement] || $statement eq "E"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $statement]
+        switch -glob -- [lindex $words 0] {
+            DS {
+                set symbol [lindex $words 1]
+                set scale [expr {double([lindex $words 2]) / [lindex $words 3]}]
+                dict set symbols $symbol {boxes {} calls {}}
+            }
+            DF {
+                set symbol ""
+            }
+            9 {
+                dict set names [lindex $words 1] $symbol
+            }
+            L {
+                set layer [lindex $words 1]
+            }
+            B {
+                if {$symbol eq ""} {
+                    error "rp::geom: box outside a symbol in $file: $statement"
+                }
+                lassign [lrange $words 1 4] length width cx cy
+                # CIF centimicrons times the symbol's scale, in nm
+                set k [expr {$scale * 10.0}]
+                set x0 [expr {int(round(($cx - $length / 2.0) * $k))}]
+                set x1 [expr {int(round(($cx + $length / 2.0) * $k))}]
+                set y0 [expr {int(round(($cy - $width / 2.0) * $k))}]
+                set y1 [expr {int(round(($cy + $width / 2.0) * $k))}]
+                dict with symbols $symbol {
+                    dict lappend boxes $layer [list $x0 $y0 $x1 $y1]
+                }
+            }
+            C {
+                if {$symbol eq ""} {
+                    continue
+                }
+                if {[llength $words] != 2} {
+                    error "rp::geom: only untransformed calls are read, got '$statement' in $file"
+                }
+                dict with symbols $symbol {
+                    lappend calls [lindex $words 1]
+                }
+            }
+            94 - 95 {}
+            default {
+                if {$symbol ne ""} {
+                    error "rp::geom: cannot read '$statement' in $file"
+                }
+            }
+        }
+    }
+    if {![dict exists $names $top]} {
+        error "rp::geom: $file holds no symbol named $top"
+    }
+    return [flatten $symbols [dict get $names $top]]
+}
+
+proc rp::geom::flatten {symbols symbol} {
+    set out [dict get $symbols $symbol boxes]
+    foreach call [dict get $symbols $symbol calls] {
+        dict for {layer list} [flatten $symbols $call] {
+            dict lappend out $layer {*}$list
+        }
+    }
+    return $out
+}
+
+# Intervals of [from, to] along a line that no box covers.  The line runs
+# along axis x at y = at, or along axis y at x = at.  A box covers a point
+# on its edge, so abutting boxes leave no gap.
+proc rp::geom::uncovered {boxes axis at from to} {
+    set spans {}
+    foreach b $boxes {
+        lassign $b x0 y0 x1 y1
+        if {$axis eq "x"} {
+            if {$y0 <= $at && $at <= $y1} {
+                lappend spans [list $x0 $x1]
+            }
+        } elseif {$x0 <= $at && $at <= $x1} {
+            lappend spans [list $y0 $y1]
+        }
+    }
+    set holes {}
+    set reach $from
+    foreach span [lsort -integer -index 0 $spans] {
+        lassign $span a b
+        if {$a > $reach && $reach < $to} {
+            lappend holes [list $reach [expr {min($a, $to)}]]
+        }
+        set reach [expr {max($reach, $b)}]
+    }
+    if {$reach < $to} {
+        lappend holes [list $reach $to]
+    }
+    return $holes
+}
+
+# Holes in a ring of width rw around the inner box x0 y0 x1 y1 on one
+# layer, read along the centre line of each side.  Returns {side from to}
+# in nm, along x for bottom and top and along y for left and right.
+proc rp::geom::ringHoles {boxes x0 y0 x1 y1 rw} {
+    set half [expr {$rw / 2}]
+    set lines [list \
+        bottom x [expr {$y0 - $half}] [expr {$x0 - $rw}] [expr {$x1 + $rw}] \
+        top    x [expr {$y1 + $half}] [expr {$x0 - $rw}] [expr {$x1 + $rw}] \
+        left   y [expr {$x0 - $half}] [expr {$y0 - $rw}] [expr {$y1 + $rw}] \
+        right  y [expr {$x1 + $half}] [expr {$y0 - $rw}] [expr {$y1 + $rw}]]
+    set holes {}
+    foreach {side axis at from to} $lines {
+        foreach hole [uncovered $boxes $axis $at $from $to] {
+            lappend holes [list $side {*}$hole]
+        }
+    }
+    return $holes
+}

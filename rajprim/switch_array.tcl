@@ -1,0 +1,111 @@
+# ---------------------------------------------------------------------------
+# switch_array.tcl: multi-finger switch with its body ring
+# ---------------------------------------------------------------------------
+
+namespace eval rp {}
+
+# ---------------------------------------------------------------------------
+# Tap ring
+# ---------------------------------------------------------------------------
+#
+# A closed diffusion tap ring with licon, li, mcon and met1 all round.  The
+# box given is the inside of the ring; returns the ring's outer box.
+
+proc rp::tapRing {polarity x0 y0 x1 y1 {width 410}} {
+    set tap [expr {$polarity eq "p" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$polarity eq "p" ? "psc" : "nsc"}]
+    set X0 [expr {$x0 - $width}]
+    set Y0 [expr {$y0 - $width}]
+    set X1 [expr {$x1 + $width}]
+    set Y1 [expr {$y1 + $width}]
+    set sides [list \
+        [list $X0 $Y0 $X1 $y0] [list $X0 $y1 $X1 $Y1] \
+        [list $X0 $y0 $x0 $y1] [list $x1 $y0 $X1 $y1]]
+    set inset [r tap.licon.encl1]
+    foreach side $sides {
+        lassign $side a b c d
+        paint $tap $a $b $c $d
+        paint li $a $b $c $d
+        paint m1 $a $b $c $d
+    }
+    # contacts on a ring inset from both edges, corners included
+    set cx0 [expr {$X0 + $inset}]
+    set cy0 [expr {$Y0 + $inset}]
+    set cx1 [expr {$X1 - $inset}]
+    set cy1 [expr {$Y1 - $inset}]
+    set ix0 [expr {$x0 - $inset}]
+    set iy0 [expr {$y0 - $inset}]
+    set ix1 [expr {$x1 + $inset}]
+    set iy1 [expr {$y1 + $inset}]
+    foreach side [list \
+            [list $cx0 $cy0 $cx1 $iy0] [list $cx0 $iy1 $cx1 $cy1] \
+            [list $cx0 $iy0 $ix0 $iy1] [list $ix1 $iy0 $cx1 $iy1]] {
+        paint $contact {*}$side
+        paint mcon {*}$side
+    }
+    return [list $X0 $Y0 $X1 $Y1]
+}
+
+# ---------------------------------------------------------------------------
+# rp::switch_array
+# ---------------------------------------------------------------------------
+
+proc rp::switch_array {cell args} {
+    set spec {
+        {type  enum nfet_01v8 {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}}
+        {w     um   2.5  {0.42 50 difftap.2}}
+        {l     um   0.15 {0.15 20 poly.1a}}
+        {nf    int  8    {1 200}}
+        {gate  enum both {bottom top both}}
+    }
+    set o [options rp::switch_array $spec $args]
+    set mos [list -type [dict get $o type] -w [dict get $o w] -l [dict get $o l] \
+        -nf [dict get $o nf] -gate [dict get $o gate] -straps m2 \
+        -d D -g G -s S -b B]
+    mosCheck rp::switch_array $mos
+
+    generate rp::switch_array $cell {
+        set row [mos {*}$mos]
+        lassign [dict get $row extent] ex0 ey0 ex1 ey1
+        set bars [dict get $row gatebars]
+
+        # gate bars joined by met1 straps at both sides
+        if {[llength $bars] == 2} {
+            set strips [dict get $row strips]
+            set sx1 [expr {[lindex $strips 0 2] - [r m1.space]}]
+            set sx0 [expr {$sx1 - 2 * [r m1.width]}]
+            set tx0 [expr {[lindex $strips end 4] + [r m1.space]}]
+            set tx1 [expr {$tx0 + 2 * [r m1.width]}]
+            lassign [lindex $bars 0] bx0 by0 bx1 by1
+            lassign [lindex $bars 1] ux0 uy0 ux1 uy1
+            paint m1 $sx0 $by0 $tx1 $by1
+            paint m1 $sx0 $uy0 $tx1 $uy1
+            paint m1 $sx0 $by0 $sx1 $uy1
+            paint m1 $tx0 $by0 $tx1 $uy1
+            set ex0 [expr {min($ex0, $sx0)}]
+            set ex1 [expr {max($ex1, $tx1)}]
+        }
+
+        # body ring; the clearance covers diff to tap and every metal
+        set polarity [mosPolarity [dict get $o type]]
+        set clear [snap [expr {max([r diff.space], [r li.space], [r m1.space], [r poly.tap.space]) + 30}]]
+        set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] \
+            [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
+            [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
+        lassign $ring rx0 ry0 rx1 ry1
+        if {$polarity eq "p"} {
+            set e [r nwell.ntap.encl]
+            paint nwell [expr {$rx0 - $e}] [expr {$ry0 - $e}] [expr {$rx1 + $e}] [expr {$ry1 + $e}]
+        }
+
+        # ports
+        set buses [dict get $row buses]
+        port D m2 {*}[dict get $buses d]
+        lassign [lindex $bars 0] bx0 by0 bx1 by1
+        port G m1 $bx0 $by0 $bx1 $by1
+        port S m2 {*}[dict get $buses s]
+        port B m1 $rx0 $ry0 $rx1 [expr {$ry0 + 410}]
+
+        dict create ports [ports $cell] bbox [bbox] devices [devices $cell]
+    }
+}

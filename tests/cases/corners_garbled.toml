@@ -1,0 +1,9 @@
+# ---------------------------------------------------------------------------
+# corners_garbled.toml: a corner with a line that is not key = value
+# ---------------------------------------------------------------------------
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd 1.2
+temp = 27

@@ -1,0 +1,621 @@
+# ---------------------------------------------------------------------------
+# screen.tcl: device screen over the specification's corners
+# ---------------------------------------------------------------------------
+#
+# Every kit transistor size the cells use gets one .op at each corner.
+# A corner's sizes share one deck; a deck that fails is run again size
+# by size, so the failing size is named.  A run that cannot be judged
+# (no ngspice, no current, an error line) never counts as a pass.
+
+namespace eval rp::screen {
+    # kit transistors: the only devices screened
+    variable prefix sky130_fd_pr__
+    variable kitDevice {^sky130_fd_pr__[np]fet_}
+    # ngspice lines that fail a run
+    variable failLines {(?i)\m(error|fatal)\M|could not find a valid modelname|timestep too small|simulation\(s\) aborted}
+    # proof that the .spiceinit was read
+    variable initMark screen-init
+    # a hung run fails instead of stalling the suite
+    variable limit 300
+}
+
+# ---------------------------------------------------------------------------
+# Options
+# ---------------------------------------------------------------------------
+
+# spec: {name kind default}; kinds bool, count, word
+proc rp::screen::Options {who spec argv} {
+    set values {}
+    foreach entry $spec {
+        lassign $entry name kind default
+        dict set values $name $default
+    }
+    if {[llength $argv] % 2} {
+        error "$who: options come in pairs, got '$argv'"
+    }
+    foreach {option value} $argv {
+        set name [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $values $name]} {
+            set known [lmap entry $spec {string cat - [lindex $entry 0]}]
+            error "$who: unknown option $option (known: [join $known {, }])"
+        }
+        dict set values $name $value
+    }
+    foreach entry $spec {
+        lassign $entry name kind
+        set value [dict get $values $name]
+        switch -- $kind {
+            bool  { set ok [string is boolean -strict $value] }
+            count { set ok [expr {[string is integer -strict $value] && $value >= 1}] }
+            word  { set ok [regexp {^[A-Za-z0-9_./+-]*$} $value] }
+        }
+        if {!$ok} {
+            error "$who: -$name '$value' is not a $kind"
+        }
+    }
+    return $values
+}
+
+# ---------------------------------------------------------------------------
+# Sizes from netlists
+# ---------------------------------------------------------------------------
+
+# Unique kit transistor sizes: dicts {model w l nf from}, first use kept
+proc rp::screen::sizes {files} {
+    set found [dict create]
+    foreach file $files {
+        foreach size [FileSizes $file] {
+            set id [id $size]
+            if {![dict exists $found $id]} {
+                dict set found $id $size
+            }
+        }
+    }
+    return [dict values $found]
+}
+
+proc rp::screen::FileSizes {file} {
+    variable kitDevice
+    if {![file isfile $file]} {
+        error "$file: no such netlist"
+    }
+    set in [open $file r]
+    try {
+        set text [read $in]
+    } finally {
+        close $in
+    }
+    set sizes {}
+    foreach {lineNo line} [Statements $text] {
+        # comments, dot cards, blank lines
+        if {$line eq "" || [string index $line 0] in {* .}} {
+            continue
+        }
+        # key = value written with spaces
+        regsub -all {\s*=\s*} $line = line
+        set words [regexp -all -inline {\S+} $line]
+        set head {}
+        set params {}
+        foreach word $words {
+            if {[string first = $word] >= 0 || [llength $params]} {
+                lappend params $word
+            } else {
+                lappend head $word
+            }
+        }
+        set model [string tolower [lindex $head end]]
+        if {[llength $head] < 2 || ![regexp $kitDevice $model]} {
+            continue
+        }
+        lappend sizes [Size $file $lineNo [lindex $head 0] $model $params]
+    }
+    return $sizes
+}
+
+# {lineNo statement ...}: + lines joined to the card above
+proc rp::screen::Statements {text} {
+    set out {}
+    set lineNo 0
+    # index of the last card, comments passed over
+    set card -1
+    foreach line [split $text \n] {
+        incr lineNo
+        set line [string trim $line]
+        if {[string index $line 0] eq "+" && $card >= 0} {
+            lset out $card "[lindex $out $card] [string range $line 1 end]"
+            continue
+        }
+        lappend out $lineNo $line
+        if {$line ne "" && [string index $line 0] ne "*"} {
+            set card [expr {[llength $out] - 1}]
+        }
+    }
+    return $out
+}
+
+proc rp::screen::Size {file lineNo device model params} {
+    set where "$file:$lineNo: $device"
+    set values {}
+    foreach param $params {
+        if {![regexp {^([^=]+)=(.*)$} $param -> key value]} {
+            error "$where: garbled parameter '$param'"
+        }
+        set key [string tolower $key]
+        if {$key ni {w l nf}} {
+            continue
+        }
+        if {[dict exists $values $key]} {
+            error "$where: $key is given twice"
+        }
+        if {![regexp {^(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]
+                || [scan $value %g] <= 0} {
+            error "$where: $param is not a positive number"
+        }
+        dict set values $key [Number [scan $value %g]]
+    }
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            error "$where: $model has no [string toupper $key]"
+        }
+    }
+    if {![dict exists $values nf]} {
+        dict set values nf 1
+    }
+    set nf [dict get $values nf]
+    if {![string is integer -strict $nf]} {
+        error "$where: nf=$nf is not a whole number of fingers"
+    }
+    return [dict create model $model w [dict get $values w] \
+        l [dict get $values l] nf $nf from $file:$lineNo]
+}
+
+# Canonical number: 20, 2.5, 0.15
+proc rp::screen::Number {value} {
+    return [format %.6g $value]
+}
+
+# A size fit for a deck
+proc rp::screen::CheckSize {who size} {
+    foreach key {model w l nf} {
+        if {![dict exists $size $key]} {
+            error "$who: size has no $key: $size"
+        }
+    }
+    if {![regexp {^[A-Za-z0-9_]+$} [dict get $size model]]} {
+        error "$who: model '[dict get $size model]' is not a name"
+    }
+    foreach key {w l nf} {
+        set value [dict get $size $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$who: $key '$value' is not a positive number"
+        }
+    }
+    if {![string is integer -strict [dict get $size nf]]} {
+        error "$who: nf '[dict get $size nf]' is not a whole number"
+    }
+}
+
+# Test-name part: nfet_01v8-w20-l0.15-nf8
+proc rp::screen::id {size} {
+    variable prefix
+    set model [dict get $size model]
+    if {[string match $prefix* $model]} {
+        set model [string range $model [string length $prefix] end]
+    }
+    return "$model-w[dict get $size w]-l[dict get $size l]-nf[dict get $size nf]"
+}
+
+# Schematic form, then the per-finger form that extraction gives
+proc rp::screen::forms {size} {
+    CheckSize rp::screen::forms $size
+    set schematic [dict merge $size {form schematic}]
+    if {[dict get $size nf] == 1} {
+        return [list $schematic]
+    }
+    set w [Number [expr {double([dict get $size w]) / [dict get $size nf]}]]
+    set finger [dict merge $size [dict create w $w nf 1 form per-finger]]
+    return [list $schematic $finger]
+}
+
+# ---------------------------------------------------------------------------
+# Models
+# ---------------------------------------------------------------------------
+
+proc rp::screen::Library {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "rp::screen: PDK_ROOT is not set"
+    }
+    return [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+}
+
+# Model lines of a corner: the process section, its passives swapped
+proc rp::screen::models {corner args} {
+    set o [Options rp::screen::models {{lib word ""}} $args]
+    set lib [dict get $o lib]
+    if {$lib eq ""} {
+        set lib [Library]
+    }
+    foreach key {name process res cap} {
+        if {![dict exists $corner $key]} {
+            error "rp::screen::models: corner has no $key: $corner"
+        }
+    }
+    set process [dict get $corner process]
+    if {![regexp {^[A-Za-z0-9_]+$} $process]} {
+        error "rp::screen::models: process '$process' is not a section name"
+    }
+    set res [dict get $corner res]
+    set cap [dict get $corner cap]
+    if {($res eq "typ") != ($cap eq "typ")} {
+        error "rp::screen::models: corner [dict get $corner name] pairs res $res with cap $cap"
+    }
+    set lines [Section $lib $process]
+
+    # passive corner files in place of the typical ones
+    if {$res ne "typ"} {
+        set swaps [list \
+            continuous/parameters_res_nom.spice continuous/parameters_res_$res.spice \
+            continuous/parameters_cap_nom.spice continuous/parameters_cap_$cap.spice \
+            rescap/res_typical__cap_typical.spice rescap/res_${res}__cap_$cap.spice \
+            rescap/res_typical__cap_typical__lin.spice rescap/res_${res}__cap_${cap}__lin.spice]
+        foreach {from to} $swaps {
+            set at [lsearch -exact $lines ".include $from"]
+            if {$at < 0} {
+                error "$lib: section $process has no .include $from to swap"
+            }
+            lset lines $at ".include $to"
+        }
+    }
+
+    # includes resolved against the library's folder
+    set folder [file dirname [file normalize $lib]]
+    set out {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            set path [file join $folder [string trim $path {"'}]]
+            if {![file isfile $path]} {
+                error "$lib: section $process includes $path, which is missing"
+            }
+            set line ".include $path"
+        }
+        lappend out $line
+    }
+    return $out
+}
+
+# Lines of .lib SECTION: .param and .include only
+proc rp::screen::Section {lib section} {
+    if {![file isfile $lib]} {
+        error "$lib: no such model library"
+    }
+    set in [open $lib r]
+    try {
+        set text [read $in]
+    } finally {
+        close $in
+    }
+    set inside 0
+    set lines {}
+    set lineNo 0
+    foreach line [split $text \n] {
+        incr lineNo
+        set line [string trim $line]
+        if {!$inside} {
+            if {[regexp -nocase "^\\.lib\\s+$section\$" $line]} {
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase "^\\.endl(\\s+$section)?\$" $line]} {
+            if {![llength $lines]} {
+                error "$lib: section $section is empty"
+            }
+            return $lines
+        }
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {![regexp -nocase {^\.(param|include)\s} $line]} {
+            error "$lib:$lineNo: unexpected line in section $section: $line"
+        }
+        lappend lines $line
+    }
+    if {$inside} {
+        error "$lib: section $section has no .endl"
+    }
+    error "$lib: no section $section"
+}
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+# One deck: each size on its own nodes, one 0 V sense source each
+proc rp::screen::deck {corner sizes args} {
+    variable initMark
+    set o [Options rp::screen::deck {{lib word ""}} $args]
+    foreach key {name process vdd temp res cap} {
+        if {![dict exists $corner $key]} {
+            error "rp::screen::deck: corner has no $key: $corner"
+        }
+    }
+    lassign [lmap key {name process vdd temp res cap} {dict get $corner $key}] \
+        name process vdd temp res cap
+    set text "* device screen at corner $name\n"
+    append text "* $process, res $res, cap $cap, $temp C, vdd $vdd V\n\n"
+    append text [join [models $corner -lib [dict get $o lib]] \n]\n\n
+    append text ".temp $temp\n"
+    append text "vdd vdd 0 $vdd\n"
+    set k 0
+    foreach size $sizes {
+        incr k
+        CheckSize rp::screen::deck $size
+        set model [dict get $size model]
+        set geometry "W=[dict get $size w] L=[dict get $size l] nf=[dict get $size nf]"
+        set from [expr {[dict exists $size from] ? " from [dict get $size from]" : ""}]
+        append text "\n* [id $size]$from\n"
+        if {[string match *pfet* $model]} {
+            # pfet: d=g=0, s=b=vdd
+            append text "xd$k 0 0 s$k s$k $model $geometry\n"
+            append text "vs$k vdd s$k 0\n"
+        } else {
+            # nfet: d=g=vdd, s=b=0
+            append text "xd$k d$k d$k 0 0 $model $geometry\n"
+            append text "vs$k vdd d$k 0\n"
+        }
+    }
+    append text "\n.control\n"
+    append text "echo $initMark \$num_threads\n"
+    append text "op\n"
+    for {set i 1} {$i <= $k} {incr i} {
+        append text "print i(vs$i)\n"
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Per size, in order: ok or the reason it failed
+proc rp::screen::judge {log status count} {
+    variable failLines
+    variable initMark
+    set general {}
+    if {$status eq "124"} {
+        lappend general "ngspice ran past the screen's time limit"
+    } elseif {[string is integer -strict $status] && $status != 0} {
+        lappend general "ngspice exited with status $status"
+    } elseif {$status ne "0"} {
+        lappend general "ngspice $status"
+    }
+    set currents [dict create]
+    set init ""
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {[regexp $failLines $line]} {
+            if {$line ni $general} {
+                lappend general $line
+            }
+            continue
+        }
+        if {[regexp "^$initMark\\s+(.*)\$" $line -> init]} {
+            continue
+        }
+        if {[regexp -nocase {^i\(vs(\d+)\)} $line]} {
+            # a current line must parse whole
+            set number {[+-]?[0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?}
+            if {![regexp -nocase "^i\\(vs(\\d+)\\)\\s*=\\s*($number)\$" $line -> k value]} {
+                lappend general "unparsed current line: $line"
+                continue
+            }
+            if {[dict exists $currents $k]} {
+                lappend general "current of vs$k printed twice"
+                continue
+            }
+            dict set currents $k $value
+        }
+    }
+    # an aborted run never reaches the mark
+    if {![llength $general] && $init ne "1"} {
+        lappend general "ngspice did not run on one thread from the screen's .spiceinit"
+    }
+    set results {}
+    for {set k 1} {$k <= $count} {incr k} {
+        if {[llength $general]} {
+            lappend results [join [lrange $general 0 5] "; "]
+        } elseif {![dict exists $currents $k]} {
+            lappend results "no current printed for device $k"
+        } else {
+            lappend results ok
+        }
+    }
+    return $results
+}
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+proc rp::screen::Program {name} {
+    global env
+    if {[string first / $name] >= 0} {
+        if {[file executable $name] && [file isfile $name]} {
+            return [file normalize $name]
+        }
+        error "rp::screen: $name is not an executable file"
+    }
+    set path [expr {[info exists env(PATH)] ? $env(PATH) : ""}]
+    foreach folder [split $path :] {
+        set file [file join $folder $name]
+        if {$folder ne "" && [file isfile $file] && [file executable $file]} {
+            return $file
+        }
+    }
+    error "rp::screen: $name is not on PATH: the screen cannot run"
+}
+
+# Starts ngspice -b on a fresh run folder; returns the job
+proc rp::screen::Launch {dir deck modcheck program} {
+    global env
+    variable limit
+    set dir [file normalize $dir]
+    # clears only what was a run folder
+    if {[llength [glob -nocomplain -directory $dir *]]
+            && ![file isfile [file join $dir deck.spice]]} {
+        error "rp::screen: $dir is not a run folder of the screen; not clearing it"
+    }
+    file delete -force $dir
+    file mkdir [file join $dir init]
+    # one thread; found through SPICE_USERINIT_DIR only
+    set init "set num_threads=1\nset ngbehavior=hsa\n"
+    if {!$modcheck} {
+        append init "set ng_nomodcheck\n"
+    }
+    Write [file join $dir init .spiceinit] $init
+    Write [file join $dir deck.spice] $deck
+
+    set command [list $program -b deck.spice]
+    if {![catch {Program timeout} timeout]} {
+        set command [list $timeout $limit {*}$command]
+    }
+    set here [pwd]
+    set saved [expr {[info exists env(SPICE_USERINIT_DIR)] ? [list $env(SPICE_USERINIT_DIR)] : {}}]
+    set env(SPICE_USERINIT_DIR) [file join $dir init]
+    # the run's side files land in its own folder
+    cd $dir
+    try {
+        set chan [open |[list {*}$command << "" 2>@1] r]
+    } finally {
+        cd $here
+        if {[llength $saved]} {
+            set env(SPICE_USERINIT_DIR) [lindex $saved 0]
+        } else {
+            unset env(SPICE_USERINIT_DIR)
+        }
+    }
+    return [dict create chan $chan dir $dir]
+}
+
+# Waits for a job; returns {log status}
+proc rp::screen::Collect {job} {
+    set chan [dict get $job chan]
+    set log [read $chan]
+    set status 0
+    try {
+        close $chan
+    } trap CHILDSTATUS {- options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    } trap CHILDKILLED {- options} {
+        # a crash: killed by its signal
+        set status "killed by [lindex [dict get $options -errorcode] 2]"
+    } on error {message} {
+        set status "failed: $message"
+    }
+    Write [file join [dict get $job dir] ngspice.log] $log
+    return [list $log $status]
+}
+
+proc rp::screen::Write {file text} {
+    set out [open $file w]
+    try {
+        puts -nonewline $out $text
+    } finally {
+        close $out
+    }
+}
+
+# Runs tasks {dir deck count} at most WORKERS at once; results in order
+proc rp::screen::Pool {tasks workers modcheck program} {
+    set results {}
+    set running {}
+    set next 0
+    try {
+        while {[llength $results] < [llength $tasks]} {
+            while {[llength $running] < $workers && $next < [llength $tasks]} {
+                lassign [lindex $tasks $next] dir deck count
+                lappend running [list [Launch $dir $deck $modcheck $program] $count]
+                incr next
+            }
+            lassign [lindex $running 0] job count
+            set running [lrange $running 1 end]
+            lassign [Collect $job] log status
+            lappend results [judge $log $status $count]
+        }
+    } on error {message options} {
+        # no run left behind
+        foreach entry $running {
+            catch {Collect [lindex $entry 0]}
+        }
+        return -options $options $message
+    }
+    return $results
+}
+
+# Runs {corner folder} pairs; a failed shared deck is split size by size
+proc rp::screen::Runs {places sizes o} {
+    set program [Program [dict get $o ngspice]]
+    set workers [dict get $o workers]
+    set modcheck [dict get $o modcheck]
+    set lib [dict get $o lib]
+    set unique [dict create]
+    foreach size $sizes {
+        CheckSize rp::screen $size
+        if {![dict exists $unique [id $size]]} {
+            dict set unique [id $size] $size
+        }
+    }
+    if {![dict size $unique]} {
+        error "rp::screen: no sizes to screen"
+    }
+    set sizes [dict values $unique]
+
+    set tasks {}
+    foreach place $places {
+        lassign $place corner folder
+        lappend tasks [list $folder [deck $corner $sizes -lib $lib] [llength $sizes]]
+    }
+    set shared [Pool $tasks $workers $modcheck $program]
+
+    set out [dict create]
+    set alone {}
+    set where {}
+    foreach place $places verdicts $shared {
+        lassign $place corner folder
+        set name [dict get $corner name]
+        dict set out $name [dict create]
+        set failed [expr {[lsearch -exact -not $verdicts ok] >= 0}]
+        foreach size $sizes verdict $verdicts {
+            set id [id $size]
+            dict set out $name $id $verdict
+            if {$failed && [llength $sizes] > 1} {
+                lappend alone [list [file join $folder $id] [deck $corner [list $size] -lib $lib] 1]
+                lappend where [list $name $id]
+            }
+        }
+    }
+    foreach key $where verdicts [Pool $alone $workers $modcheck $program] {
+        dict set out {*}$key [lindex $verdicts 0]
+    }
+    return $out
+}
+
+# One corner in run folder DIR: dict id -> ok or the ngspice error text
+proc rp::screen::run {corner sizes dir args} {
+    set spec {{modcheck bool 1} {ngspice word ngspice} {workers count 2} {lib word ""}}
+    set o [Options rp::screen::run $spec $args]
+    set out [Runs [list [list $corner $dir]] $sizes $o]
+    return [dict get $out [dict get $corner name]]
+}
+
+# All corners, run folder DIR/CORNER each: dict corner -> id -> verdict
+proc rp::screen::sweep {corners sizes dir args} {
+    set spec {{modcheck bool 1} {ngspice word ngspice} {workers count 2} {lib word ""}}
+    set o [Options rp::screen::sweep $spec $args]
+    if {![llength $corners]} {
+        error "rp::screen: no corners to screen"
+    }
+    set places {}
+    foreach corner $corners {
+        lappend places [list $corner [file join $dir [dict get $corner name]]]
+    }
+    return [Runs $places $sizes $o]
+}

@@ -1,0 +1,73 @@
+# rajprim
+
+rajprim is a library of parameterised layout primitives for quiet receive front ends on the
+SKY130 process, written as Magic Tcl generators. Each generator validates its options, draws one
+cell, records every device it draws and writes the cell's SPICE subcircuit from that record, so a
+primitive's netlist always comes from the code that drew it. The library is proven by the receive
+mixer core of a switch-channel FMCW receiver (2.4 GHz LO, 10 MHz IF, 1.2 V analog supply), which
+is built from these primitives and signed off over corners and mismatch after extraction.
+
+## 1. Cells
+
+The following cells are drawn and signed off today. The rest of the specification's cells are
+listed as open in `signoff/pending`.
+
+| cell | generator | what |
+|---|---|---|
+| rp_switch_array | rp::switch_array | the mixer's nfet switch, nfet_01v8 W 20 um (8 x 2.5 um), L 0.15 um, gate bars at both ends, p+ tap ring |
+| rp_switch_array_p40 | rp::switch_array | the pfet switch, pfet_01v8 W 40 um (16 x 2.5 um), L 0.15 um, n+ tap ring in its n-well |
+| rp_switch_array_plvt40 | rp::switch_array | the lvt pfet switch, pfet_01v8_lvt W 40 um (16 x 2.5 um), L 0.35 um, for a quad whose pfets conduct at the LO peak |
+| rp_guard_ring | rp::guard_ring | p+ substrate ring round a 20 x 20 um box, a met2 gap for one crossing |
+| rp_guard_ring_gap3 | rp::guard_ring | the same ring with gaps on met2, met3 and met4 |
+
+Ports of the switch array are D and S on met2 buses, G on the met1 gate bar and B on the met1 tap
+ring. The guard ring is closed on tap, li1 and met1 with its contacts all round; its via stack to
+met5 runs all round except at the declared gaps. Its one port, VSS, is labelled on met1 and met5.
+
+## 2. Use
+
+    make            # every cell's layout, GDS and netlist into build/mag, build/gds, build/spice
+    make test       # tcltest suite, layout and signoff run; the last line is 'N passed, N failed'
+
+A generator runs inside Magic with the kit's `sky130A.magicrc` (`magic -dnull -noconsole`):
+
+    package require rajprim
+    rp::switch_array my_switch -type nfet_01v8 -w 2.5 -l 0.15 -nf 8 -gate both
+    rp::guard_ring my_ring -inner_w 20 -inner_h 20 -gaps {{bottom 10 1.0 m2}}
+    rp::write my_switch build
+
+An option that is unknown, of the wrong type, off the 5 nm grid or beyond what the kit can make
+is refused with a message naming the option and the limit, and nothing is drawn. `rp::write`
+saves the .mag, the GDS and the netlist; a failure leaves none of them. After a deliberate change
+to a primitive, `make netlists` copies the generated netlists into `cells/`, where they are
+committed.
+
+## 3. Sign-off
+
+Sign-off is the machine's `signoff` command, which the project needs installed. It runs the kit's
+DRC (KLayout deck and Magic's full rules), LVS in netgen, parasitic extraction, and the project's
+benches on the extracted netlists at every corner of the specification. `make test` runs
+`signoff run signoff/rajprim.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A
+run that ends SIGNOFF OPEN has failures that are all listed as open items.
+
+## 4. Open items
+
+`signoff/pending` is the one list of what is not yet built or met, a row per item: its key and
+the reason. Keys of the form `rajprim:CHECK:ITEM` are signoff's items; `views:`, `checks:`,
+`mc:`, `stretch:`, `presim:spec:` and `tests:miss:` rows are the project's own. A reason that
+starts with `tool:` marks an item that signoff itself cannot judge, and names the project's own
+check that stands in. A failing test case listed as `tests:miss:NAME` is reported but does not
+fail `make test`. No release is made while the list holds a row. CI prints the list at the end
+of every run.
+
+## 5. Layout of the repository
+
+| folder | holds |
+|---|---|
+| rajprim/ | the Tcl package: rule values, drawing, `rp::mos`, the netlist writer and one file per primitive |
+| layout/ | one script per signed-off cell: its parameters |
+| cells/ | SPICE of every cell; the primitives' files are generated and committed |
+| signoff/ | the signoff configuration, the locked specification and the open items |
+| tests/ | tcltest files, run by `tests/all.tcl` inside Magic |
+| tools/ | scripts that `make` runs |
+| doc/, docs/ | the design review table and the studies |
