@@ -271,19 +271,17 @@ proc rp::mos {args} {
         lassign [viaInfo m1] above cut size margin
         foreach which {s d} {
             lassign [dict get $busY $which] by0 by1
-            set mine [lmap s $strips {expr {[lindex $s 1] eq $which ? $s : [continue]}}]
+            set mine [lmap strip $strips {expr {[lindex $strip 1] eq $which ? $strip : [continue]}}]
             if {![llength $mine]} {
                 continue
             }
             set bx0 {}
             set bx1 {}
-            foreach s $mine {
-                lassign $s name kind m0 y0 m1x y1
-                set vx0 $m0
-                set vx1 $m1x
-                paint via1 $vx0 [expr {$by0 + $margin}] $vx1 [expr {$by1 - $margin}]
-                lappend bx0 $vx0
-                lappend bx1 $vx1
+            foreach strip $mine {
+                lassign $strip name kind sx0 sy0 sx1 sy1
+                paint via1 $sx0 [expr {$by0 + $margin}] $sx1 [expr {$by1 - $margin}]
+                lappend bx0 $sx0
+                lappend bx1 $sx1
             }
             set bus [list [tcl::mathfunc::min {*}$bx0] $by0 [tcl::mathfunc::max {*}$bx1] $by1]
             paint m2 {*}$bus

@@ -7,6 +7,10 @@
 # by size, so the failing size is named.  A run that cannot be judged
 # (no ngspice, no current, an error line) never counts as a pass.
 
+# options are checked by the package's rp::options
+set auto_path [linsert $auto_path 0 [file dirname [file dirname [file normalize [info script]]]]]
+package require rajprim
+
 namespace eval rp::screen {
     # kit transistors: the only devices screened
     variable prefix sky130_fd_pr__
@@ -17,43 +21,6 @@ namespace eval rp::screen {
     variable initMark screen-init
     # a hung run fails instead of stalling the suite
     variable limit 300
-}
-
-# ---------------------------------------------------------------------------
-# Options
-# ---------------------------------------------------------------------------
-
-# spec: {name kind default}; kinds bool, count, word
-proc rp::screen::Options {who spec argv} {
-    set values {}
-    foreach entry $spec {
-        lassign $entry name kind default
-        dict set values $name $default
-    }
-    if {[llength $argv] % 2} {
-        error "$who: options come in pairs, got '$argv'"
-    }
-    foreach {option value} $argv {
-        set name [string range $option 1 end]
-        if {[string index $option 0] ne "-" || ![dict exists $values $name]} {
-            set known [lmap entry $spec {string cat - [lindex $entry 0]}]
-            error "$who: unknown option $option (known: [join $known {, }])"
-        }
-        dict set values $name $value
-    }
-    foreach entry $spec {
-        lassign $entry name kind
-        set value [dict get $values $name]
-        switch -- $kind {
-            bool  { set ok [string is boolean -strict $value] }
-            count { set ok [expr {[string is integer -strict $value] && $value >= 1}] }
-            word  { set ok [regexp {^[A-Za-z0-9_./+-]*$} $value] }
-        }
-        if {!$ok} {
-            error "$who: -$name '$value' is not a $kind"
-        }
-    }
-    return $values
 }
 
 # ---------------------------------------------------------------------------
@@ -231,7 +198,7 @@ proc rp::screen::Library {} {
 
 # Model lines of a corner: the process section, its passives swapped
 proc rp::screen::models {corner args} {
-    set o [Options rp::screen::models {{lib word ""}} $args]
+    set o [rp::options rp::screen::models {{lib any ""}} $args]
     set lib [dict get $o lib]
     if {$lib eq ""} {
         set lib [Library]
@@ -334,7 +301,7 @@ proc rp::screen::Section {lib section} {
 # One deck: each size on its own nodes, one 0 V sense source each
 proc rp::screen::deck {corner sizes args} {
     variable initMark
-    set o [Options rp::screen::deck {{lib word ""}} $args]
+    set o [rp::options rp::screen::deck {{lib any ""}} $args]
     foreach key {name process vdd temp res cap} {
         if {![dict exists $corner $key]} {
             error "rp::screen::deck: corner has no $key: $corner"
@@ -600,16 +567,16 @@ proc rp::screen::Runs {places sizes o} {
 
 # One corner in run folder DIR: dict id -> ok or the ngspice error text
 proc rp::screen::run {corner sizes dir args} {
-    set spec {{modcheck bool 1} {ngspice word ngspice} {workers count 2} {lib word ""}}
-    set o [Options rp::screen::run $spec $args]
+    set spec {{modcheck bool 1} {ngspice any ngspice} {workers int 2 {1 64}} {lib any ""}}
+    set o [rp::options rp::screen::run $spec $args]
     set out [Runs [list [list $corner $dir]] $sizes $o]
     return [dict get $out [dict get $corner name]]
 }
 
 # All corners, run folder DIR/CORNER each: dict corner -> id -> verdict
 proc rp::screen::sweep {corners sizes dir args} {
-    set spec {{modcheck bool 1} {ngspice word ngspice} {workers count 2} {lib word ""}}
-    set o [Options rp::screen::sweep $spec $args]
+    set spec {{modcheck bool 1} {ngspice any ngspice} {workers int 2 {1 64}} {lib any ""}}
+    set o [rp::options rp::screen::sweep $spec $args]
     if {![llength $corners]} {
         error "rp::screen: no corners to screen"
     }
