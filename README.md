@@ -9,8 +9,10 @@ is built from these primitives and signed off over corners and mismatch after ex
 
 ## 1. Cells
 
-The following cells are drawn and signed off today. The rest of the specification's cells are
-listed as open in `signoff/pending`.
+The following cells are drawn today. The switch arrays pass signoff's DRC, LVS and extraction.
+The guard rings pass DRC and extraction; signoff's LVS cannot judge a cell without devices, so
+their LVS stands open as a `tool:` row, with the project's own connectivity check in its place.
+The rest of the specification's cells are listed as open in `signoff/pending`.
 
 | cell | generator | what |
 |---|---|---|
