@@ -176,6 +176,7 @@ proc rp::stack {from to x0 y0 x1 y1 {skip {}}} {
 #   int   an integer; detail {min max}
 #   bool  0 or 1
 #   enum  one of the words in detail
+#   word  a name or path: letters, digits and _ . / + -
 #   any   anything; the generator checks it
 # Every option is checked before anything is drawn.
 
@@ -243,6 +244,11 @@ proc rp::checkOption {who name kind detail value} {
         enum {
             if {$value ni $detail} {
                 error "$who: -$name '$value' is not one of: [join $detail {, }]"
+            }
+        }
+        word {
+            if {![regexp {^[A-Za-z0-9_./+-]*$} $value]} {
+                error "$who: -$name '$value' is not a word (letters, digits and _ . / + -)"
             }
         }
         any {}

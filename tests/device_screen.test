@@ -174,6 +174,10 @@ test screen-self-option {an unknown option is refused} -body {
     rp::screen::run [::screentest::corner tt] {} build -threads 4
 } -returnCodes error -result {rp::screen::run: unknown option -threads (known: -modcheck, -ngspice, -workers, -lib)}
 
+test screen-self-program-word {a program name with a space is refused} -body {
+    rp::screen::run [::screentest::corner tt] {} build -ngspice {ng spice}
+} -returnCodes error -result {rp::screen::run: -ngspice 'ng spice' is not a word (letters, digits and _ . / + -)}
+
 # ---------------------------------------------------------------------------
 # Judging ngspice's output
 # ---------------------------------------------------------------------------

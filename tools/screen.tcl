@@ -198,7 +198,7 @@ proc rp::screen::Library {} {
 
 # Model lines of a corner: the process section, its passives swapped
 proc rp::screen::models {corner args} {
-    set o [rp::options rp::screen::models {{lib any ""}} $args]
+    set o [rp::options rp::screen::models {{lib word ""}} $args]
     set lib [dict get $o lib]
     if {$lib eq ""} {
         set lib [Library]
@@ -301,7 +301,7 @@ proc rp::screen::Section {lib section} {
 # One deck: each size on its own nodes, one 0 V sense source each
 proc rp::screen::deck {corner sizes args} {
     variable initMark
-    set o [rp::options rp::screen::deck {{lib any ""}} $args]
+    set o [rp::options rp::screen::deck {{lib word ""}} $args]
     foreach key {name process vdd temp res cap} {
         if {![dict exists $corner $key]} {
             error "rp::screen::deck: corner has no $key: $corner"
@@ -567,7 +567,7 @@ proc rp::screen::Runs {places sizes o} {
 
 # One corner in run folder DIR: dict id -> ok or the ngspice error text
 proc rp::screen::run {corner sizes dir args} {
-    set spec {{modcheck bool 1} {ngspice any ngspice} {workers int 2 {1 64}} {lib any ""}}
+    set spec {{modcheck bool 1} {ngspice word ngspice} {workers int 2 {1 64}} {lib word ""}}
     set o [rp::options rp::screen::run $spec $args]
     set out [Runs [list [list $corner $dir]] $sizes $o]
     return [dict get $out [dict get $corner name]]
@@ -575,7 +575,7 @@ proc rp::screen::run {corner sizes dir args} {
 
 # All corners, run folder DIR/CORNER each: dict corner -> id -> verdict
 proc rp::screen::sweep {corners sizes dir args} {
-    set spec {{modcheck bool 1} {ngspice any ngspice} {workers int 2 {1 64}} {lib any ""}}
+    set spec {{modcheck bool 1} {ngspice word ngspice} {workers int 2 {1 64}} {lib word ""}}
     set o [rp::options rp::screen::sweep $spec $args]
     if {![llength $corners]} {
         error "rp::screen: no corners to screen"
