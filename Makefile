@@ -11,7 +11,7 @@ SIGNOFF  := signoff run signoff/rajprim.toml
 
 # cells drawn by the primitives' generators; their netlists are committed
 PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
-              rp_guard_ring rp_guard_ring_gap3
+              rp_switch_array_w10 rp_guard_ring rp_guard_ring_gap3
 
 PACKAGE := $(wildcard rajprim/*.tcl)
 LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
@@ -39,8 +39,12 @@ netlists: layout
 tests:
 	@mkdir -p build/tests build/log
 	@rm -f build/tests/status build/tests/counts
-	@$(MAGIC) tests/all.tcl 2>&1 | tee build/log/tests.log | grep -a -v '^\(Loading\|Sourcing\|Scaled\|Input style\|2 Magic\|    ubm\|The following types\|Using \|Processing\|Switching\|Starting\|Magic 8\|WARNING: RLIMIT\|Root cell\|Creating new\)'
-	@test -f build/tests/status && exit $$(cat build/tests/status)
+	@$(MAGIC) tests/all.tcl 2>&1 | tee build/log/tests.log \
+	    | { grep -a -v '^\(Loading\|Sourcing\|Scaled\|Input style\|2 Magic\|    ubm\|The following types\|Using \|Processing\|Switching\|Starting\|Magic 8\|WARNING: RLIMIT\|Root cell\|Creating new\)' || true; }; \
+	magic=$${PIPESTATUS[0]}; \
+	if [ "$$magic" != 0 ]; then echo "tests: Magic exited with status $$magic"; exit 1; fi; \
+	test -f build/tests/status || { echo "tests: the suite wrote no status"; exit 1; }; \
+	exit $$(cat build/tests/status)
 
 signoff: layout
 	$(SIGNOFF)

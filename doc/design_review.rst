@@ -39,8 +39,8 @@ carries it.
    * - R1
      - Rings closed on every layer leave no way in for VN, the gate nets, RF and IF.
      - high
-     - Tap, li1 and met1 closed with their cuts; via stack to met5 all round but at declared gaps (side, position, width, layers). A gap narrower than one wire at minimum space is refused.
-     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. The block-level check of declared crossings is open (checks:layout_rules:rp_rxmix).
+     - Tap, li1 and met1 closed with their cuts; via stack to met5 all round but at declared gaps (side, position, width, layers). A gap narrower than one wire at minimum space is refused, and so are gaps that leave a piece of metal under its layer's minimum width or area, or one that no via joins to the ring.
+     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, geometry-ring-drc, geometry-connected-m5-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. The block-level check of declared crossings is open (checks:layout_rules:rp_rxmix).
    * - R2
      - A quarter-size final LO stage cannot fail a mid-level duty.
      - high

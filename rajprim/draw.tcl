@@ -177,6 +177,7 @@ proc rp::stack {from to x0 y0 x1 y1 {skip {}}} {
 #   bool  0 or 1
 #   enum  one of the words in detail
 #   word  a name or path: letters, digits and _ . / + -
+#   net   a net name: one word of letters, digits and _ [ ] < > .
 #   any   anything; the generator checks it
 # Every option is checked before anything is drawn.
 
@@ -217,8 +218,10 @@ proc rp::checkOption {who name kind detail value} {
                 error "$who: -$name $value um is off the kit's [r grid] nm grid"
             }
             if {$min ne "" && $value < $min - 1e-9} {
-                set why [expr {$minRule eq "" ? "" : " ($minRule)"}]
-                error "$who: -$name $value um is below the kit's minimum of $min um$why"
+                if {$minRule eq ""} {
+                    error "$who: -$name $value um is below the minimum of $min um"
+                }
+                error "$who: -$name $value um is below the kit's minimum of $min um ($minRule)"
             }
             if {$max ne "" && $value > $max + 1e-9} {
                 error "$who: -$name $value um is above the limit of $max um"
@@ -249,6 +252,12 @@ proc rp::checkOption {who name kind detail value} {
         word {
             if {![regexp {^[A-Za-z0-9_./+-]*$} $value]} {
                 error "$who: -$name '$value' is not a word (letters, digits and _ . / + -)"
+            }
+        }
+        net {
+            if {![regexp {^[A-Za-z0-9_][A-Za-z0-9_\[\]<>.]*$} $value]} {
+                error "$who: -$name '$value' is not a net name (one word of letters,\
+                    digits and _ \[ \] < > .)"
             }
         }
         any {}

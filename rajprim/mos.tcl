@@ -3,12 +3,12 @@
 # ---------------------------------------------------------------------------
 
 namespace eval rp {
-    # type: Magic gate layer, diffusion, diffusion contact, model, min L (nm)
+    # type: Magic gate layer, diffusion, diffusion contact, model, min L rule
     variable mosTypes {
-        nfet_01v8     {nfet    ndiff ndiffc sky130_fd_pr__nfet_01v8     150}
-        nfet_01v8_lvt {nfetlvt ndiff ndiffc sky130_fd_pr__nfet_01v8_lvt 150}
-        pfet_01v8     {pfet    pdiff pdiffc sky130_fd_pr__pfet_01v8     150}
-        pfet_01v8_lvt {pfetlvt pdiff pdiffc sky130_fd_pr__pfet_01v8_lvt 350}
+        nfet_01v8     {nfet    ndiff ndiffc sky130_fd_pr__nfet_01v8     poly.width}
+        nfet_01v8_lvt {nfetlvt ndiff ndiffc sky130_fd_pr__nfet_01v8_lvt poly.width}
+        pfet_01v8     {pfet    pdiff pdiffc sky130_fd_pr__pfet_01v8     poly.width}
+        pfet_01v8_lvt {pfetlvt pdiff pdiffc sky130_fd_pr__pfet_01v8_lvt pfetlvt.l.min}
     }
 }
 
@@ -94,35 +94,38 @@ proc rp::mosPlan {o} {
 # ---------------------------------------------------------------------------
 
 proc rp::mosSpec {} {
-    return {
-        {type    enum nfet_01v8 {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}}
-        {w       um   1.0  {0.42 50 difftap.2}}
-        {l       um   0.15 {0.15 20 poly.1a}}
-        {nf      int  1    {1 200}}
-        {gate    enum bottom {bottom top both}}
-        {dummies bool 0}
-        {straps  enum m1 {m1 m2}}
-        {x       um   0 {}}
-        {y       um   0 {}}
-        {d       any  D}
-        {g       any  G}
-        {s       any  S}
-        {b       any  B}
-        {dummy   any  B}
-    }
+    variable mosTypes
+    set wMin [expr {[r fet.width.min] / 1000.0}]
+    set lMin [expr {[r poly.width] / 1000.0}]
+    return [list \
+        [list type    enum nfet_01v8 [dict keys $mosTypes]] \
+        [list w       um   1.0       [list $wMin 50 [ruleName fet.width.min]]] \
+        [list l       um   $lMin     [list $lMin 20 [ruleName poly.width]]] \
+        [list nf      int  1         {1 200}] \
+        [list gate    enum bottom    {bottom top both}] \
+        [list dummies bool 0] \
+        [list straps  enum m1        {m1 m2}] \
+        [list x       um   0         {}] \
+        [list y       um   0         {}] \
+        [list d       net  D] \
+        [list g       net  G] \
+        [list s       net  S] \
+        [list b       net  B] \
+        [list dummy   net  B]]
 }
 
 # Checks the options of rp::mos; callers use it to validate before they
 # start a cell.
 proc rp::mosCheck {who argv} {
     set o [options $who [mosSpec] $argv]
-    lassign [mosType [dict get $o type]] gate diff contact model lmin
+    lassign [mosType [dict get $o type]] gate diff contact model lminRule
+    set lmin [r $lminRule]
     if {[nm [dict get $o l]] < $lmin} {
         error "$who: -l [dict get $o l] um is below the kit's minimum of\
-            [expr {$lmin / 1000.0}] um for [dict get $o type] (poly.1b)"
+            [expr {$lmin / 1000.0}] um for [dict get $o type] ([ruleName $lminRule])"
     }
     if {[dict get $o straps] eq "m2"} {
-        set need [expr {2 * [strapBus] + [r m2.space]}]
+        set need [busRoom]
         if {[nm [dict get $o w]] < $need} {
             error "$who: -w [dict get $o w] um is below [expr {$need / 1000.0}] um,\
                 the least that holds an S and a D bus on met2 (-straps m2)"
@@ -136,6 +139,20 @@ proc rp::mosCheck {who argv} {
 proc rp::strapBus {} {
     lassign [viaInfo m1] above cut size margin
     return [expr {$size + 2 * $margin}]
+}
+
+# Least finger width that holds an S and a D bus on met2.
+proc rp::busRoom {} {
+    return [expr {2 * [strapBus] + [r m2.space]}]
+}
+
+# Height of each met2 bus over a finger of width w.  A bus stays at
+# m2.wide until halving at the wide spacing gives more, because a wider
+# bus needs m2.space.wide to the other one.
+proc rp::busHeight {w} {
+    set narrow [expr {min([r m2.wide], ($w - [r m2.space]) / 2)}]
+    set wide [expr {($w - [r m2.space.wide]) / 2}]
+    return [expr {max($narrow, $wide) / [r grid] * [r grid]}]
 }
 
 # Gap from the diffusion edge to the gate bar.  Binding are the S/D li,
@@ -227,6 +244,9 @@ proc rp::mos {args} {
         paint mcon $px0 $py0 $px1 $py1
         set bar [list [expr {$px0 - [r m1.mcon.encl1]}] [expr {$py0 - [r m1.mcon.encl]}] \
                       [expr {$px1 + [r m1.mcon.encl1]}] [expr {$py1 + [r m1.mcon.encl]}]]
+        # Over a single short gate the bar falls under met1's least area, and
+        # nothing joins it when the gate has one side, so it is widened.
+        set bar [widen $bar [r m1.area]]
         paint m1 {*}$bar
         lappend gateBars $bar
     }
@@ -265,7 +285,7 @@ proc rp::mos {args} {
     # met2 buses: S in the lower half, D in the upper half
     set buses {}
     if {[dict get $o straps] eq "m2"} {
-        set half [expr {(($w - [r m2.space]) / 2 / [r grid]) * [r grid]}]
+        set half [busHeight $w]
         set busY [dict create s [list $dy0 [expr {$dy0 + $half}]] \
                               d [list [expr {$dy1 - $half}] $dy1]]
         lassign [viaInfo m1] above cut size margin
@@ -327,6 +347,17 @@ proc rp::mos {args} {
                      [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
     return [dict create diff [dict get $plan diff] extent $extent strips $strips \
         gatebars $gateBars buses $buses model $model]
+}
+
+# Widens a box about its centre until it holds the area given.
+proc rp::widen {box area} {
+    lassign $box x0 y0 x1 y1
+    set least [snap [expr {double($area) / ($y1 - $y0)}]]
+    if {$x1 - $x0 >= $least} {
+        return $box
+    }
+    set grow [snap [expr {($least - ($x1 - $x0)) / 2.0}]]
+    return [list [expr {$x0 - $grow}] $y0 [expr {$x1 + $grow}] $y1]
 }
 
 # Numbers as the netlist prints them: no trailing zeros.

@@ -9,9 +9,17 @@ namespace eval rp {}
 # ---------------------------------------------------------------------------
 #
 # A closed diffusion tap ring with licon, li, mcon and met1 all round.  The
-# box given is the inside of the ring; returns the ring's outer box.
+# box given is the inside of the ring; returns the ring's outer box.  The
+# default width holds one row of contacts.
 
-proc rp::tapRing {polarity x0 y0 x1 y1 {width 410}} {
+proc rp::tapWidth {} {
+    return [expr {[r licon.size] + 2 * [r tap.licon.encl1]}]
+}
+
+proc rp::tapRing {polarity x0 y0 x1 y1 {width {}}} {
+    if {$width eq ""} {
+        set width [tapWidth]
+    }
     set tap [expr {$polarity eq "p" ? "psubdiff" : "nsubdiff"}]
     set contact [expr {$polarity eq "p" ? "psc" : "nsc"}]
     set X0 [expr {$x0 - $width}]
@@ -46,17 +54,41 @@ proc rp::tapRing {polarity x0 y0 x1 y1 {width 410}} {
     return [list $X0 $Y0 $X1 $Y1]
 }
 
+# How far the point of box farthest from the contacts of a ring round
+# inner lies from the nearest of them.  Magic measures the latch-up reach
+# square, so each side of the ring covers a band along its whole length.
+proc rp::tapDistance {box inner} {
+    lassign $box x0 y0 x1 y1
+    lassign $inner ix0 iy0 ix1 iy1
+    set half [expr {[tapWidth] / 2}]
+    set cx0 [expr {$ix0 - $half}]
+    set cy0 [expr {$iy0 - $half}]
+    set cx1 [expr {$ix1 + $half}]
+    set cy1 [expr {$iy1 + $half}]
+    set px [expr {max($x0, min($x1, ($cx0 + $cx1) / 2))}]
+    set py [expr {max($y0, min($y1, ($cy0 + $cy1) / 2))}]
+    return [expr {min($px - $cx0, $cx1 - $px, $py - $cy0, $cy1 - $py)}]
+}
+
 # ---------------------------------------------------------------------------
 # rp::switch_array
 # ---------------------------------------------------------------------------
 
 proc rp::switch_array {cell args} {
-    set spec {
-        {type  enum nfet_01v8 {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt}}
-        {w     um   2.5  {0.42 50 difftap.2}}
-        {l     um   0.15 {0.15 20 poly.1a}}
-        {nf    int  8    {1 200}}
-        {gate  enum both {bottom top both}}
+    variable mosTypes
+    set wMin [expr {[busRoom] / 1000.0}]
+    set lMin [expr {[r poly.width] / 1000.0}]
+    set spec [list \
+        [list type enum nfet_01v8 [dict keys $mosTypes]] \
+        [list w    um   2.5       [list $wMin 50 {}]] \
+        [list l    um   $lMin     [list $lMin 20 [ruleName poly.width]]] \
+        [list nf   int  8         {1 200}] \
+        [list gate enum both      {bottom top both}]]
+
+    # A finger too narrow for the met2 buses is refused here with its
+    # reason, ahead of the spec's own minimum, which is the same width.
+    if {[llength $args] % 2 == 0 && [dict exists $args -w]} {
+        mosCheck rp::switch_array [list -w [dict get $args -w] -straps m2]
     }
     set o [options rp::switch_array $spec $args]
     set mos [list -type [dict get $o type] -w [dict get $o w] -l [dict get $o l] \
@@ -86,12 +118,26 @@ proc rp::switch_array {cell args} {
             set ex1 [expr {max($ex1, $tx1)}]
         }
 
-        # body ring; the clearance covers diff to tap and every metal
+        # body ring clear of the diffusion and of the poly ends and li that
+        # reach past the row on a side without a gate bar
         set polarity [mosPolarity [dict get $o type]]
-        set clear [snap [expr {max([r diff.space], [r li.space], [r m1.space], [r poly.tap.space]) + 30}]]
-        set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] \
-            [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
+        set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
+        set clear [snap [expr {max([r diff.space], [r m1.space], [r li.space] + $liPast, \
+            [r poly.endcap] + [r poly.tap.space])}]]
+        set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
             [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
+
+        # a long row of wide fingers leaves its middle beyond latch-up reach
+        set reach [expr {$polarity eq "n" ? "ptap.ndiff.reach" : "ntap.pdiff.reach"}]
+        set far [tapDistance [dict get $row diff] $inner]
+        if {$far > [r $reach]} {
+            error "rp::switch_array: -nf [dict get $o nf] fingers of -w [dict get $o w] um\
+                and -l [dict get $o l] um put the middle of the diffusion\
+                [fmt [expr {$far / 1000.0}]] um from the body ring's contacts, over the\
+                kit's [fmt [expr {[r $reach] / 1000.0}]] um ([ruleName $reach])"
+        }
+
+        set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] {*}$inner]
         lassign $ring rx0 ry0 rx1 ry1
         if {$polarity eq "p"} {
             set e [r nwell.ntap.encl]
@@ -104,7 +150,7 @@ proc rp::switch_array {cell args} {
         lassign [lindex $bars 0] bx0 by0 bx1 by1
         port G m1 $bx0 $by0 $bx1 $by1
         port S m2 {*}[dict get $buses s]
-        port B m1 $rx0 $ry0 $rx1 [expr {$ry0 + 410}]
+        port B m1 $rx0 $ry0 $rx1 [expr {$ry0 + [tapWidth]}]
 
         dict create ports [ports $cell] bbox [bbox] devices [devices $cell]
     }

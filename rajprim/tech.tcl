@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 #
 # Every value is in nanometres (areas in nm2) and carries the rule's name in
-# the SkyWater SKY130 periphery design rules.  Nothing else in the package
-# holds a rule number.
+# the SkyWater SKY130 periphery design rules.  No other file holds a rule
+# value.  The via table in draw.tcl holds the sizes of Magic's contact
+# areas and their metal margins, which come from Magic's sky130A tech file
+# rather than from the rule manual.
 
 namespace eval rp {
     variable rule
@@ -31,6 +33,10 @@ rp::defrule nwell.ntap.encl    180 "difftap.10"
 rp::defrule nwell.ptap.space   130 "difftap.11"
 rp::defrule nwell.width        840 "nwell.1"
 rp::defrule nwell.space       1270 "nwell.2a"
+
+# latch-up, from the centre of a tap contact
+rp::defrule ptap.ndiff.reach 15000 "LU.2"
+rp::defrule ntap.pdiff.reach 15000 "LU.3"
 
 # poly
 rp::defrule poly.width         150 "poly.1a"
@@ -67,7 +73,6 @@ rp::defrule m1.space           140 "m1.2"
 rp::defrule m1.mcon.encl        30 "m1.4"
 rp::defrule m1.mcon.encl1       60 "m1.5"
 rp::defrule m1.area          83000 "m1.6"
-rp::defrule m1.wide           3000 "m1.3b"
 
 # via and met2
 rp::defrule via.size           150 "via.1a"
@@ -79,6 +84,8 @@ rp::defrule m2.space           140 "m2.2"
 rp::defrule m2.via.encl         55 "m2.4"
 rp::defrule m2.via.encl1        85 "m2.5"
 rp::defrule m2.area          67600 "m2.6"
+rp::defrule m2.wide           3000 "m2.3b"
+rp::defrule m2.space.wide      280 "m2.3b"
 
 # via2 and met3
 rp::defrule via2.size          200 "via2.1a"
@@ -116,4 +123,13 @@ proc rp::r {name} {
         error "rp: no rule named $name in tech.tcl"
     }
     return $rule($name)
+}
+
+# rp::ruleName name: the design rule manual's name of a rule value
+proc rp::ruleName {name} {
+    variable ruleSource
+    if {![info exists ruleSource($name)]} {
+        error "rp: no rule named $name in tech.tcl"
+    }
+    return $ruleSource($name)
 }

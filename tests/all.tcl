@@ -19,31 +19,73 @@ if {[info commands ::clock] eq ""} {
 package require tcltest
 namespace import ::tcltest::*
 
-set root [pwd]
-set auto_path [linsert $auto_path 0 $root]
-file mkdir [file join $root build tests tcltest]
+# Test files are sourced at global level, so the run's own state lives in
+# a namespace where a file's scratch variables cannot overwrite it.
+namespace eval ::suite {
+    variable root [pwd]
 
-# case results, from tcltest's own counters around each case
-set results [dict create]
-proc caseEnter {command op} {
-    set ::before [list $::tcltest::numTests(Passed) $::tcltest::numTests(Failed) \
+    # Every test file.  A file missing here, or one in tests/ that is not
+    # listed, fails the run rather than being passed over.
+    variable files {
+        harness.test
+        options.test
+        netlist.test
+        geometry.test
+        switch_array.test
+        corners.test
+        device_screen.test
+    }
+
+    variable results    [dict create]
+    variable duplicates {}
+    variable fileErrors {}
+    variable cases      0
+    variable before     {}
+}
+set auto_path [linsert $auto_path 0 $::suite::root]
+file mkdir [file join $::suite::root build tests tcltest]
+
+# ---------------------------------------------------------------------------
+# Case results, from tcltest's own counters around each case
+# ---------------------------------------------------------------------------
+
+proc ::suite::caseEnter {command op} {
+    variable results
+    variable duplicates
+    variable cases
+    variable before
+    set name [lindex $command 1]
+    if {[dict exists $results $name]} {
+        lappend duplicates $name
+    }
+    incr cases
+    set before [list $::tcltest::numTests(Passed) $::tcltest::numTests(Failed) \
         $::tcltest::numTests(Skipped)]
 }
-proc caseLeave {command code result op} {
-    lassign $::before passed failed skipped
+
+proc ::suite::caseLeave {command code result op} {
+    variable results
+    variable before
+    lassign $before passed failed skipped
     set name [lindex $command 1]
     if {$::tcltest::numTests(Failed) > $failed} {
-        dict set ::results $name failed
+        set state failed
     } elseif {$::tcltest::numTests(Passed) > $passed} {
-        dict set ::results $name passed
+        set state passed
     } elseif {$::tcltest::numTests(Skipped) > $skipped} {
-        dict set ::results $name skipped
+        set state skipped
+    } else {
+        set state "not run"
+    }
+    # a repeated name keeps its worst result
+    if {![dict exists $results $name] || $state ne "passed"} {
+        dict set results $name $state
     }
 }
-trace add execution ::tcltest::test enter caseEnter
-trace add execution ::tcltest::test leave caseLeave
+trace add execution ::tcltest::test enter ::suite::caseEnter
+trace add execution ::tcltest::test leave ::suite::caseLeave
 
-proc listedMisses {file} {
+proc ::suite::listedMisses {file} {
     set misses {}
     set in [open $file]
     foreach line [split [read $in] \n] {
@@ -55,57 +97,129 @@ proc listedMisses {file} {
     return $misses
 }
 
-configure -testdir [file join $root tests] -singleproc 1 \
-    -tmpdir [file join $root build tests tcltest] -verbose {body error}
-# RP_TESTS picks test files while working, e.g. RP_TESTS=geometry.test
-if {[info exists env(RP_TESTS)]} {
-    configure -file $env(RP_TESTS)
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
+
+configure -testdir [file join $::suite::root tests] \
+    -tmpdir [file join $::suite::root build tests tcltest] -verbose {body error}
+
+namespace eval ::suite {
+    set onDisk [lmap file [glob -nocomplain -directory [file join $root tests] *.test] {
+        file tail $file
+    }]
+    foreach file [lsort $onDisk] {
+        if {$file ni $files} {
+            lappend fileErrors "$file: in tests/ but not in the suite list of tests/all.tcl"
+        }
+    }
+    foreach file $files {
+        if {$file ni $onDisk} {
+            lappend fileErrors "$file: listed in tests/all.tcl but missing"
+        }
+    }
+
+    # RP_TESTS picks test files while working, e.g. RP_TESTS=geometry.test
+    set chosen $files
+    if {[info exists ::env(RP_TESTS)]} {
+        set chosen {}
+        foreach file $::env(RP_TESTS) {
+            if {$file ni $files} {
+                lappend fileErrors "RP_TESTS names $file, which is not in the suite"
+            }
+            lappend chosen $file
+        }
+    }
 }
-runAllTests
+
+# Each file is sourced here, not by runAllTests, so that an error that
+# stops a file is counted as a failure of that file.
+set ::tcltest::testSingleFile false
+foreach ::suite::file $::suite::chosen {
+    namespace eval ::suite {
+        set path [file join $root tests $file]
+        if {![file isfile $path]} {
+            continue
+        }
+        puts $file
+        incr ::tcltest::numTestFiles
+        set counted $cases
+    }
+    if {[catch {uplevel #0 [list source $::suite::path]} ::suite::message]} {
+        namespace eval ::suite {
+            puts "Test file error: $file: $message"
+            lappend fileErrors "$file: stopped with an error: $message"
+        }
+    } elseif {$::suite::cases == $::suite::counted} {
+        lappend ::suite::fileErrors "$::suite::file: ran no test case"
+    }
+}
+cleanupTests 1
 
 # ---------------------------------------------------------------------------
 # Verdict
 # ---------------------------------------------------------------------------
 
-set passed 0
-set failed {}
-set skipped {}
-dict for {name state} $results {
-    switch -- $state {
-        passed  { incr passed }
-        failed  { lappend failed $name }
-        skipped { lappend skipped $name }
+namespace eval ::suite {
+    set passed 0
+    set failed {}
+    set skipped {}
+    set unrun {}
+    dict for {name state} $results {
+        switch -- $state {
+            passed  { incr passed }
+            failed  { lappend failed $name }
+            skipped { lappend skipped $name }
+            default { lappend unrun $name }
+        }
     }
-}
-set misses [listedMisses [file join $root signoff pending]]
-set status 0
-foreach name $failed {
-    if {$name in $misses} {
-        puts "listed miss: $name (tests:miss:$name in signoff/pending)"
-    } else {
-        puts "FAILED: $name"
+    set misses [listedMisses [file join $root signoff pending]]
+    set status 0
+    foreach name $failed {
+        if {$name in $misses} {
+            puts "listed miss: $name (tests:miss:$name in signoff/pending)"
+        } else {
+            puts "FAILED: $name"
+            set status 1
+        }
+    }
+    foreach name $misses {
+        if {[dict exists $results $name] && [dict get $results $name] eq "passed"} {
+            puts "listed miss $name passes now: remove its row from signoff/pending"
+            set status 1
+        }
+    }
+    foreach name $skipped {
+        puts "SKIPPED: $name (a skipped case fails the run)"
         set status 1
     }
-}
-foreach name $misses {
-    if {[dict exists $results $name] && [dict get $results $name] eq "passed"} {
-        puts "listed miss $name passes now: remove its row from signoff/pending"
+    foreach name $unrun {
+        puts "NOT RUN: $name (tcltest counted it neither passed, failed nor skipped)"
         set status 1
     }
+    set duplicates [lsort -unique $duplicates]
+    foreach name $duplicates {
+        puts "DUPLICATE: $name names more than one case; results are kept by name"
+        set status 1
+    }
+    foreach message $fileErrors {
+        puts "FILE ERROR: $message"
+        set status 1
+    }
+    if {![dict size $results]} {
+        puts "no test case ran"
+        set status 1
+    }
+
+    # file errors, repeated names and unjudged cases count as failures
+    set failures [expr {[llength $failed] + [llength $skipped] + [llength $unrun]
+        + [llength $duplicates] + [llength $fileErrors]}]
+    set out [open [file join $root build tests counts] w]
+    puts $out "$passed $failures"
+    close $out
+    set out [open [file join $root build tests status] w]
+    puts $out $status
+    close $out
+    puts "tcltest: $passed passed, $failures failed"
 }
-foreach name $skipped {
-    puts "SKIPPED: $name (a skipped case fails the run)"
-    set status 1
-}
-if {![dict size $results]} {
-    puts "no test case ran"
-    set status 1
-}
-set out [open [file join $root build tests counts] w]
-puts $out "$passed [llength $failed]"
-close $out
-set out [open [file join $root build tests status] w]
-puts $out $status
-close $out
-puts "tcltest: $passed passed, [llength $failed] failed"
-exit $status
+exit $::suite::status

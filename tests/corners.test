@@ -7,7 +7,8 @@ namespace import ::tcltest::*
 source [file join [pwd] tools corners.tcl]
 
 namespace eval ::cornertest {
-    variable limits [file join signoff rajprim.limits.toml]
+    variable limits  [file join signoff rajprim.corners-release.toml]
+    variable ciLimits [file join signoff rajprim.corners-ci.toml]
 }
 
 # Fixture path, relative as messages give it
@@ -29,7 +30,7 @@ proc ::cornertest::corner {file name} {
 # The specification
 # ---------------------------------------------------------------------------
 
-test corners-spec-count {the specification has seven corners} -body {
+test corners-spec-count {a release is signed off on seven corners} -body {
     llength [rp::spec::corners $::cornertest::limits]
 } -result 7
 
@@ -54,6 +55,21 @@ test corners-spec-keys {each corner holds exactly the six keys} -body {
         lsort [dict keys $corner]
     }]
 } -result {{cap name process res temp vdd}}
+
+test corners-ci-names {CI runs tt and the four extremes} -body {
+    lmap corner [rp::spec::corners $::cornertest::ciLimits] {dict get $corner name}
+} -result {tt ss_cold ss_hot ff_cold ff_hot}
+
+test corners-ci-subset {each CI corner equals its release corner} -body {
+    lmap corner [rp::spec::corners $::cornertest::ciLimits] {
+        expr {[lsort -stride 2 $corner] eq
+              [::cornertest::corner $::cornertest::limits [dict get $corner name]]}
+    }
+} -result {1 1 1 1 1}
+
+test corners-limits-none {the limits file leaves corners to the corner files} -body {
+    rp::spec::corners [file join signoff rajprim.limits.toml]
+} -returnCodes error -result {signoff/rajprim.limits.toml: no [[corner]] table}
 
 # ---------------------------------------------------------------------------
 # Fixtures

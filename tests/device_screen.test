@@ -8,7 +8,7 @@ source [file join [pwd] tools corners.tcl]
 source [file join [pwd] tools screen.tcl]
 
 namespace eval ::screentest {
-    variable limits [file join signoff rajprim.limits.toml]
+    variable limits [file join signoff rajprim.corners-release.toml]
     variable runs   [file join build tests screen]
     # {ok dict} or {error message}, filled once
     variable sweep  {}
@@ -170,6 +170,21 @@ test screen-self-no-ngspice {no ngspice on PATH is an error, not a pass} -setup 
     set ::env(PATH) $path
 } -returnCodes error -result {rp::screen: ngspice is not on PATH: the screen cannot run}
 
+test screen-self-no-timeout {no timeout on PATH is an error, not an unguarded run} -setup {
+    set path $::env(PATH)
+    set dir [file normalize [file join $runs self notimeout-bin]]
+    file delete -force $dir
+    file mkdir $dir
+    file link -symbolic [file join $dir ngspice] [rp::screen::Program ngspice]
+    set ::env(PATH) $dir
+} -body {
+    rp::screen::run [::screentest::corner tt] \
+        [list [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]] \
+        [file join $runs self notimeout]
+} -cleanup {
+    set ::env(PATH) $path
+} -returnCodes error -result {rp::screen: timeout is not on PATH: the screen cannot run}
+
 test screen-self-option {an unknown option is refused} -body {
     rp::screen::run [::screentest::corner tt] {} build -threads 4
 } -returnCodes error -result {rp::screen::run: unknown option -threads (known: -modcheck, -ngspice, -workers, -lib)}
@@ -203,6 +218,20 @@ test screen-judge-missing {a missing current fails its size} -body {
 test screen-judge-nan {a non-finite current fails} -body {
     rp::screen::judge "screen-init 1\ni(vs1) = nan\n" 0 1
 } -result {{unparsed current line: i(vs1) = nan}}
+
+test screen-judge-zero {a zero current is no solution} -body {
+    rp::screen::judge "screen-init 1\ni(vs1) = 0.000000e+00\n" 0 1
+} -result {{current of device 1 is 0.000000e+00 A, outside 1e-9 to 1.0 A for a device that is on}}
+
+test screen-judge-absurd {a current of 1e30 A is no solution} -body {
+    rp::screen::judge "screen-init 1\ni(vs1) = -1e30\n" 0 1
+} -result {{current of device 1 is -1e30 A, outside 1e-9 to 1.0 A for a device that is on}}
+
+test screen-judge-bounds {just inside and just past each bound, either sign} -body {
+    lmap value {1.01e-9 -1.01e-9 0.99e-9 -0.99 1.01 -1.01} {
+        expr {[rp::screen::judge "screen-init 1\ni(vs1) = $value\n" 0 1] eq "ok"}
+    }
+} -result {1 1 0 1 0 0}
 
 test screen-judge-init {a run without the screen's .spiceinit fails} -body {
     rp::screen::judge "i(vs1) = 1e-3\n" 0 1

@@ -21,6 +21,10 @@ namespace eval rp::screen {
     variable initMark screen-init
     # a hung run fails instead of stalling the suite
     variable limit 300
+    # Every screened device is on, with VGS = VDS = vdd, so a current of
+    # 0 (an open model) or beyond 1 A (a diverged solve) is not a solution.
+    variable currentMin 1e-9
+    variable currentMax 1.0
 }
 
 # ---------------------------------------------------------------------------
@@ -346,6 +350,8 @@ proc rp::screen::deck {corner sizes args} {
 proc rp::screen::judge {log status count} {
     variable failLines
     variable initMark
+    variable currentMin
+    variable currentMax
     set general {}
     if {$status eq "124"} {
         lappend general "ngspice ran past the screen's time limit"
@@ -392,7 +398,13 @@ proc rp::screen::judge {log status count} {
         } elseif {![dict exists $currents $k]} {
             lappend results "no current printed for device $k"
         } else {
-            lappend results ok
+            set current [expr {abs([dict get $currents $k])}]
+            if {$current < $currentMin || $current > $currentMax} {
+                lappend results "current of device $k is [dict get $currents $k] A,\
+                    outside $currentMin to $currentMax A for a device that is on"
+            } else {
+                lappend results ok
+            }
         }
     }
     return $results
@@ -420,10 +432,10 @@ proc rp::screen::Program {name} {
     error "rp::screen: $name is not on PATH: the screen cannot run"
 }
 
-# Starts ngspice -b on a fresh run folder; returns the job
+# Starts ngspice -b on a fresh run folder under its time guard; returns
+# the job
 proc rp::screen::Launch {dir deck modcheck program} {
     global env
-    variable limit
     set dir [file normalize $dir]
     # clears only what was a run folder
     if {[llength [glob -nocomplain -directory $dir *]]
@@ -440,10 +452,7 @@ proc rp::screen::Launch {dir deck modcheck program} {
     Write [file join $dir init .spiceinit] $init
     Write [file join $dir deck.spice] $deck
 
-    set command [list $program -b deck.spice]
-    if {![catch {Program timeout} timeout]} {
-        set command [list $timeout $limit {*}$command]
-    }
+    set command [list {*}$program -b deck.spice]
     set here [pwd]
     set saved [expr {[info exists env(SPICE_USERINIT_DIR)] ? [list $env(SPICE_USERINIT_DIR)] : {}}]
     set env(SPICE_USERINIT_DIR) [file join $dir init]
@@ -519,7 +528,10 @@ proc rp::screen::Pool {tasks workers modcheck program} {
 
 # Runs {corner folder} pairs; a failed shared deck is split size by size
 proc rp::screen::Runs {places sizes o} {
+    variable limit
     set program [Program [dict get $o ngspice]]
+    set guard [Program timeout]
+    set program [list $guard $limit $program]
     set workers [dict get $o workers]
     set modcheck [dict get $o modcheck]
     set lib [dict get $o lib]

@@ -1,0 +1,210 @@
+# ---------------------------------------------------------------------------
+# harness.test: the suite's own count and the tests target
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+namespace eval ::harness {
+    variable top     [pwd]
+    variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    variable base    [file join [pwd] build tests harness]
+    variable suiteSize
+    # cases' scratch, kept out of the global namespace
+    variable root; variable files; variable status; variable lines
+}
+
+# Names of the suite's files, as tests/all.tcl lists them
+proc ::harness::suite {} {
+    variable top
+    set in [open [file join $top tests all.tcl]]
+    set text [read $in]
+    close $in
+    if {![regexp {\n\s*variable files \{([^\}]*)\}} $text -> files]} {
+        error "tests/all.tcl: no suite list"
+    }
+    return [string trim $files]
+}
+
+proc ::harness::write {file text} {
+    file mkdir [file dirname $file]
+    set out [open $file w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# A test file with the given cases: {name passes?} pairs
+proc ::harness::standIn {cases {tail ""}} {
+    set text "package require tcltest\nnamespace import ::tcltest::*\n"
+    foreach {name passes} $cases {
+        append text "test $name {} -body {expr 1} -result $passes\n"
+    }
+    append text $tail
+    append text "cleanupTests\n"
+    return $text
+}
+
+# A copy of the project's all.tcl beside stand-in test files.  Every
+# listed file passes one case unless `files` gives its text; a text of
+# "" leaves the file out.
+proc ::harness::root {name files {pending ""}} {
+    variable top
+    variable base
+    set root [file join $base $name]
+    file delete -force $root
+    file mkdir [file join $root tests] [file join $root signoff]
+    file copy [file join $top tests all.tcl] [file join $root tests all.tcl]
+    foreach file [suite] {
+        set text [standIn [list [file rootname $file]-ok 1]]
+        if {[dict exists $files $file]} {
+            set text [dict get $files $file]
+        }
+        if {$text ne ""} {
+            write [file join $root tests $file] $text
+        }
+    }
+    dict for {file text} $files {
+        if {$file ni [suite]} {
+            write [file join $root tests $file] $text
+        }
+    }
+    write [file join $root signoff pending] $pending
+    return $root
+}
+
+# Runs a command in DIR without the caller's RP_TESTS; {status lines}
+proc ::harness::run {dir command} {
+    set here [pwd]
+    set saved [array get ::env RP_TESTS]
+    unset -nocomplain ::env(RP_TESTS)
+    cd $dir
+    try {
+        set status 0
+        try {
+            set output [exec {*}$command 2>@1]
+        } trap CHILDSTATUS {output options} {
+            set status [lindex [dict get $options -errorcode] 2]
+        }
+    } finally {
+        cd $here
+        array set ::env $saved
+    }
+    set lines [lmap line [split $output \n] {
+        expr {[regexp {^(FAILED|FILE ERROR|DUPLICATE|NOT RUN|SKIPPED|listed miss|tcltest:|tests:)} $line]
+              ? $line : [continue]}
+    }]
+    return [list $status $lines]
+}
+
+proc ::harness::suiteRun {root} {
+    variable magicrc
+    return [run $root [list magic -dnull -noconsole -rcfile $magicrc tests/all.tcl]]
+}
+
+# ---------------------------------------------------------------------------
+# Counting
+# ---------------------------------------------------------------------------
+
+set ::harness::suiteSize [llength [::harness::suite]]
+
+namespace eval ::harness {
+
+test harness-clean {every listed file passes its case} -body {
+    suiteRun [root clean {}]
+} -result [list 0 [list "tcltest: $::harness::suiteSize passed, 0 failed"]]
+
+test harness-file-error {a file that stops after its cases is a failure} -body {
+    set files [dict create geometry.test [standIn {geometry-ok 1} "error x\n"]]
+    suiteRun [root fileError $files]
+} -result [list 1 [list "FILE ERROR: geometry.test: stopped with an error: x" \
+    "tcltest: $::harness::suiteSize passed, 1 failed"]]
+
+test harness-file-error-early {a file that stops before any case is a failure} -body {
+    set files [dict create options.test "error early\n[standIn {options-ok 1}]"]
+    suiteRun [root fileErrorEarly $files]
+} -result [list 1 [list "FILE ERROR: options.test: stopped with an error: early" \
+    "tcltest: [expr {$::harness::suiteSize - 1}] passed, 1 failed"]]
+
+test harness-no-case {a file that runs no case is a failure} -body {
+    set files [dict create corners.test [standIn {}]]
+    lindex [suiteRun [root noCase $files]] 1 0
+} -result {FILE ERROR: corners.test: ran no test case}
+
+test harness-unlisted {a test file on disk that the list lacks} -body {
+    set files [dict create extra.test [standIn {extra-ok 1}]]
+    suiteRun [root unlisted $files]
+} -result [list 1 [list "FILE ERROR: extra.test: in tests/ but not in the suite list of tests/all.tcl" \
+    "tcltest: $::harness::suiteSize passed, 1 failed"]]
+
+test harness-missing {a listed test file that is missing} -body {
+    set files [dict create netlist.test ""]
+    suiteRun [root missing $files]
+} -result [list 1 [list "FILE ERROR: netlist.test: listed in tests/all.tcl but missing" \
+    "tcltest: [expr {$::harness::suiteSize - 1}] passed, 1 failed"]]
+
+test harness-duplicate {a failing and a passing case of one name} -body {
+    set files [dict create geometry.test [standIn {zz-dup 0 zz-dup 1}]]
+    lindex [suiteRun [root duplicate $files]] 1
+} -result [list {FAILED: zz-dup} {DUPLICATE: zz-dup names more than one case; results are kept by name} \
+    "tcltest: [expr {$::harness::suiteSize - 1}] passed, 2 failed"]
+
+test harness-duplicate-order {the passing case first, then the failing one} -body {
+    set files [dict create geometry.test [standIn {zz-dup 1 zz-dup 0}]]
+    lindex [suiteRun [root duplicateOrder $files]] 1
+} -result [list {FAILED: zz-dup} {DUPLICATE: zz-dup names more than one case; results are kept by name} \
+    "tcltest: [expr {$::harness::suiteSize - 1}] passed, 2 failed"]
+
+test harness-duplicate-files {one name in two files, both passing} -body {
+    set files [dict create geometry.test [standIn {zz-dup 1}] options.test [standIn {zz-dup 1}]]
+    suiteRun [root duplicateFiles $files]
+} -result [list 1 [list {DUPLICATE: zz-dup names more than one case; results are kept by name} \
+    "tcltest: [expr {$::harness::suiteSize - 1}] passed, 1 failed"]]
+
+test harness-listed-miss {a failing case listed in signoff/pending passes the run} -body {
+    set files [dict create geometry.test [standIn {zz-miss 0}]]
+    suiteRun [root listedMiss $files "tests:miss:zz-miss   a known miss\n"]
+} -result [list 0 [list {listed miss: zz-miss (tests:miss:zz-miss in signoff/pending)} \
+    "tcltest: [expr {$::harness::suiteSize - 1}] passed, 1 failed"]]
+
+test harness-listed-miss-passes {a listed case that passes fails the run} -body {
+    suiteRun [root listedPass {} "tests:miss:geometry-ok   no longer a miss\n"]
+} -result [list 1 [list {listed miss geometry-ok passes now: remove its row from signoff/pending} \
+    "tcltest: $::harness::suiteSize passed, 0 failed"]]
+
+# ---------------------------------------------------------------------------
+# The Makefile's tests target
+# ---------------------------------------------------------------------------
+
+# A suite that writes a clean status and then crashes: only Magic's own
+# exit status tells.
+test harness-make-status {make tests fails when Magic exits non-zero} -body {
+    set root [file join $base makeStatus]
+    file delete -force $root
+    file mkdir $root
+    file copy [file join $top Makefile] [file join $root Makefile]
+    write [file join $root tests all.tcl] [join {
+        {file mkdir build/tests}
+        {set out [open build/tests/status w]; puts $out 0; close $out}
+        {set out [open build/tests/counts w]; puts $out "1 0"; close $out}
+        {exit 3}
+    } \n]
+    lassign [run $root {make --no-print-directory tests}] status lines
+    list [expr {$status != 0}] $lines
+} -result {1 {{tests: Magic exited with status 3}}}
+
+test harness-make-clean {make tests passes a suite that passes} -body {
+    set root [file join $base makeClean]
+    file delete -force $root
+    file mkdir $root
+    file copy [file join $top Makefile] [file join $root Makefile]
+    write [file join $root tests all.tcl] [join {
+        {file mkdir build/tests}
+        {set out [open build/tests/status w]; puts $out 0; close $out}
+        {exit 0}
+    } \n]
+    lindex [run $root {make --no-print-directory tests}] 0
+} -result 0
+
+}
+
+cleanupTests

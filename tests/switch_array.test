@@ -1,0 +1,128 @@
+# ---------------------------------------------------------------------------
+# switch_array.test: switch array option limits and DRC across sizes
+# ---------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+package require rajprim
+
+namespace eval ::switchtest {}
+
+# Runs a generator that must fail and returns its message.  A cell left
+# behind is an error of its own.
+proc ::switchtest::refused {cell script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "the generator accepted it"
+    }
+    if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
+        error "cell $cell was left behind: $message"
+    }
+    return $message
+}
+
+# Heights of the two met2 buses and the space between them, in nm
+proc ::switchtest::buses {cell} {
+    set boxes [lsort -integer -index 1 [dict get [rp::geom::boxes $cell] MET2]]
+    if {[llength $boxes] != 2} {
+        error "$cell has [llength $boxes] met2 boxes, not two buses"
+    }
+    lassign $boxes s d
+    list [expr {[lindex $s 3] - [lindex $s 1]}] [expr {[lindex $d 3] - [lindex $d 1]}] \
+        [expr {[lindex $d 1] - [lindex $s 3]}]
+}
+
+# ---------------------------------------------------------------------------
+# Wide fingers
+# ---------------------------------------------------------------------------
+
+test switch-bus-split {buses stay at 3 um until the wide spacing pays} -body {
+    set out {}
+    foreach {cell w} {tsw1 6.145 tsw2 6.15 tsw3 6.285 tsw4 6.29 tsw5 10} {
+        rp::switch_array $cell -w $w -nf 4
+        lappend out $w [::switchtest::buses $cell]
+    }
+    set out
+} -result {6.145 {3000 3000 145} 6.15 {3000 3000 150} 6.285 {3000 3000 285} 6.29 {3005 3005 280} 10 {4860 4860 280}}
+
+test switch-drc-threshold {the first wide finger is clean in Magic's full DRC} -body {
+    rp::switch_array tsw6 -type nfet_01v8 -w 6.15 -l 0.15 -nf 8
+    rp::switch_array tsw7 -type pfet_01v8 -w 6.15 -l 0.15 -nf 8
+    list [rp::geom::drcErrors tsw6] [rp::geom::drcErrors tsw7]
+} -result {{} {}}
+
+test switch-drc-wide {10 um fingers are clean in Magic's full DRC} -body {
+    rp::switch_array tsw8 -type nfet_01v8 -w 10 -l 0.15 -nf 8
+    rp::switch_array tsw9 -type pfet_01v8_lvt -w 10 -l 0.35 -nf 3 -gate top
+    list [rp::geom::drcErrors tsw8] [rp::geom::drcErrors tsw9]
+} -result {{} {}}
+
+test switch-drc-widest {50 um fingers are clean in Magic's full DRC} -body {
+    rp::switch_array tsw10 -type nfet_01v8 -w 50 -l 0.15 -nf 8
+    rp::switch_array tsw11 -type pfet_01v8 -w 50 -l 0.15 -nf 2 -gate bottom
+    list [rp::geom::drcErrors tsw10] [rp::geom::drcErrors tsw11]
+} -result {{} {}}
+
+# ---------------------------------------------------------------------------
+# Narrow fingers
+# ---------------------------------------------------------------------------
+
+test switch-w-under-least {a finger just too narrow for the two met2 buses} -body {
+    ::switchtest::refused tsw12 {rp::switch_array tsw12 -w 0.775}
+} -result {rp::switch_array: -w 0.775 um is below 0.78 um, the least that holds an S and a D bus on met2 (-straps m2)}
+
+test switch-w-kit-legal {a width the kit allows but the buses do not} -body {
+    ::switchtest::refused tsw13 {rp::switch_array tsw13 -w 0.42}
+} -result {rp::switch_array: -w 0.42 um is below 0.78 um, the least that holds an S and a D bus on met2 (-straps m2)}
+
+test switch-drc-least {the least drawn width draws, clean in Magic's full DRC} -body {
+    set ports [dict get [rp::switch_array tsw14 -w 0.78 -nf 8] ports]
+    rp::switch_array tsw15 -type pfet_01v8 -w 0.78 -nf 3 -gate top
+    list $ports [rp::geom::drcErrors tsw14] [rp::geom::drcErrors tsw15]
+} -result {{D G S B} {} {}}
+
+test switch-lone-bar {one short finger gated from one side is clean} -body {
+    rp::switch_array tsw16 -w 1 -l 0.15 -nf 1 -gate bottom
+    rp::switch_array tsw17 -type pfet_01v8 -w 1 -l 0.15 -nf 1 -gate top
+    list [rp::geom::drcErrors tsw16] [rp::geom::drcErrors tsw17]
+} -result {{} {}}
+
+# ---------------------------------------------------------------------------
+# Option limits
+# ---------------------------------------------------------------------------
+
+test switch-w-above {a finger just over 50 um} -body {
+    ::switchtest::refused tsw18 {rp::switch_array tsw18 -w 50.005}
+} -result {rp::switch_array: -w 50.005 um is above the limit of 50 um}
+
+test switch-l-above {a gate just over 20 um long} -body {
+    ::switchtest::refused tsw19 {rp::switch_array tsw19 -l 20.005}
+} -result {rp::switch_array: -l 20.005 um is above the limit of 20 um}
+
+test switch-nf-above {one finger over the limit} -body {
+    ::switchtest::refused tsw20 {rp::switch_array tsw20 -nf 201}
+} -result {rp::switch_array: -nf 201 is above the limit of 200}
+
+test switch-nf-at-limit {200 fingers draw as one device} -body {
+    set devices [dict get [rp::switch_array tsw21 -w 1 -nf 200] devices]
+    list [llength $devices] [dict get [lindex $devices 0] params]
+} -result {1 {L 0.15 W 200 nf 200}}
+
+# ---------------------------------------------------------------------------
+# Latch-up reach of the body ring
+# ---------------------------------------------------------------------------
+
+test switch-latchup-refused {wide fingers in a long row leave the middle out of reach} -body {
+    ::switchtest::refused tsw22 {rp::switch_array tsw22 -w 50 -l 13.7 -nf 2}
+} -result {rp::switch_array: -nf 2 fingers of -w 50 um and -l 13.7 um put the middle of the diffusion 15.005 um from the body ring's contacts, over the kit's 15 um (LU.2)}
+
+test switch-latchup-pfet {the pfet's n-tap ring has the same reach} -body {
+    ::switchtest::refused tsw23 {rp::switch_array tsw23 -type pfet_01v8 -w 50 -nf 66}
+} -result {rp::switch_array: -nf 66 fingers of -w 50 um and -l 0.15 um put the middle of the diffusion 15.215 um from the body ring's contacts, over the kit's 15 um (LU.3)}
+
+test switch-latchup-at-limit {the longest row in reach is clean in Magic's full DRC} -body {
+    rp::switch_array tsw24 -w 50 -l 13.695 -nf 2
+    rp::switch_array tsw25 -type pfet_01v8 -w 50 -nf 64
+    list [rp::geom::drcErrors tsw24] [rp::geom::drcErrors tsw25]
+} -result {{} {}}
+
+cleanupTests

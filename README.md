@@ -9,7 +9,7 @@ is built from these primitives and signed off over corners and mismatch after ex
 
 ## 1. Cells
 
-The following cells are drawn today. The switch arrays pass signoff's DRC, LVS and extraction.
+The following cells are drawn today. The four switch arrays pass signoff's DRC, LVS and extraction.
 The guard rings pass DRC and extraction; signoff's LVS cannot judge a cell without devices, so
 their LVS stands open as a `tool:` row, with the project's own connectivity check in its place.
 The rest of the specification's cells are listed as open in `signoff/pending`.
@@ -19,12 +19,19 @@ The rest of the specification's cells are listed as open in `signoff/pending`.
 | rp_switch_array | rp::switch_array | the mixer's nfet switch, nfet_01v8 W 20 um (8 x 2.5 um), L 0.15 um, gate bars at both ends, p+ tap ring |
 | rp_switch_array_p40 | rp::switch_array | the pfet switch, pfet_01v8 W 40 um (16 x 2.5 um), L 0.15 um, n+ tap ring in its n-well |
 | rp_switch_array_plvt40 | rp::switch_array | the lvt pfet switch, pfet_01v8_lvt W 40 um (16 x 2.5 um), L 0.35 um, for a quad whose pfets conduct at the LO peak |
+| rp_switch_array_w10 | rp::switch_array | a wide-finger nfet switch, nfet_01v8 W 40 um (4 x 10 um), L 0.15 um, whose met2 buses keep the wide-metal spacing |
 | rp_guard_ring | rp::guard_ring | p+ substrate ring round a 20 x 20 um box, a met2 gap for one crossing |
 | rp_guard_ring_gap3 | rp::guard_ring | the same ring with gaps on met2, met3 and met4 |
 
 Ports of the switch array are D and S on met2 buses, G on the met1 gate bar and B on the met1 tap
-ring. The guard ring is closed on tap, li1 and met1 with its contacts all round; its via stack to
-met5 runs all round except at the declared gaps. Its one port, VSS, is labelled on met1 and met5.
+ring. Fingers are drawn from 0.78 um, the least width that holds both met2 buses, to 50 um. A row
+whose diffusion would lie more than 15 um from the body ring's contacts (LU.2, LU.3) is refused.
+
+The guard ring is closed on tap, li1 and met1 with its contacts all round; its via stack to met5
+runs all round except at the declared gaps. It is at least 1.6 um wide (m5.1). A gap is centred
+on its position, so its width must be a multiple of 10 nm. Gaps that would leave a piece of metal
+under its layer's minimum width or area, or a piece that no via joins to the ring, are refused.
+Its one port, VSS, is labelled on met1 and on met5.
 
 ## 2. Use
 
@@ -59,8 +66,10 @@ the reason. Keys of the form `rajprim:CHECK:ITEM` are signoff's items; `views:`,
 `mc:`, `stretch:`, `presim:spec:` and `tests:miss:` rows are the project's own. A reason that
 starts with `tool:` marks an item that signoff itself cannot judge, and names the project's own
 check that stands in. A failing test case listed as `tests:miss:NAME` is reported but does not
-fail `make test`. No release is made while the list holds a row. CI prints the list at the end
-of every run.
+fail `make test`. Every other failure does, and so do a test file that stops with an error or runs
+no case, two cases of one name, and a file that is missing from the list in `tests/all.tcl` or
+from `tests/`; each of these counts as a failure in the last line. No release is made while the
+list holds a row. CI prints the list at the end of every run.
 
 ## 5. Layout of the repository
 
@@ -70,6 +79,6 @@ of every run.
 | layout/ | one script per signed-off cell: its parameters |
 | cells/ | SPICE of every cell; the primitives' files are generated and committed |
 | signoff/ | the signoff configuration, the locked specification and the open items |
-| tests/ | tcltest files, run by `tests/all.tcl` inside Magic |
+| tests/ | tcltest files, run by `tests/all.tcl` inside Magic; a new file must be added to the list in `all.tcl` |
 | tools/ | scripts that `make` runs |
 | doc/, docs/ | the design review table and the studies |
