@@ -332,12 +332,22 @@ proc rp::abandon {cell} {
 }
 
 # Runs a generator body in a new cell; on any error the cell is removed
-# and the error passed on.
+# and the error passed on.  Background DRC is held off while drawing:
+# Magic queues every painted cell for it, and a queued cell that is then
+# deleted stays in the queue and crashes the next DRC run.
 proc rp::generate {who cell body} {
-    begin $who $cell
-    if {[catch {uplevel 1 $body} result options]} {
-        abandon $cell
-        return -options $options $result
+    set background [drc status]
+    drc off
+    try {
+        begin $who $cell
+        if {[catch {uplevel 1 $body} result options]} {
+            abandon $cell
+            return -options $options $result
+        }
+    } finally {
+        if {$background} {
+            drc on
+        }
     }
     return $result
 }
@@ -349,4 +359,35 @@ proc rp::bbox {} {
     set b [magic::box values]
     select clear
     return [lmap v $b {expr {$v * [r grid]}}]
+}
+
+# Joins the cell's devices that share model, pins, length and finger
+# width into one, adding widths and fingers, and numbers them again.
+proc rp::mergeDevices {} {
+    variable record
+    set cell [current]
+    set merged {}
+    foreach device [dict get $record($cell) devices] {
+        set params [dict get $device params]
+        set finger [expr {[dict get $params W] / [dict get $params nf]}]
+        set key [list [dict get $device model] [dict get $device pins] \
+            [dict get $params L] [format %.4f $finger]]
+        if {[dict exists $merged $key]} {
+            set old [dict get $merged $key params]
+            dict set old W [fmt [expr {[dict get $old W] + [dict get $params W]}]]
+            dict set old nf [expr {[dict get $old nf] + [dict get $params nf]}]
+            dict set merged $key params $old
+        } else {
+            dict set merged $key $device
+        }
+    }
+    set devices {}
+    set count 0
+    foreach device [dict values $merged] {
+        regexp {^X([A-Z]+)[0-9]+$} [dict get $device name] -> prefix
+        dict set device name X$prefix[incr count]
+        lappend devices $device
+    }
+    dict set record($cell) devices $devices
+    return $devices
 }

@@ -170,6 +170,7 @@ proc rp::geom::drcErrors {cell} {
         error "rp::geom::drcErrors: no cell $cell is loaded"
     }
     set style [drc list style]
+    set background [drc status]
     load $cell -silent
     drc style drc(full)
     drc on
@@ -186,6 +187,108 @@ proc rp::geom::drcErrors {cell} {
         if {$style ne ""} {
             drc style $style
         }
+        if {!$background} {
+            drc off
+        }
     }
     return $out
+}
+
+# ---------------------------------------------------------------------------
+# Matched devices
+# ---------------------------------------------------------------------------
+
+# Pieces where two box lists overlap
+proc rp::geom::overlap {boxesA boxesB} {
+    set out {}
+    foreach a $boxesA {
+        lassign $a ax0 ay0 ax1 ay1
+        foreach b $boxesB {
+            lassign $b bx0 by0 bx1 by1
+            set x0 [expr {max($ax0, $bx0)}]
+            set y0 [expr {max($ay0, $by0)}]
+            set x1 [expr {min($ax1, $bx1)}]
+            set y1 [expr {min($ay1, $by1)}]
+            if {$x1 > $x0 && $y1 > $y0} {
+                lappend out [list $x0 $y0 $x1 $y1]
+            }
+        }
+    }
+    return $out
+}
+
+# Area of a box that a list of boxes covers; the list must not overlap
+# itself, as a CIF layer does not.
+proc rp::geom::covered {box boxes} {
+    set area 0
+    foreach piece [overlap [list $box] $boxes] {
+        lassign $piece x0 y0 x1 y1
+        incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
+    }
+    return $area
+}
+
+# Transistor gates of a cell's boxes: poly over diffusion
+proc rp::geom::gates {boxes} {
+    foreach layer {POLY DIFF} {
+        if {![dict exists $boxes $layer]} {
+            error "rp::geom::gates: the layout has no $layer"
+        }
+    }
+    return [overlap [dict get $boxes POLY] [dict get $boxes DIFF]]
+}
+
+# Checks a common-centroid layout against the fingers its generator
+# recorded, {key x0 y0 x1 y1} each.  Every recorded finger must be a gate
+# of the layout, every key's centroid must lie on one point within the
+# grid, and every gate drawn, dummies included, must have a gate at its
+# image turned about that point.  Returns the faults found.
+proc rp::geom::symmetry {boxes fingers} {
+    if {![llength $fingers]} {
+        error "rp::geom::symmetry: no fingers recorded"
+    }
+    set gates [gates $boxes]
+    set faults {}
+    set sums [dict create]
+    foreach finger $fingers {
+        if {[llength $finger] != 5} {
+            error "rp::geom::symmetry: finger '$finger' is not {key x0 y0 x1 y1}"
+        }
+        lassign $finger key x0 y0 x1 y1
+        set area [expr {($x1 - $x0) * ($y1 - $y0)}]
+        if {$area <= 0 || [covered [list $x0 $y0 $x1 $y1] $gates] != $area} {
+            lappend faults "finger missing: $key [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]"
+        }
+        # twice the centre, so that sums stay whole
+        if {![dict exists $sums $key]} {
+            dict set sums $key {0 0 0}
+        }
+        lassign [dict get $sums $key] sx sy n
+        dict set sums $key [list [expr {$sx + $x0 + $x1}] [expr {$sy + $y0 + $y1}] [incr n]]
+    }
+
+    set centres {}
+    dict for {key sum} $sums {
+        lassign $sum sx sy n
+        lappend centres $key [expr {double($sx) / $n}] [expr {double($sy) / $n}]
+    }
+    lassign $centres key0 cx cy
+    set grid [rp::r grid]
+    foreach {key x y} [lrange $centres 3 end] {
+        if {abs($x - $cx) > 2 * $grid || abs($y - $cy) > 2 * $grid} {
+            lappend faults [format "centroids differ: %s at %.1f %.1f, %s at %.1f %.1f" \
+                $key0 [expr {$cx / 2}] [expr {$cy / 2}] $key [expr {$x / 2}] [expr {$y / 2}]]
+        }
+    }
+
+    # cx and cy are twice the centre, so a point p turns to cx - p
+    foreach gate $gates {
+        lassign $gate x0 y0 x1 y1
+        set image [list [expr {round($cx - $x1)}] [expr {round($cy - $y1)}] \
+            [expr {round($cx - $x0)}] [expr {round($cy - $y0)}]]
+        if {[covered $image $gates] != ($x1 - $x0) * ($y1 - $y0)} {
+            lappend faults "gate without an image: [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}]"
+        }
+    }
+    return $faults
 }

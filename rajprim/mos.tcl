@@ -35,7 +35,6 @@ proc rp::mosPolarity {type} {
 proc rp::mosPlan {o} {
     set w  [nm [dict get $o w]]
     set l  [nm [dict get $o l]]
-    set nf [dict get $o nf]
     set x  [nm [dict get $o x]]
     set y  [nm [dict get $o y]]
 
@@ -43,23 +42,27 @@ proc rp::mosPlan {o} {
     set end [expr {max([r diff.ext.gate], \
         [r licon.gate.space] + [r licon.size] + [r diff.licon.encl])}]
 
-    # nets of the contact columns, left to right
+    # nets of the contact columns and keys of the gates, left to right
     set nets {}
-    set gates {}
     set kinds {}
+    set gates {}
     if {[dict get $o dummies]} {
-        lappend nets dummy
+        lappend nets [dict get $o dummy]
+        lappend kinds dummy
         lappend gates dummy
     }
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend nets [expr {$i % 2 ? "d" : "s"}]
-        if {$i < $nf} {
-            lappend gates active
-        }
+    foreach column [dict get $o columns] {
+        lassign $column kind net
+        lappend nets $net
+        lappend kinds $kind
+    }
+    foreach key [dict get $o pattern] {
+        lappend gates [list active $key]
     }
     if {[dict get $o dummies]} {
         lappend gates dummy
-        lappend nets dummy
+        lappend nets [dict get $o dummy]
+        lappend kinds dummy
     }
 
     # x of every column
@@ -74,10 +77,11 @@ proc rp::mosPlan {o} {
         } else {
             set c0 [expr {$cursor + [r licon.gate.space]}]
         }
-        lappend columns [list [lindex $nets $i] $c0 [expr {$c0 + [r licon.size]}]]
+        lappend columns [list [lindex $nets $i] [lindex $kinds $i] $c0 [expr {$c0 + [r licon.size]}]]
         set cursor [expr {$cursor + $width}]
         if {$i < $last} {
-            lappend gateBoxes [list [lindex $gates $i] $cursor [expr {$cursor + $l}]]
+            set gate [lindex $gates $i]
+            lappend gateBoxes [list [lindex $gate 0] $cursor [expr {$cursor + $l}] [lindex $gate 1]]
             set cursor [expr {$cursor + $l}]
         }
     }
@@ -87,6 +91,98 @@ proc rp::mosPlan {o} {
     dict set plan w $w
     dict set plan l $l
     return $plan
+}
+
+# ---------------------------------------------------------------------------
+# Fingers of several devices in one row
+# ---------------------------------------------------------------------------
+#
+# Neighbouring fingers share a contact column, so the fingers on either
+# side of a drain column must belong to one device.  Columns alternate S
+# and drain; the row starts on S where the pattern allows, else on a
+# drain.  Returns {kind net} for every column.
+
+proc rp::mosColumns {who pattern drains s} {
+    set nf [llength $pattern]
+    foreach start {s d} {
+        set columns {}
+        set clash ""
+        for {set i 0} {$i <= $nf} {incr i} {
+            set kind [expr {($i % 2 == 0) == ($start eq "s") ? "s" : "d"}]
+            if {$kind eq "s"} {
+                lappend columns [list s $s]
+                continue
+            }
+            set keys {}
+            if {$i > 0} {
+                lappend keys [lindex $pattern [expr {$i - 1}]]
+            }
+            if {$i < $nf} {
+                lappend keys [lindex $pattern $i]
+            }
+            set nets [lsort -unique [lmap key $keys {dict get $drains $key}]]
+            if {[llength $nets] > 1} {
+                set clash "fingers $i and [expr {$i + 1}] share a drain column but\
+                    drain into [join $nets { and }]"
+                break
+            }
+            lappend columns [list d [lindex $nets 0]]
+        }
+        if {$clash eq ""} {
+            return $columns
+        }
+        if {$start eq "s"} {
+            set first $clash
+        }
+    }
+    error "$who: -pattern '$pattern' cannot share diffusion: $first"
+}
+
+# Side of each gate net: one net takes -gate, two take bottom and top in
+# the order the pattern meets them, unless -sides says otherwise.
+proc rp::mosSides {who o} {
+    set nets {}
+    foreach key [dict get $o pattern] {
+        set net [dict get $o gates $key]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set given [dict get $o sides]
+    if {[llength $given] % 2} {
+        error "$who: -sides '$given' is not a list of gate net and side"
+    }
+    dict for {net side} $given {
+        if {$net ni $nets} {
+            error "$who: -sides names $net, which gates no finger"
+        }
+        if {$side ni {bottom top both}} {
+            error "$who: -sides $net '$side' is not one of: bottom, top, both"
+        }
+    }
+    if {[llength $nets] > 2} {
+        error "$who: a row holds at most two gate nets, one on each side, got [join $nets {, }]"
+    }
+    set sides [dict create]
+    if {[llength $nets] == 1} {
+        dict set sides [lindex $nets 0] [dict get $o gate]
+    } else {
+        dict set sides [lindex $nets 0] bottom
+        dict set sides [lindex $nets 1] top
+    }
+    set sides [dict merge $sides $given]
+    if {[llength $nets] == 2} {
+        set taken {}
+        dict for {net side} $sides {
+            foreach part [expr {$side eq "both" ? {bottom top} : $side}] {
+                if {$part in $taken} {
+                    error "$who: gate nets [join $nets { and }] both need the $part side"
+                }
+                lappend taken $part
+            }
+        }
+    }
+    return $sides
 }
 
 # ---------------------------------------------------------------------------
@@ -105,17 +201,24 @@ proc rp::mosSpec {} {
         [list gate    enum bottom    {bottom top both}] \
         [list dummies bool 0] \
         [list straps  enum m1        {m1 m2}] \
+        [list span    enum own       {own row}] \
+        [list bargap  um   0         {0 10 {}}] \
         [list x       um   0         {}] \
         [list y       um   0         {}] \
         [list d       net  D] \
         [list g       net  G] \
         [list s       net  S] \
         [list b       net  B] \
-        [list dummy   net  B]]
+        [list dummy   net  B] \
+        [list pattern any  {}] \
+        [list drains  any  {}] \
+        [list gates   any  {}] \
+        [list sides   any  {}] \
+        [list buses   any  {}]]
 }
 
 # Checks the options of rp::mos; callers use it to validate before they
-# start a cell.
+# start a cell.  Adds the row's columns, gate sides and bus order.
 proc rp::mosCheck {who argv} {
     set o [options $who [mosSpec] $argv]
     lassign [mosType [dict get $o type]] gate diff contact model lminRule
@@ -124,11 +227,67 @@ proc rp::mosCheck {who argv} {
         error "$who: -l [dict get $o l] um is below the kit's minimum of\
             [expr {$lmin / 1000.0}] um for [dict get $o type] ([ruleName $lminRule])"
     }
+
+    # one device unless a pattern of fingers is given
+    set pattern [dict get $o pattern]
+    if {![llength $pattern]} {
+        dict set o pattern [lrepeat [dict get $o nf] main]
+        dict set o drains [dict create main [dict get $o d]]
+        dict set o gates [dict create main [dict get $o g]]
+    } else {
+        if {[llength $pattern] != [dict get $o nf]} {
+            error "$who: -nf [dict get $o nf] does not match the [llength $pattern]\
+                fingers of -pattern '$pattern'"
+        }
+        foreach name {drains gates} {
+            set map [dict get $o $name]
+            if {[llength $map] % 2} {
+                error "$who: -$name '$map' is not a list of key and net"
+            }
+            dict for {key net} $map {
+                checkOption $who "$name $key" net {} $net
+            }
+            foreach key $pattern {
+                if {![dict exists $map $key]} {
+                    error "$who: -$name names no net for '$key' of -pattern"
+                }
+            }
+        }
+    }
+    set asked [nm [dict get $o bargap]]
+    set least [barGap [llength [lsort -unique [lmap key [dict get $o pattern] {dict get $o gates $key}]]]]
+    if {$asked > 0 && $asked < $least} {
+        error "$who: -bargap [dict get $o bargap] um is below the least gate bar gap of\
+            [fmt [expr {$least / 1000.0}]] um"
+    }
+    dict set o columns [mosColumns $who [dict get $o pattern] [dict get $o drains] [dict get $o s]]
+    dict set o sidemap [mosSides $who $o]
+
+    # met2 buses, bottom to top
+    set nets {}
+    foreach column [dict get $o columns] {
+        set net [lindex $column 1]
+        if {$net ni $nets} {
+            lappend nets $net
+        }
+    }
+    set order [dict get $o buses]
+    if {![llength $order]} {
+        set order [concat [dict get $o s] [lsearch -all -inline -not -exact $nets [dict get $o s]]]
+    } elseif {[lsort $order] ne [lsort $nets]} {
+        error "$who: -buses '$order' must name each of [join [lsort $nets] {, }] once"
+    }
+    dict set o buslist $order
     if {[dict get $o straps] eq "m2"} {
-        set need [busRoom]
+        set count [llength $order]
+        set need [busRoom $count]
         if {[nm [dict get $o w]] < $need} {
+            if {$count == 2} {
+                error "$who: -w [dict get $o w] um is below [expr {$need / 1000.0}] um,\
+                    the least that holds an S and a D bus on met2 (-straps m2)"
+            }
             error "$who: -w [dict get $o w] um is below [expr {$need / 1000.0}] um,\
-                the least that holds an S and a D bus on met2 (-straps m2)"
+                the least that holds $count buses on met2 (-straps m2)"
         }
     }
     return $o
@@ -141,17 +300,18 @@ proc rp::strapBus {} {
     return [expr {$size + 2 * $margin}]
 }
 
-# Least finger width that holds an S and a D bus on met2.
-proc rp::busRoom {} {
-    return [expr {2 * [strapBus] + [r m2.space]}]
+# Least finger width that holds a number of buses on met2
+proc rp::busRoom {{count 2}} {
+    return [expr {$count * [strapBus] + ($count - 1) * [r m2.space]}]
 }
 
 # Height of each met2 bus over a finger of width w.  A bus stays at
-# m2.wide until halving at the wide spacing gives more, because a wider
-# bus needs m2.space.wide to the other one.
-proc rp::busHeight {w} {
-    set narrow [expr {min([r m2.wide], ($w - [r m2.space]) / 2)}]
-    set wide [expr {($w - [r m2.space.wide]) / 2}]
+# m2.wide until sharing at the wide spacing gives more, because a wider
+# bus needs m2.space.wide to its neighbour.
+proc rp::busHeight {w {count 2}} {
+    set gaps [expr {$count - 1}]
+    set narrow [expr {min([r m2.wide], ($w - $gaps * [r m2.space]) / $count)}]
+    set wide [expr {($w - $gaps * [r m2.space.wide]) / $count}]
     return [expr {max($narrow, $wide) / [r grid] * [r grid]}]
 }
 
@@ -165,6 +325,20 @@ proc rp::gateGap {} {
     return [snap [expr {max($byLi, $byPc, [r poly.diff.space])}]]
 }
 
+# Gap from the diffusion to a gate bar.  A finger whose poly stops short
+# of a bar of another net needs its end cap and the poly space before it.
+proc rp::barGap {{nets 1}} {
+    set gap [gateGap]
+    if {$nets > 1} {
+        set gap [snap [expr {max($gap, [r poly.endcap] + [r poly.space])}]]
+    }
+    return $gap
+}
+
+proc rp::barHeight {} {
+    return [expr {[r licon.size] + 2 * [r poly.licon.encl1]}]
+}
+
 proc rp::mos {args} {
     set o [mosCheck rp::mos $args]
     current
@@ -173,7 +347,8 @@ proc rp::mos {args} {
     lassign [dict get $plan diff] dx0 dy0 dx1 dy1
     set w [dict get $plan w]
     set l [dict get $plan l]
-    set net [dict create s [dict get $o s] d [dict get $o d] dummy [dict get $o dummy]]
+    set sideMap [dict get $o sidemap]
+    set gateNets [dict keys $sideMap]
 
     # diffusion and contacts
     paint $diffLayer $dx0 $dy0 $dx1 $dy1
@@ -186,42 +361,49 @@ proc rp::mos {args} {
     set stripPast [snap [expr {max([r m1.mcon.encl], ($viaSize - [r licon.size]) / 2.0)}]]
     set strips {}
     foreach column [dict get $plan columns] {
-        lassign $column which c0 c1
+        lassign $column net kind c0 c1
         paint $contactLayer $c0 $cy0 $c1 $cy1
         paint li $c0 [expr {$dy0 - $liPast}] $c1 [expr {$dy1 + $liPast}]
         paint mcon $c0 $cy0 $c1 $cy1
         set m0 [expr {$c0 - $stripPast}]
         set m1 [expr {$c1 + $stripPast}]
         paint m1 $m0 $dy0 $m1 $dy1
-        lappend strips [list [dict get $net $which] $which $m0 $dy0 $m1 $dy1]
+        lappend strips [list $net $kind $m0 $dy0 $m1 $dy1]
     }
 
-    # gates
-    set gap [gateGap]
-    set barH [expr {[r licon.size] + 2 * [r poly.licon.encl1]}]
-    set sides [dict get {bottom {bottom} top {top} both {bottom top}} [dict get $o gate]]
-    set padSide [expr {[dict get $o gate] eq "bottom" ? "top" : "bottom"}]
+    # A finger whose poly stops short of a bar of another net needs its
+    # end cap and the poly space before that bar.
+    set gap [barGap [llength $gateNets]]
+    set asked [nm [dict get $o bargap]]
+    if {$asked > 0} {
+        set gap $asked
+    }
+    set barH [barHeight]
+    set used {}
+    dict for {net side} $sideMap {
+        lappend used {*}[expr {$side eq "both" ? {bottom top} : $side}]
+    }
+    set padSide [expr {"bottom" ni $used ? "bottom" : ("top" ni $used ? "top" : "bottom")}]
     set barY [dict create \
         bottom [list [expr {$dy0 - $gap - $barH}] [expr {$dy0 - $gap}]] \
         top    [list [expr {$dy1 + $gap}] [expr {$dy1 + $gap + $barH}]]]
-    set active [lmap g [dict get $plan gates] {
-        expr {[lindex $g 0] eq "active" ? $g : [continue]}
-    }]
-    set ax0 [lindex $active 0 1]
-    set ax1 [lindex $active end 2]
-    set barMin [expr {[r licon.size] + 2 * [r poly.licon.encl]}]
-    if {$ax1 - $ax0 < $barMin} {
-        set grow [snap [expr {($barMin - ($ax1 - $ax0)) / 2.0}]]
-        set ax0 [expr {$ax0 - $grow}]
-        set ax1 [expr {$ax1 + $grow}]
-    }
 
-    set gateBars {}
+    # gate fingers: each reaches the bars of its own net
+    set fingers {}
+    set dummyGates {}
+    set reachOf [dict create]
     foreach g [dict get $plan gates] {
-        lassign $g kind gx0 gx1
+        lassign $g kind gx0 gx1 key
         set py0 [expr {$dy0 - [r poly.endcap]}]
         set py1 [expr {$dy1 + [r poly.endcap]}]
-        set reach [expr {$kind eq "active" ? $sides : [list $padSide]}]
+        if {$kind eq "active"} {
+            set side [dict get $sideMap [dict get $o gates $key]]
+            set reach [expr {$side eq "both" ? {bottom top} : $side}]
+            lappend fingers [list $key $gx0 $dy0 $gx1 $dy1]
+        } else {
+            set reach [list $padSide]
+            lappend dummyGates [list $gx0 $dy0 $gx1 $dy1]
+        }
         if {"bottom" in $reach} {
             set py0 [lindex [dict get $barY bottom] 0]
         }
@@ -232,69 +414,101 @@ proc rp::mos {args} {
         paint $gateLayer $gx0 $dy0 $gx1 $dy1
     }
 
-    foreach side $sides {
-        lassign [dict get $barY $side] by0 by1
-        paint poly $ax0 $by0 $ax1 $by1
-        paint li $ax0 $by0 $ax1 $by1
-        set px0 [expr {$ax0 + [r poly.licon.encl]}]
-        set px1 [expr {$ax1 - [r poly.licon.encl]}]
-        set py0 [expr {$by0 + [r poly.licon.encl1]}]
-        set py1 [expr {$by1 - [r poly.licon.encl1]}]
-        paint pc $px0 $py0 $px1 $py1
-        paint mcon $px0 $py0 $px1 $py1
-        set bar [list [expr {$px0 - [r m1.mcon.encl1]}] [expr {$py0 - [r m1.mcon.encl]}] \
-                      [expr {$px1 + [r m1.mcon.encl1]}] [expr {$py1 + [r m1.mcon.encl]}]]
-        # Over a single short gate the bar falls under met1's least area, and
-        # nothing joins it when the gate has one side, so it is widened.
-        set bar [widen $bar [r m1.area]]
-        paint m1 {*}$bar
-        lappend gateBars $bar
+    # a bar on each side of each gate net, over that net's fingers only
+    set barMin [expr {[r licon.size] + 2 * [r poly.licon.encl]}]
+    set gateBars {}
+    set barsOf [dict create]
+    set polyX {}
+    foreach side {bottom top} {
+        foreach net $gateNets {
+            set netSide [dict get $sideMap $net]
+            if {$netSide ne $side && $netSide ne "both"} {
+                continue
+            }
+            set xs {}
+            foreach finger $fingers {
+                if {[dict get $o gates [lindex $finger 0]] eq $net} {
+                    lappend xs [lindex $finger 1] [lindex $finger 3]
+                }
+            }
+            set ax0 [tcl::mathfunc::min {*}$xs]
+            set ax1 [tcl::mathfunc::max {*}$xs]
+            if {$ax1 - $ax0 < $barMin} {
+                set grow [snap [expr {($barMin - ($ax1 - $ax0)) / 2.0}]]
+                set ax0 [expr {$ax0 - $grow}]
+                set ax1 [expr {$ax1 + $grow}]
+            }
+            lassign [dict get $barY $side] by0 by1
+            paint poly $ax0 $by0 $ax1 $by1
+            paint li $ax0 $by0 $ax1 $by1
+            set px0 [expr {$ax0 + [r poly.licon.encl]}]
+            set px1 [expr {$ax1 - [r poly.licon.encl]}]
+            set py0 [expr {$by0 + [r poly.licon.encl1]}]
+            set py1 [expr {$by1 - [r poly.licon.encl1]}]
+            paint pc $px0 $py0 $px1 $py1
+            paint mcon $px0 $py0 $px1 $py1
+            set bar [list [expr {$px0 - [r m1.mcon.encl1]}] [expr {$py0 - [r m1.mcon.encl]}] \
+                          [expr {$px1 + [r m1.mcon.encl1]}] [expr {$py1 + [r m1.mcon.encl]}]]
+            # Over a single short gate the bar falls under met1's least area, and
+            # nothing joins it when the gate has one side, so it is widened.
+            set bar [widen $bar [r m1.area]]
+            paint m1 {*}$bar
+            lappend gateBars $bar
+            dict lappend barsOf $net $bar
+            lappend polyX $ax0 $ax1
+        }
     }
 
     # dummy gates: a poly pad that reaches outwards over the end contact,
-    # tied by li to that contact, so gate and outer diffusion are one net
+    # tied by li to that contact, so gate and outer diffusion are one net.
+    # The pad's contact sits over the end column, as far from the gate
+    # bar's contact as the pad allows, to keep the nitride cuts apart.
+    set pads {}
     if {[dict get $o dummies]} {
         lassign [dict get $barY $padSide] by0 by1
-        set padW [expr {[r licon.size] + 2 * [r poly.licon.encl]}]
+        set encl [r poly.licon.encl]
         set columns [dict get $plan columns]
         foreach g [list [lindex [dict get $plan gates] 0] [lindex [dict get $plan gates] end]] \
                 column [list [lindex $columns 0] [lindex $columns end]] \
                 outward {-1 1} {
             lassign $g kind gx0 gx1
-            lassign $column which c0 c1
+            lassign $column net which c0 c1
             if {$outward > 0} {
                 set qx0 $gx0
-                set qx1 [expr {max($gx0 + $padW, $c1)}]
+                set qx1 [expr {$c1 + $encl}]
             } else {
-                set qx0 [expr {min($gx1 - $padW, $c0)}]
+                set qx0 [expr {$c0 - $encl}]
                 set qx1 $gx1
             }
             paint poly $qx0 $by0 $qx1 $by1
-            set pcx0 [expr {$outward > 0 ? $gx0 + [r poly.licon.encl] : $gx1 - $padW + [r poly.licon.encl]}]
-            paint pc $pcx0 [expr {$by0 + [r poly.licon.encl1]}] \
-                [expr {$pcx0 + [r licon.size]}] [expr {$by1 - [r poly.licon.encl1]}]
+            paint pc $c0 [expr {$by0 + [r poly.licon.encl1]}] $c1 [expr {$by1 - [r poly.licon.encl1]}]
             paint li $qx0 $by0 $qx1 $by1
             if {$padSide eq "bottom"} {
                 paint li $c0 $by0 $c1 $dy0
             } else {
                 paint li $c0 $dy1 $c1 $by1
             }
+            lappend pads [list $qx0 $by0 $qx1 $by1]
         }
     }
 
-    # met2 buses: S in the lower half, D in the upper half
+    # met2 buses, bottom to top in the order asked
     set buses {}
     if {[dict get $o straps] eq "m2"} {
-        set half [busHeight $w]
-        set busY [dict create s [list $dy0 [expr {$dy0 + $half}]] \
-                              d [list [expr {$dy1 - $half}] $dy1]]
+        set order [dict get $o buslist]
+        set count [llength $order]
+        set height [busHeight $w $count]
+        set space [expr {$count == 1 ? 0 : ($w - $count * $height) / ($count - 1) / [r grid] * [r grid]}]
         lassign [viaInfo m1] above cut size margin
-        foreach which {s d} {
-            lassign [dict get $busY $which] by0 by1
-            set mine [lmap strip $strips {expr {[lindex $strip 1] eq $which ? $strip : [continue]}}]
-            if {![llength $mine]} {
-                continue
-            }
+        set xs [lmap strip $strips {lindex $strip 2}]
+        set rowX0 [tcl::mathfunc::min {*}$xs]
+        set rowX1 [tcl::mathfunc::max {*}[lmap strip $strips {lindex $strip 4}]]
+        foreach net $order index [lsearch -all $order *] {
+            set by0 [expr {$index == $count - 1 && $count > 1 ? $dy1 - $height : $dy0 + $index * ($height + $space)}]
+            set by1 [expr {$by0 + $height}]
+            set mine [lmap strip $strips {
+                expr {[lindex $strip 0] eq $net && [lindex $strip 1] ne "dummy" ? $strip : [continue]}
+            }]
             set bx0 {}
             set bx1 {}
             foreach strip $mine {
@@ -303,30 +517,39 @@ proc rp::mos {args} {
                 lappend bx0 $sx0
                 lappend bx1 $sx1
             }
-            set bus [list [tcl::mathfunc::min {*}$bx0] $by0 [tcl::mathfunc::max {*}$bx1] $by1]
+            if {[dict get $o span] eq "row"} {
+                set bus [list $rowX0 $by0 $rowX1 $by1]
+            } else {
+                set bus [list [tcl::mathfunc::min {*}$bx0] $by0 [tcl::mathfunc::max {*}$bx1] $by1]
+            }
             paint m2 {*}$bus
-            dict set buses $which $bus
+            dict set buses $net $bus
         }
     }
 
-    # devices as the netlist writes them
+    # devices as the netlist writes them, one for each key of the pattern
     set wUm [expr {$w / 1000.0}]
     set lUm [expr {$l / 1000.0}]
-    set nf [dict get $o nf]
     set b [dict get $o b]
     set prefix [expr {[mosPolarity [dict get $o type]] eq "n" ? "MN" : "MP"}]
-    device $prefix $model [list [dict get $o d] [dict get $o g] [dict get $o s] $b] \
-        [list L $lUm W [fmt [expr {$wUm * $nf}]] nf $nf]
+    set keys [lmap key [dict keys [dict get $o drains]] {
+        expr {$key in [dict get $o pattern] ? $key : [continue]}
+    }]
+    foreach key $keys {
+        set count [llength [lsearch -all -exact [dict get $o pattern] $key]]
+        device $prefix $model [list [dict get $o drains $key] [dict get $o gates $key] \
+            [dict get $o s] $b] [list L [fmt $lUm] W [fmt [expr {$wUm * $count}]] nf $count]
+    }
     if {[dict get $o dummies]} {
         set columns [dict get $plan columns]
         foreach inner [list [lindex $columns 1 0] [lindex $columns end-1 0]] {
-            device ${prefix}D $model [list [dict get $net $inner] [dict get $o dummy] \
-                [dict get $o dummy] $b] [list L $lUm W [fmt $wUm] nf 1]
+            device ${prefix}D $model [list $inner [dict get $o dummy] \
+                [dict get $o dummy] $b] [list L [fmt $lUm] W [fmt $wUm] nf 1]
         }
     }
 
     # extent of everything drawn
-    set xs [list $dx0 $dx1 $ax0 $ax1]
+    set xs [list $dx0 $dx1 {*}$polyX]
     set ys [list $dy0 $dy1]
     foreach s $strips {
         lappend xs [lindex $s 2] [lindex $s 4]
@@ -335,18 +558,17 @@ proc rp::mos {args} {
         lappend xs [lindex $bar 0] [lindex $bar 2]
         lappend ys [lindex $bar 1] [lindex $bar 3]
     }
-    foreach side [concat $sides [expr {[dict get $o dummies] ? $padSide : ""}]] {
+    foreach side [concat $used [expr {[dict get $o dummies] ? $padSide : ""}]] {
         lappend ys {*}[dict get $barY $side]
     }
-    if {[dict get $o dummies]} {
-        set padW [expr {[r licon.size] + 2 * [r poly.licon.encl]}]
-        lappend xs [expr {[lindex [dict get $plan gates] 0 2] - $padW}] \
-            [expr {[lindex [dict get $plan gates] end 1] + $padW}]
+    foreach pad $pads {
+        lappend xs [lindex $pad 0] [lindex $pad 2]
     }
     set extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
                      [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
     return [dict create diff [dict get $plan diff] extent $extent strips $strips \
-        gatebars $gateBars buses $buses model $model]
+        gatebars $gateBars bars $barsOf buses $buses model $model fingers $fingers \
+        dummygates $dummyGates pads $pads]
 }
 
 # Widens a box about its centre until it holds the area given.

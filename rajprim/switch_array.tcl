@@ -71,6 +71,84 @@ proc rp::tapDistance {box inner} {
 }
 
 # ---------------------------------------------------------------------------
+# Body ring round a drawn row
+# ---------------------------------------------------------------------------
+#
+# Places the body tap ring clear of the diffusion and of the poly ends and
+# li that reach past a row on a side without a gate bar, refuses a layout
+# whose diffusion lies beyond latch-up reach of the ring, and adds the
+# n-well of a pfet.  Returns the ring's outer box.
+
+proc rp::bodyRing {who type extent diffs {what ""}} {
+    set polarity [mosPolarity $type]
+    set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
+    set clear [snap [expr {max([r diff.space], [r m1.space], [r li.space] + $liPast, \
+        [r poly.endcap] + [r poly.tap.space])}]]
+    lassign $extent ex0 ey0 ex1 ey1
+    set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
+        [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
+
+    set reach [expr {$polarity eq "n" ? "ptap.ndiff.reach" : "ntap.pdiff.reach"}]
+    set far 0
+    foreach diff $diffs {
+        set far [expr {max($far, [tapDistance $diff $inner])}]
+    }
+    if {$far > [r $reach]} {
+        error "$who: $what put the middle of the diffusion\
+            [fmt [expr {$far / 1000.0}]] um from the body ring's contacts, over the\
+            kit's [fmt [expr {[r $reach] / 1000.0}]] um ([ruleName $reach])"
+    }
+
+    set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] {*}$inner]
+    lassign $ring rx0 ry0 rx1 ry1
+    if {$polarity eq "p"} {
+        set e [r nwell.ntap.encl]
+        paint nwell [expr {$rx0 - $e}] [expr {$ry0 - $e}] [expr {$rx1 + $e}] [expr {$ry1 + $e}]
+    }
+    return $ring
+}
+
+# A row of switch fingers whose gate bars are joined by met1 straps at
+# both sides; the row's extent takes in the straps.
+proc rp::switchRow {mos} {
+    set row [mos {*}$mos]
+    lassign [dict get $row extent] ex0 ey0 ex1 ey1
+    set bars [dict get $row gatebars]
+    if {[llength $bars] == 2} {
+        set strips [dict get $row strips]
+        set sx1 [expr {[lindex $strips 0 2] - [r m1.space]}]
+        set sx0 [expr {$sx1 - 2 * [r m1.width]}]
+        set tx0 [expr {[lindex $strips end 4] + [r m1.space]}]
+        set tx1 [expr {$tx0 + 2 * [r m1.width]}]
+        lassign [lindex $bars 0] bx0 by0 bx1 by1
+        lassign [lindex $bars 1] ux0 uy0 ux1 uy1
+        paint m1 $sx0 $by0 $tx1 $by1
+        paint m1 $sx0 $uy0 $tx1 $uy1
+        paint m1 $sx0 $by0 $sx1 $uy1
+        paint m1 $tx0 $by0 $tx1 $uy1
+        set ex0 [expr {min($ex0, $sx0)}]
+        set ex1 [expr {max($ex1, $tx1)}]
+    }
+    dict set row extent [list $ex0 $ey0 $ex1 $ey1]
+    return $row
+}
+
+# Ties each dummy pad to the body ring by li run straight out to it, so
+# the dummies are held off by the body.
+proc rp::tieDummies {row ring} {
+    lassign $ring rx0 ry0 rx1 ry1
+    set inner [tapWidth]
+    foreach pad [dict get $row pads] {
+        lassign $pad x0 y0 x1 y1
+        if {$x0 - $rx0 < $rx1 - $x1} {
+            paint li [expr {$rx0 + $inner}] $y0 $x0 $y1
+        } else {
+            paint li $x1 $y0 [expr {$rx1 - $inner}] $y1
+        }
+    }
+}
+
+# ---------------------------------------------------------------------------
 # rp::switch_array
 # ---------------------------------------------------------------------------
 
@@ -97,59 +175,20 @@ proc rp::switch_array {cell args} {
     mosCheck rp::switch_array $mos
 
     generate rp::switch_array $cell {
-        set row [mos {*}$mos]
-        lassign [dict get $row extent] ex0 ey0 ex1 ey1
+        set row [switchRow $mos]
         set bars [dict get $row gatebars]
 
-        # gate bars joined by met1 straps at both sides
-        if {[llength $bars] == 2} {
-            set strips [dict get $row strips]
-            set sx1 [expr {[lindex $strips 0 2] - [r m1.space]}]
-            set sx0 [expr {$sx1 - 2 * [r m1.width]}]
-            set tx0 [expr {[lindex $strips end 4] + [r m1.space]}]
-            set tx1 [expr {$tx0 + 2 * [r m1.width]}]
-            lassign [lindex $bars 0] bx0 by0 bx1 by1
-            lassign [lindex $bars 1] ux0 uy0 ux1 uy1
-            paint m1 $sx0 $by0 $tx1 $by1
-            paint m1 $sx0 $uy0 $tx1 $uy1
-            paint m1 $sx0 $by0 $sx1 $uy1
-            paint m1 $tx0 $by0 $tx1 $uy1
-            set ex0 [expr {min($ex0, $sx0)}]
-            set ex1 [expr {max($ex1, $tx1)}]
-        }
-
-        # body ring clear of the diffusion and of the poly ends and li that
-        # reach past the row on a side without a gate bar
-        set polarity [mosPolarity [dict get $o type]]
-        set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
-        set clear [snap [expr {max([r diff.space], [r m1.space], [r li.space] + $liPast, \
-            [r poly.endcap] + [r poly.tap.space])}]]
-        set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
-            [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
-
-        # a long row of wide fingers leaves its middle beyond latch-up reach
-        set reach [expr {$polarity eq "n" ? "ptap.ndiff.reach" : "ntap.pdiff.reach"}]
-        set far [tapDistance [dict get $row diff] $inner]
-        if {$far > [r $reach]} {
-            error "rp::switch_array: -nf [dict get $o nf] fingers of -w [dict get $o w] um\
-                and -l [dict get $o l] um put the middle of the diffusion\
-                [fmt [expr {$far / 1000.0}]] um from the body ring's contacts, over the\
-                kit's [fmt [expr {[r $reach] / 1000.0}]] um ([ruleName $reach])"
-        }
-
-        set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] {*}$inner]
+        set ring [bodyRing rp::switch_array [dict get $o type] [dict get $row extent] \
+            [list [dict get $row diff]] "-nf [dict get $o nf] fingers of -w [dict get $o w] um\
+            and -l [dict get $o l] um"]
         lassign $ring rx0 ry0 rx1 ry1
-        if {$polarity eq "p"} {
-            set e [r nwell.ntap.encl]
-            paint nwell [expr {$rx0 - $e}] [expr {$ry0 - $e}] [expr {$rx1 + $e}] [expr {$ry1 + $e}]
-        }
 
         # ports
         set buses [dict get $row buses]
-        port D m2 {*}[dict get $buses d]
+        port D m2 {*}[dict get $buses D]
         lassign [lindex $bars 0] bx0 by0 bx1 by1
         port G m1 $bx0 $by0 $bx1 $by1
-        port S m2 {*}[dict get $buses s]
+        port S m2 {*}[dict get $buses S]
         port B m1 $rx0 $ry0 $rx1 [expr {$ry0 + [tapWidth]}]
 
         dict create ports [ports $cell] bbox [bbox] devices [devices $cell]

@@ -34,6 +34,13 @@ rp::defrule nwell.ptap.space   130 "difftap.11"
 rp::defrule nwell.width        840 "nwell.1"
 rp::defrule nwell.space       1270 "nwell.2a"
 
+# deep n-well
+rp::defrule dnwell.width      3000 "dnwell.2"
+rp::defrule dnwell.space      6300 "dnwell.3"
+rp::defrule nwell.dnwell.out   400 "nwell.5"
+rp::defrule nwell.dnwell.in   1030 "nwell.6"
+rp::defrule dnwell.nwell.space 4500 "nwell.7"
+
 # latch-up, from the centre of a tap contact
 rp::defrule ptap.ndiff.reach 15000 "LU.2"
 rp::defrule ntap.pdiff.reach 15000 "LU.3"

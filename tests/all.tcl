@@ -32,6 +32,8 @@ namespace eval ::suite {
         netlist.test
         geometry.test
         switch_array.test
+        matched.test
+        dnw_nfet.test
         corners.test
         device_screen.test
     }

@@ -1,0 +1,91 @@
+# ---------------------------------------------------------------------------
+# ccmirror.tcl: common-centroid current mirror with dummies
+# ---------------------------------------------------------------------------
+
+namespace eval rp {}
+
+# Unit order of the row: the diode's units in the centre and each output's
+# units split evenly to both sides, nearest first, so every device shares
+# the diode's centroid.  An odd unit of the diode sits on the centre.
+proc rp::mirrorOrder {units outputs} {
+    set half {}
+    foreach device [list D0 {*}$outputs] {
+        set count [dict get $units $device]
+        lappend half {*}[lrepeat [expr {$count / 2}] $device]
+    }
+    set centre [expr {[dict get $units D0] % 2 ? {D0} : {}}]
+    return [concat [lreverse $half] $centre $half]
+}
+
+proc rp::ccmirror {cell args} {
+    variable mosTypes
+    set lMin [expr {[r poly.width] / 1000.0}]
+    set wMin [expr {[busRoom 3] / 1000.0}]
+    set spec [list \
+        [list type    enum pfet_01v8 [dict keys $mosTypes]] \
+        [list w       um   2.0       [list $wMin 50 {}]] \
+        [list l       um   1.0       [list $lMin 20 [ruleName poly.width]]] \
+        [list units   int  2         {1 50}] \
+        [list ratio   int  1         {1 16}] \
+        [list outputs enum separate  {separate joined}] \
+        [list dummies bool 1]]
+    set o [options rp::ccmirror $spec $args]
+    set units [dict get $o units]
+    set ratio [dict get $o ratio]
+
+    # units of each device; a unit is two fingers about one drain column
+    set counts [dict create D0 $units]
+    if {[dict get $o outputs] eq "joined"} {
+        set outputs {DOUT}
+        dict set counts DOUT [expr {$units * $ratio}]
+    } else {
+        set outputs {}
+        for {set i 1} {$i <= $ratio} {incr i} {
+            lappend outputs D$i
+            dict set counts D$i $units
+        }
+    }
+    foreach device $outputs {
+        if {[dict get $counts $device] % 2} {
+            error "rp::ccmirror: -units $units gives $device an odd number of units,\
+                which cannot share the diode's centroid; use an even -units"
+        }
+    }
+
+    set pattern {}
+    foreach device [mirrorOrder $counts $outputs] {
+        lappend pattern $device $device
+    }
+    set drains {}
+    set gates {}
+    foreach device [list D0 {*}$outputs] {
+        lappend drains $device $device
+        lappend gates $device G
+    }
+    set mos [list -type [dict get $o type] -w [dict get $o w] -l [dict get $o l] \
+        -nf [llength $pattern] -gate both -dummies [dict get $o dummies] -straps m2 \
+        -span row -s S -b B -dummy B -pattern $pattern -drains $drains -gates $gates \
+        -buses [list S D0 {*}$outputs]]
+    mosCheck rp::ccmirror $mos
+
+    generate rp::ccmirror $cell {
+        set row [switchRow $mos]
+        set ring [bodyRing rp::ccmirror [dict get $o type] [dict get $row extent] \
+            [list [dict get $row diff]] "[llength $pattern] fingers of -w [dict get $o w] um"]
+        lassign $ring rx0 ry0 rx1 ry1
+        tieDummies $row $ring
+
+        # ports
+        set buses [dict get $row buses]
+        foreach device [list D0 {*}$outputs] {
+            port $device m2 {*}[dict get $buses $device]
+        }
+        port G m1 {*}[lindex [dict get $row gatebars] 0]
+        port S m2 {*}[dict get $buses S]
+        port B m1 $rx0 $ry0 $rx1 [expr {$ry0 + [tapWidth]}]
+
+        mergeDevices
+        dict create ports [ports $cell] bbox [bbox] devices [devices $cell] \
+            fingers [dict get $row fingers] dummygates [dict get $row dummygates]
+    }
+}
