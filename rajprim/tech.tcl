@@ -47,6 +47,11 @@ rp::defrule poly.tap.space      55 "poly.5"
 rp::defrule diff.ext.gate      250 "poly.7"
 rp::defrule poly.endcap        130 "poly.8"
 
+# precision poly resistor
+rp::defrule hrpoly.width       350 "P+ poly.1a"
+rp::defrule hrpoly.space       480 "poly.9"
+rp::defrule hrpoly.licon.len  2000 "licon.1c"
+
 # licon
 rp::defrule licon.size         170 "licon.1"
 rp::defrule licon.space        170 "licon.2"
@@ -106,6 +111,10 @@ rp::defrule m4.width           300 "m4.1"
 rp::defrule m4.space           300 "m4.2"
 rp::defrule m4.via3.encl        65 "m4.3"
 rp::defrule m4.area         240000 "m4.4a"
+
+# MIM capacitor
+rp::defrule capm.m3.encl       140 "capm.3"
+rp::defrule capm.via3.encl     140 "capm.4"
 
 # via4 and met5
 rp::defrule via4.size          800 "via4.1"

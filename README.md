@@ -9,9 +9,10 @@ is built from these primitives and signed off over corners and mismatch after ex
 
 ## 1. Cells
 
-The following cells are drawn today. The four switch arrays pass signoff's DRC, LVS and extraction.
-The guard rings pass DRC and extraction; signoff's LVS cannot judge a cell without devices, so
-their LVS stands open as a `tool:` row, with the project's own connectivity check in its place.
+The following cells are drawn today. The four switch arrays and the three passives pass signoff's
+DRC, LVS and extraction. The guard rings pass DRC and extraction; signoff's LVS cannot judge a
+cell without devices, so their LVS stands open as a `tool:` row, with the project's own
+connectivity check in its place.
 The rest of the specification's cells are listed as open in `signoff/pending`.
 
 | cell | generator | what |
@@ -22,6 +23,9 @@ The rest of the specification's cells are listed as open in `signoff/pending`.
 | rp_switch_array_w10 | rp::switch_array | a wide-finger nfet switch, nfet_01v8 W 40 um (4 x 10 um), L 0.15 um, whose met2 buses keep the wide-metal spacing |
 | rp_guard_ring | rp::guard_ring | p+ substrate ring round a 20 x 20 um box, a met2 gap for one crossing |
 | rp_guard_ring_gap3 | rp::guard_ring | the same ring with gaps on met2, met3 and met4 |
+| rp_moscap_10p | rp::moscap | VN decoupling, nfet_01v8 gate capacitance, 5 rows of 10 gates of 8 x 4 um, 10.4 pF at VGS 0.6 V |
+| rp_polyres_20k | rp::polyres | bias resistor, res_high_po 0.69 um wide, 4 segments of 9.5 um in series, 20.0 kohm at tt |
+| rp_mimcap_1p | rp::mimcap | cap_mim_m3_1 of 22.2 x 22.2 um, 1.0 pF |
 
 Ports of the switch array are D and S on met2 buses, G on the met1 gate bar and B on the met1 tap
 ring. Fingers are drawn from 0.78 um, the least width that holds both met2 buses, to 50 um. A row
@@ -32,6 +36,18 @@ runs all round except at the declared gaps. It is at least 1.6 um wide (m5.1). A
 on its position, so its width must be a multiple of 10 nm. Gaps that would leave a piece of metal
 under its layer's minimum width or area, or a piece that no via joins to the ring, are refused.
 Its one port, VSS, is labelled on met1 and on met5.
+
+The MOS capacitor has its gate on TOP (met2 straps at both ends of the rows) and its drain,
+source and body on BOT (the met1 of the p+ tap ladder round and between the rows). Every row has
+a tap rung above and below it, so a finger may be as wide as the latch-up reach allows (LU.2,
+28.49 um for a long row). The poly resistor is drawn as straight segments joined at alternate
+ends on met1, between R1 and R2, inside a p+ tap ring that carries B, the model's body terminal.
+Its width must be one of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and
+each segment is at least 0.51 um long, because Magic extracts the body 0.16 um longer than it is
+drawn and the body must be 0.35 um long. The MIM capacitor has TOP on met4 and BOT on its met3
+plate, and takes the sizes the kit's generator allows (2 to 30 um a side). The values in the table
+come from the kit's models, and `benches/moscap_c.sp` and `benches/polyres_r.sp` compare them with
+a hand calculation.
 
 ## 2. Use
 
@@ -81,4 +97,5 @@ list holds a row. CI prints the list at the end of every run.
 | signoff/ | the signoff configuration, the locked specification and the open items |
 | tests/ | tcltest files, run by `tests/all.tcl` inside Magic; a new file must be added to the list in `all.tcl` |
 | tools/ | scripts that `make` runs |
+| benches/ | small ngspice decks that check the passives' values; run them from that folder |
 | doc/, docs/ | the design review table and the studies |
