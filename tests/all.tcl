@@ -34,6 +34,7 @@ namespace eval ::suite {
         switch_array.test
         matched.test
         dnw_nfet.test
+        passives.test
         corners.test
         device_screen.test
     }
