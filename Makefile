@@ -11,7 +11,8 @@ SIGNOFF  := signoff run signoff/rajprim.toml
 
 # cells drawn by the primitives' generators; their netlists are committed
 PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
-              rp_switch_array_w10 rp_guard_ring rp_guard_ring_gap3
+              rp_switch_array_w10 rp_guard_ring rp_guard_ring_gap3 \
+              rp_shield_route
 
 PACKAGE := $(wildcard rajprim/*.tcl)
 LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)

@@ -85,7 +85,7 @@ carries it.
      - The VN shield check can pass vacuously.
      - high
      - Expectations from the floorplan and route records.
-     - open: checks:layout_rules:rp_rxmix, rajprim:faults:vn_shield_deleted.
+     - rp::geom::shieldHoles fails a route record without segments (shield-check-empty) and names each cut shield or plane at its place (shield-check-side, shield-check-corner, shield-check-below, shield-check-above). The block check and its fault are open (checks:layout_rules:rp_rxmix, rajprim:faults:vn_shield_deleted).
    * - R11
      - The bias current as planned is 47 to 50 uA.
      - high

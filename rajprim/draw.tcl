@@ -319,6 +319,23 @@ proc rp::ports {cell} {
     return [dict get $record($cell) ports]
 }
 
+# Records a shielded route as drawn, for layout checks after drawing.
+proc rp::route {route} {
+    variable record
+    dict lappend record([current]) routes $route
+}
+
+proc rp::routes {cell} {
+    variable record
+    if {![info exists record($cell)]} {
+        error "rp::routes: cell $cell was not drawn by a generator in this session"
+    }
+    if {![dict exists $record($cell) routes]} {
+        return {}
+    }
+    return [dict get $record($cell) routes]
+}
+
 # Drops a cell that failed half-way, so that nothing of it is left.
 proc rp::abandon {cell} {
     variable current

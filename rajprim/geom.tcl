@@ -189,3 +189,136 @@ proc rp::geom::drcErrors {cell} {
     }
     return $out
 }
+
+# ---------------------------------------------------------------------------
+# Shielded routes
+# ---------------------------------------------------------------------------
+#
+# Each recorded segment is read along lines: on its own layer at the
+# centre of both side shields, and on the layers below and above at the
+# centre line and under both shields.  Lines run past bends and capped
+# ends by their offset, so corners and end caps are read as well.  No
+# metal is expected in the gap round another segment or in a declared
+# plane opening.  A stretch without metal is reported at its middle as
+# {side|below|above layer x y} in um.  Routes without a segment fail, so
+# the check never passes on nothing.
+
+namespace eval rp::geom {
+    variable cifLayers {li LI m1 MET1 m2 MET2 m3 MET3 m4 MET4 m5 MET5}
+}
+
+proc rp::geom::shieldHoles {boxes routes} {
+    set found {}
+    set count 0
+    foreach route $routes {
+        set found [concat $found [routeHoles $boxes $route]]
+        incr count [llength [dict get $route segments]]
+    }
+    if {!$count} {
+        return [list {no segments}]
+    }
+    return $found
+}
+
+proc rp::geom::routeHoles {boxes route} {
+    variable cifLayers
+    set metals [dict keys $cifLayers]
+    set h [expr {[dict get $route width] / 2}]
+    set g [dict get $route gap]
+    set r [expr {$h + $g + [dict get $route shield] / 2}]
+    set segments [dict get $route segments]
+    set last [expr {[llength $segments] - 1}]
+    lassign [dict get $route ends] firstEnd lastEnd
+
+    # gap round every segment, as drawn
+    set keepOut {}
+    foreach segment $segments {
+        lassign $segment layer x0 y0 x1 y1
+        set d [expr {$h + $g}]
+        lappend keepOut [list [expr {min($x0, $x1) - $d}] [expr {min($y0, $y1) - $d}] \
+            [expr {max($x0, $x1) + $d}] [expr {max($y0, $y1) + $d}]]
+    }
+
+    set found {}
+    set i 0
+    foreach segment $segments {
+        lassign $segment layer x0 y0 x1 y1
+        set index [lsearch -exact $metals $layer]
+        set below [lindex $metals [expr {$index - 1}]]
+        set above [lindex $metals [expr {$index + 1}]]
+        if {$y0 == $y1} {
+            set axis x
+            set c $y0
+            set u0 $x0
+            set u1 $x1
+        } else {
+            set axis y
+            set c $x0
+            set u0 $y0
+            set u1 $y1
+        }
+
+        # an open end stops flush, every other end is read past by r
+        set e0 [expr {$i == 0 && $firstEnd eq $layer ? 0 : $r}]
+        set e1 [expr {$i == $last && $lastEnd eq $layer ? 0 : $r}]
+        if {$u0 > $u1} {
+            lassign [list $u1 $u0 $e1 $e0] u0 u1 e0 e1
+        }
+        set from [expr {$u0 - $e0}]
+        set to [expr {$u1 + $e1}]
+
+        set lines [list side $layer [expr {$c - $r}] side $layer [expr {$c + $r}]]
+        foreach kind {below above} plane [list $below $above] {
+            foreach at [list $c [expr {$c - $r}] [expr {$c + $r}]] {
+                lappend lines $kind $plane $at
+            }
+        }
+        foreach {kind plane at} $lines {
+            set cif [dict get $cifLayers $plane]
+            set have [expr {[dict exists $boxes $cif] ? [dict get $boxes $cif] : {}}]
+            set holes [uncovered $have $axis $at $from $to]
+            if {$kind eq "side"} {
+                set excused $keepOut
+            } else {
+                set excused {}
+                foreach opening [dict get $route openings] {
+                    if {[lindex $opening 0] eq $plane} {
+                        lappend excused [lrange $opening 1 end]
+                    }
+                }
+            }
+            foreach hole [excuse $holes $excused $axis $at] {
+                lassign $hole a b
+                set mid [expr {($a + $b) / 2.0}]
+                set point [expr {$axis eq "x" ? [list $mid $at] : [list $at $mid]}]
+                lappend found [list $kind $plane {*}[lmap v $point {rp::fmt [expr {$v / 1000.0}]}]]
+            }
+        }
+        incr i
+    }
+    return $found
+}
+
+# Holes less the parts that lie strictly inside an excused box
+proc rp::geom::excuse {holes boxes axis at} {
+    foreach b $boxes {
+        lassign $b x0 y0 x1 y1
+        if {$axis eq "x"} {
+            if {!($y0 < $at && $at < $y1)} {
+                continue
+            }
+            set a0 $x0
+            set a1 $x1
+        } else {
+            if {!($x0 < $at && $at < $x1)} {
+                continue
+            }
+            set a0 $y0
+            set a1 $y1
+        }
+        set holes [rp::spanMinus $holes $a0 $a1]
+    }
+    return [lmap hole $holes {
+        expr {[lindex $hole 1] > [lindex $hole 0] ? $hole : [continue]}
+    }]
+}

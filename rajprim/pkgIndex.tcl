@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 package ifneeded rajprim 0.1 [list apply {{dir} {
-    foreach file {tech draw mos netlist geom switch_array guard_ring} {
+    foreach file {tech draw mos netlist geom switch_array guard_ring shield_route} {
         source [file join $dir $file.tcl]
     }
     package provide rajprim 0.1

@@ -73,6 +73,7 @@ rp::defrule m1.space           140 "m1.2"
 rp::defrule m1.mcon.encl        30 "m1.4"
 rp::defrule m1.mcon.encl1       60 "m1.5"
 rp::defrule m1.area          83000 "m1.6"
+rp::defrule m1.space.wide      280 "m1.3b"
 
 # via and met2
 rp::defrule via.size           150 "via.1a"
@@ -96,6 +97,7 @@ rp::defrule m3.width           300 "m3.1"
 rp::defrule m3.space           300 "m3.2"
 rp::defrule m3.via2.encl        65 "m3.4"
 rp::defrule m3.area         240000 "m3.6"
+rp::defrule m3.space.wide      400 "m3.3d"
 
 # via3 and met4
 rp::defrule via3.size          200 "via3.1"

@@ -32,6 +32,7 @@ namespace eval ::suite {
         netlist.test
         geometry.test
         switch_array.test
+        shield_route.test
         corners.test
         device_screen.test
     }

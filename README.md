@@ -10,9 +10,9 @@ is built from these primitives and signed off over corners and mismatch after ex
 ## 1. Cells
 
 The following cells are drawn today. The four switch arrays pass signoff's DRC, LVS and extraction.
-The guard rings pass DRC and extraction; signoff's LVS cannot judge a cell without devices, so
-their LVS stands open as a `tool:` row, with the project's own connectivity check in its place.
-The rest of the specification's cells are listed as open in `signoff/pending`.
+The guard rings and the shielded route pass DRC and extraction; signoff's LVS cannot judge a cell
+without devices, so their LVS stands open as a `tool:` row, with the project's own connectivity
+check in its place. The rest of the specification's cells are listed as open in `signoff/pending`.
 
 | cell | generator | what |
 |---|---|---|
@@ -22,6 +22,7 @@ The rest of the specification's cells are listed as open in `signoff/pending`.
 | rp_switch_array_w10 | rp::switch_array | a wide-finger nfet switch, nfet_01v8 W 40 um (4 x 10 um), L 0.15 um, whose met2 buses keep the wide-metal spacing |
 | rp_guard_ring | rp::guard_ring | p+ substrate ring round a 20 x 20 um box, a met2 gap for one crossing |
 | rp_guard_ring_gap3 | rp::guard_ring | the same ring with gaps on met2, met3 and met4 |
+| rp_shield_route | rp::shield_route | VN on met2, 0.5 um wide, 40 um then 20 um, shielded by VSS on met1, met2 and met3, ending on met1 and met4 |
 
 Ports of the switch array are D and S on met2 buses, G on the met1 gate bar and B on the met1 tap
 ring. Fingers are drawn from 0.78 um, the least width that holds both met2 buses, to 50 um. A row
@@ -33,6 +34,30 @@ on its position, so its width must be a multiple of 10 nm. Gaps that would leave
 under its layer's minimum width or area, or a piece that no via joins to the ring, are refused.
 Its one port, VSS, is labelled on met1 and on met5.
 
+The shielded route carries a sensitive net on met2 along a path of horizontal and vertical
+segments. VSS side shields run on met2 at the met2 spacing on both sides (0.28 um once the net or
+a shield is over 3 um wide, m2.3b), with a met1 plane below and a met3 plane above, each as wide
+as the net and both shields. Rows of via1 and via2 along the shields tie them into one VSS net,
+and a p+ tap under the centre line ties VSS to the substrate. At each end a via stack takes the
+net to m1, m3 or m4 through an opening in the plane it crosses, and the shields and planes close
+round it. An end on m2 is left open, with the net, shields and planes stopping flush at the end
+point. The net is centred on the path, so its width must be a multiple of 10 nm. A shield is at
+least 0.37 um wide, which holds a via2 row (via2.1a, via2.5).
+
+Parts of the path that are not joined must keep their shields 0.4 um apart (m3.3d), and the
+path must leave at least one straight run of 0.41 um clear of its bends and ends for the tap and
+the vias. Each segment is recorded as drawn, and `rp::routes CELL` reads the records back after
+drawing. `rp::geom::shieldHoles` compares a cell's mask layers with those records and names every
+place where a shield, the plane below or the plane above is missing. It fails a record without
+segments, so that it cannot pass on nothing.
+
+The route has two ports, both labelled on metal.
+
+| port | layer | what |
+|---|---|---|
+| NET | end layers | the shielded net, labelled at both ends (option -net) |
+| VSS | met1, met3 | shields, planes and substrate tap (option -vss) |
+
 ## 2. Use
 
     make            # every cell's layout, GDS and netlist into build/mag, build/gds, build/spice
@@ -43,6 +68,7 @@ A generator runs inside Magic with the kit's `sky130A.magicrc` (`magic -dnull -n
     package require rajprim
     rp::switch_array my_switch -type nfet_01v8 -w 2.5 -l 0.15 -nf 8 -gate both
     rp::guard_ring my_ring -inner_w 20 -inner_h 20 -gaps {{bottom 10 1.0 m2}}
+    rp::shield_route my_route -path {0 0 40 0 40 20} -width 0.5 -shield 0.5 -ends {m1 m4}
     rp::write my_switch build
 
 An option that is unknown, of the wrong type, off the 5 nm grid or beyond what the kit can make
