@@ -40,7 +40,7 @@ carries it.
      - Rings closed on every layer leave no way in for VN, the gate nets, RF and IF.
      - high
      - Tap, li1 and met1 closed with their cuts; via stack to met5 all round but at declared gaps (side, position, width, layers). A gap narrower than one wire at minimum space is refused, and so are gaps that leave a piece of metal under its layer's minimum width or area, or one that no via joins to the ring.
-     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, geometry-ring-drc, geometry-connected-m5-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. The block-level check of declared crossings is open (checks:layout_rules:rp_rxmix).
+     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, geometry-ring-drc, geometry-connected-m5-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. A net crosses a ring on the layer of its gap through rp::shield_route, whose end stacks reach m1, m3 or m4 through openings in its own planes (shield-drc-shapes, shield-connected-rp_shield_route). The deep-n-well nfet's p-well and n-well tap rings are closed on tap, li1 and met1 (dnw-rings-closed, dnw-ring-cut). The block-level check of declared crossings is open (checks:layout_rules:rp_rxmix).
    * - R2
      - A quarter-size final LO stage cannot fail a mid-level duty.
      - high
@@ -104,8 +104,8 @@ carries it.
    * - R14
      - Per-finger mismatch differs between schematic and extraction.
      - medium
-     - Answered by R3: one overdrive per switch from the mean vth of its fingers.
-     - open with R3.
+     - Answered by R3: one overdrive per switch from the mean vth of its fingers. The generators write each device as one instance with its total W and nf, while extraction gives one instance per finger.
+     - The device screen solves both forms of every size (schematic and per finger) at the seven corners (screen-* cases). rp::pair and rp::ccmirror keep every device's fingers on one centroid with dummies at the row ends (matched-pair-symmetric, matched-mirror-symmetric, matched-pair-dummy-missing). The per-switch reading stays open with R3.
    * - Model trap
      - nfet_01v8_lvt at L 0.15 um, w=4 with nf 2 or 4, reported to stop ngspice at ff 85 C. Not reproduced with ngspice 45: that size solves at all seven corners with and without the model's parameter checks.
      - high

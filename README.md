@@ -9,52 +9,80 @@ is built from these primitives and signed off over corners and mismatch after ex
 
 ## 1. Cells
 
-The following cells are drawn today. The four switch arrays and the three passives pass signoff's
-DRC, LVS and extraction. The guard rings pass DRC and extraction; signoff's LVS cannot judge a
-cell without devices, so their LVS stands open as a `tool:` row, with the project's own
-connectivity check in its place.
-The rest of the specification's cells are listed as open in `signoff/pending`.
+Every primitive below is a signed-off cell: it passes signoff's DRC (the kit's KLayout deck and
+Magic's full rules), LVS and extraction, except that signoff's LVS cannot judge a cell without
+devices. The LVS of the guard rings and of the shielded route therefore stands open as a `tool:`
+row in `signoff/pending`, with the project's own connectivity case in its place. The rest of the
+specification's cells are listed as open there too.
 
-The following cells are drawn today. The four switch arrays pass signoff's DRC, LVS and extraction.
-The guard rings and the shielded route pass DRC and extraction; signoff's LVS cannot judge a cell
-without devices, so their LVS stands open as a `tool:` row, with the project's own connectivity
-check in its place. The rest of the specification's cells are listed as open in `signoff/pending`.
+The table gives each cell with signoff's figures from `make test` at commit 55377d8 (area of the
+bounding box in um2, wiring capacitance of the extracted netlist in fF).
 
-| cell | generator | what |
-|---|---|---|
-| rp_switch_array | rp::switch_array | the mixer's nfet switch, nfet_01v8 W 20 um (8 x 2.5 um), L 0.15 um, gate bars at both ends, p+ tap ring |
-| rp_switch_array_p40 | rp::switch_array | the pfet switch, pfet_01v8 W 40 um (16 x 2.5 um), L 0.15 um, n+ tap ring in its n-well |
-| rp_switch_array_plvt40 | rp::switch_array | the lvt pfet switch, pfet_01v8_lvt W 40 um (16 x 2.5 um), L 0.35 um, for a quad whose pfets conduct at the LO peak |
-| rp_switch_array_w10 | rp::switch_array | a wide-finger nfet switch, nfet_01v8 W 40 um (4 x 10 um), L 0.15 um, whose met2 buses keep the wide-metal spacing |
-| rp_guard_ring | rp::guard_ring | p+ substrate ring round a 20 x 20 um box, a met2 gap for one crossing |
-| rp_guard_ring_gap3 | rp::guard_ring | the same ring with gaps on met2, met3 and met4 |
-| rp_moscap_10p | rp::moscap | VN decoupling, nfet_01v8 gate capacitance, 5 rows of 10 gates of 8 x 4 um, 10.4 pF at VGS 0.6 V |
-| rp_polyres_20k | rp::polyres | bias resistor, res_high_po 0.69 um wide, 4 segments of 9.5 um in series, 20.0 kohm at tt |
-| rp_mimcap_1p | rp::mimcap | cap_mim_m3_1 of 22.2 x 22.2 um, 1.0 pF |
+| cell | generator | what | area | wiring |
+|---|---|---|---|---|
+| rp_switch_array | rp::switch_array | the mixer's nfet switch, nfet_01v8 W 20 um (8 x 2.5 um), L 0.15 um, gate bars at both ends, p+ tap ring | 31.7 | 10.6 |
+| rp_switch_array_p40 | rp::switch_array | the pfet switch, pfet_01v8 W 40 um (16 x 2.5 um), L 0.15 um, n+ tap ring in its n-well | 51.0 | 27.6 |
+| rp_switch_array_plvt40 | rp::switch_array | the lvt pfet switch, pfet_01v8_lvt W 40 um (16 x 2.5 um), L 0.35 um | 67.9 | 32.3 |
+| rp_switch_array_w10 | rp::switch_array | a wide-finger nfet switch, nfet_01v8 W 40 um (4 x 10 um), L 0.15 um | 56.0 | 18.3 |
+| rp_dnw_nfet | rp::dnw_nfet | the quad's nfet switch, nfet_01v8 W 10 um (4 x 2.5 um), L 0.15 um, in an isolated p-well | 58.5 | 20.5 |
+| rp_dnw_nfet_w20 | rp::dnw_nfet | the same in W 20 um (8 x 2.5 um) | 72.3 | 28.3 |
+| rp_pair | rp::pair | the bias generator's matched pair, nfet_01v8_lvt W 4 um (2 x 2 um) each, L 0.5 um, ABBA | 32.5 | 7.0 |
+| rp_pair_p | rp::pair | a pfet_01v8_lvt pair, W 4 um (2 x 2 um) each, L 0.35 um, ABBA | 29.2 | 11.3 |
+| rp_pair_cc2 | rp::pair | a two-row common-centroid nfet_01v8_lvt pair, W 8 um (4 x 2 um) each, L 0.5 um | 58.9 | 18.8 |
+| rp_ccmirror | rp::ccmirror | a 1:1 pfet_01v8 mirror, W 8 um (4 x 2 um) each, L 1 um | 74.4 | 31.6 |
+| rp_ccmirror_1to4 | rp::ccmirror | a 1:4 pfet_01v8 mirror with one output of W 32 um, L 1 um | 147.5 | 65.6 |
+| rp_guard_ring | rp::guard_ring | p+ substrate ring round a 20 x 20 um box, a met2 gap for one crossing | 559.3 | 0.0 |
+| rp_guard_ring_gap3 | rp::guard_ring | the same ring with gaps on met2, met3 and met4 | 559.3 | 0.0 |
+| rp_shield_route | rp::shield_route | VN on met2, 0.5 um wide, 40 um then 20 um, shielded by VSS on met1, met2 and met3, ending on met1 and met4 | 913.8 | 23.6 |
+| rp_moscap_10p | rp::moscap | VN decoupling, nfet_01v8 gate capacitance, 5 rows of 10 gates of 8 x 4 um, 10.4 pF at VGS 0.6 V | 2159.3 | 162.8 |
+| rp_polyres_20k | rp::polyres | bias resistor, res_high_po 0.69 um wide, 4 segments of 9.5 um in series, 20.0 kohm at tt | 97.7 | 4.3 |
+| rp_mimcap_1p | rp::mimcap | cap_mim_m3_1 of 22.2 x 22.2 um, 1.0 pF | 505.4 | 55.4 |
 
-| rp_shield_route | rp::shield_route | VN on met2, 0.5 um wide, 40 um then 20 um, shielded by VSS on met1, met2 and met3, ending on met1 and met4 |
+The ports of each kind of cell are listed below. Ports named D or S lie on met2 buses over the
+fingers, gates on the met1 gate bars and bodies on the met1 of the tap rings.
 
-Ports of the switch array are D and S on met2 buses, G on the met1 gate bar and B on the met1 tap
-ring. Fingers are drawn from 0.78 um, the least width that holds both met2 buses, to 50 um. A row
-whose diffusion would lie more than 15 um from the body ring's contacts (LU.2, LU.3) is refused.
+| generator | ports |
+|---|---|
+| rp::switch_array | D, G, S, B |
+| rp::dnw_nfet | D, G, S, PW (the isolated p-well and the nfet's body), NW (the deep n-well and its n-well ring) |
+| rp::pair | DA, DB, GA, GB (or G for a shared gate), S, B |
+| rp::ccmirror | D0 (the diode's drain), D1 to DN (or DOUT for one joined output), G, S, B |
+| rp::guard_ring | VSS, on met1 and met5 |
+| rp::shield_route | NET at both ends on the end layers, VSS on met1 and met3 |
+| rp::moscap | TOP (gate, met2), BOT (drain, source and substrate, met1) |
+| rp::polyres | R1, R2, B (the model's body terminal, on the p+ tap ring) |
+| rp::mimcap | TOP (met4), BOT (the met3 plate) |
 
-The guard ring is closed on tap, li1 and met1 with its contacts all round; its via stack to met5
-runs all round except at the declared gaps. It is at least 1.6 um wide (m5.1). A gap is centred
-on its position, so its width must be a multiple of 10 nm. Gaps that would leave a piece of metal
-under its layer's minimum width or area, or a piece that no via joins to the ring, are refused.
-Its one port, VSS, is labelled on met1 and on met5.
+### 1.1 Transistors
 
-The MOS capacitor has its gate on TOP (met2 straps at both ends of the rows) and its drain,
-source and body on BOT (the met1 of the p+ tap ladder round and between the rows). Every row has
-a tap rung above and below it, so a finger may be as wide as the latch-up reach allows (LU.2,
-28.49 um for a long row). The poly resistor is drawn as straight segments joined at alternate
-ends on met1, between R1 and R2, inside a p+ tap ring that carries B, the model's body terminal.
-Its width must be one of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and
-each segment is at least 0.51 um long, because Magic extracts the body 0.16 um longer than it is
-drawn and the body must be 0.35 um long. The MIM capacitor has TOP on met4 and BOT on its met3
-plate, and takes the sizes the kit's generator allows (2 to 30 um a side). The values in the table
-come from the kit's models, and `benches/moscap_c.sp` and `benches/polyres_r.sp` compare them with
-a hand calculation.
+Every transistor is drawn by `rp::mos`, a row of fingers with shared diffusion and a body tap
+ring round the cell. Switch fingers are drawn from 0.78 um, the least width that holds both met2
+buses, to 50 um. A row whose diffusion would lie more than 15 um from the ring's contacts (LU.2,
+LU.3) is refused.
+
+A row may hold fingers of several devices that share S. Neighbouring fingers share a contact
+column, so the two fingers about a drain column must belong to one device, and a row holds at
+most two gate nets, one bar on each side. The matched pair interdigitates its devices as ABBA,
+or with four or more fingers a device as ABBA of two-finger units, whose row ends on S and gives
+both drains the same diffusion. In the ABBA row of two fingers a device, the end columns and the
+dummies belong to A, so DA carries more junction capacitance than DB. The two-row pair (ABBA over
+BAAB) balances them, and its DA, S and DB buses meet on met3 straps. The mirror places the diode's
+units in the centre and splits each output's units evenly to both sides, so each output needs an
+even number of units. Every met2 bus of a pair or mirror spans the whole row, so each drain sees
+the same wire. Dummies at both row ends are tied to the body ring, and the written netlist merges
+each device's fingers into one instance with its total W and nf.
+
+The deep-n-well nfet sits in a p-well closed by a p+ tap ring (PW). An n-well ring with its own
+n+ tap ring (NW) lies over the deep n-well's edge, reaching 1.03 um inside it and 0.4 um outside
+(nwell.6, nwell.5).
+
+### 1.2 Guard ring and shielded route
+
+The guard ring is closed on tap, li1 and met1 with its contacts all round, and its via stack to
+met5 runs all round except at the declared gaps. It is at least 1.6 um wide (m5.1). A gap is
+centred on its position, so its width must be a multiple of 10 nm. Gaps that would leave a piece
+of metal under its layer's minimum width or area, or a piece that no via joins to the ring, are
+refused.
 
 The shielded route carries a sensitive net on met2 along a path of horizontal and vertical
 segments. VSS side shields run on met2 at the met2 spacing on both sides (0.28 um once the net or
@@ -64,21 +92,33 @@ and a p+ tap under the centre line ties VSS to the substrate. At each end a via 
 net to m1, m3 or m4 through an opening in the plane it crosses, and the shields and planes close
 round it. An end on m2 is left open, with the net, shields and planes stopping flush at the end
 point. The net is centred on the path, so its width must be a multiple of 10 nm. A shield is at
-least 0.37 um wide, which holds a via2 row (via2.1a, via2.5).
+least 0.37 um wide, which holds a via2 row (via2.1a, via2.5). Parts of the path that are not
+joined must keep their shields 0.4 um apart (m3.3d), and the path must leave at least one
+straight run of 0.41 um clear of its bends and ends for the tap and the vias.
 
-Parts of the path that are not joined must keep their shields 0.4 um apart (m3.3d), and the
-path must leave at least one straight run of 0.41 um clear of its bends and ends for the tap and
-the vias. Each segment is recorded as drawn, and `rp::routes CELL` reads the records back after
-drawing. `rp::geom::shieldHoles` compares a cell's mask layers with those records and names every
-place where a shield, the plane below or the plane above is missing. It fails a record without
-segments, so that it cannot pass on nothing.
+Each segment is recorded as drawn, and `rp::routes CELL` reads the records back after drawing.
+`rp::geom::shieldHoles` compares a cell's mask layers with those records and names every place
+where a shield, the plane below or the plane above is missing. It fails a record without
+segments, so that it cannot pass on nothing. In the same way `rp::geom::symmetry` checks a pair
+or mirror against the fingers its generator recorded: every recorded finger must be drawn, every
+device's centroid must lie on one point within 5 nm, and every gate drawn, dummies included, must
+have a gate at its image turned about that point.
 
-The route has two ports, both labelled on metal.
+### 1.3 Passives
 
-| port | layer | what |
-|---|---|---|
-| NET | end layers | the shielded net, labelled at both ends (option -net) |
-| VSS | met1, met3 | shields, planes and substrate tap (option -vss) |
+The MOS capacitor has its gate on TOP (met2 straps at both ends of the rows) and its drain,
+source and body on BOT (the met1 of the p+ tap ladder round and between the rows). Every row has
+a tap rung above and below it, so a finger may be as wide as the latch-up reach allows (LU.2,
+28.49 um for a long row). The poly resistor is drawn as straight segments joined at alternate
+ends on met1, between R1 and R2, inside a p+ tap ring that carries B, the model's body terminal.
+Its width must be one of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and
+each segment is at least 0.51 um long, because Magic extracts the body 0.16 um longer than it is
+drawn and the body must be 0.35 um long. The MIM capacitor has TOP on met4 and BOT on its met3
+plate, and takes the sizes the kit's generator allows (2 to 30 um a side). The values in the
+table come from the kit's models at tt and 27 C, and `benches/moscap_c.sp` and
+`benches/polyres_r.sp` compare them with a hand calculation. Note that the MOS capacitor's
+value falls as VGS approaches threshold: the 50 gates hold 13.3 pF of oxide capacitance, of which
+10.4 pF is seen at 0.6 V.
 
 ## 2. Use
 
@@ -91,6 +131,8 @@ A generator runs inside Magic with the kit's `sky130A.magicrc` (`magic -dnull -n
     rp::switch_array my_switch -type nfet_01v8 -w 2.5 -l 0.15 -nf 8 -gate both
     rp::guard_ring my_ring -inner_w 20 -inner_h 20 -gaps {{bottom 10 1.0 m2}}
     rp::shield_route my_route -path {0 0 40 0 40 20} -width 0.5 -shield 0.5 -ends {m1 m4}
+    rp::pair my_pair -type nfet_01v8_lvt -w 2 -nf 2 -l 0.5 -style abba
+    rp::ccmirror my_mirror -type pfet_01v8 -w 2 -l 1 -units 2 -ratio 4 -outputs joined
     rp::write my_switch build
 
 An option that is unknown, of the wrong type, off the 5 nm grid or beyond what the kit can make
