@@ -414,7 +414,8 @@ proc rp::mos {args} {
         paint $gateLayer $gx0 $dy0 $gx1 $dy1
     }
 
-    # a bar on each side of each gate net, over that net's fingers only
+    # A bar on each side of each gate net.  Where a row has two gate nets,
+    # each bar spans every finger, so both nets see the same bar.
     set barMin [expr {[r licon.size] + 2 * [r poly.licon.encl]}]
     set gateBars {}
     set barsOf [dict create]
@@ -427,7 +428,7 @@ proc rp::mos {args} {
             }
             set xs {}
             foreach finger $fingers {
-                if {[dict get $o gates [lindex $finger 0]] eq $net} {
+                if {[llength $gateNets] > 1 || [dict get $o gates [lindex $finger 0]] eq $net} {
                     lappend xs [lindex $finger 1] [lindex $finger 3]
                 }
             }

@@ -26,9 +26,9 @@ bounding box in um2, wiring capacitance of the extracted netlist in fF).
 | rp_switch_array_w10 | rp::switch_array | a wide-finger nfet switch, nfet_01v8 W 40 um (4 x 10 um), L 0.15 um | 56.0 | 18.3 |
 | rp_dnw_nfet | rp::dnw_nfet | the quad's nfet switch, nfet_01v8 W 10 um (4 x 2.5 um), L 0.15 um, in an isolated p-well | 58.5 | 20.5 |
 | rp_dnw_nfet_w20 | rp::dnw_nfet | the same in W 20 um (8 x 2.5 um) | 72.3 | 28.3 |
-| rp_pair | rp::pair | the bias generator's matched pair, nfet_01v8_lvt W 4 um (2 x 2 um) each, L 0.5 um, ABBA | 32.5 | 7.0 |
-| rp_pair_p | rp::pair | a pfet_01v8_lvt pair, W 4 um (2 x 2 um) each, L 0.35 um, ABBA | 29.2 | 11.3 |
-| rp_pair_cc2 | rp::pair | a two-row common-centroid nfet_01v8_lvt pair, W 8 um (4 x 2 um) each, L 0.5 um | 58.9 | 18.8 |
+| rp_pair | rp::pair | the bias generator's matched pair, nfet_01v8_lvt W 4 um (2 x 2 um) each, L 0.5 um, ABBA | 32.5 | 7.5 |
+| rp_pair_p | rp::pair | a pfet_01v8_lvt pair, W 4 um (2 x 2 um) each, L 0.35 um, ABBA | 29.2 | 11.8 |
+| rp_pair_cc2 | rp::pair | a two-row common-centroid nfet_01v8_lvt pair, W 8 um (4 x 2 um) each, L 0.5 um | 58.9 | 19.2 |
 | rp_ccmirror | rp::ccmirror | a 1:1 pfet_01v8 mirror, W 8 um (4 x 2 um) each, L 1 um | 74.4 | 31.6 |
 | rp_ccmirror_1to4 | rp::ccmirror | a 1:4 pfet_01v8 mirror with one output of W 32 um, L 1 um | 147.5 | 65.6 |
 | rp_guard_ring | rp::guard_ring | p+ substrate ring round a 20 x 20 um box, a met2 gap for one crossing | 559.3 | 0.0 |
@@ -68,8 +68,9 @@ both drains the same diffusion. In the ABBA row of two fingers a device, the end
 dummies belong to A, so DA carries more junction capacitance than DB. The two-row pair (ABBA over
 BAAB) balances them, and its DA, S and DB buses meet on met3 straps. The mirror places the diode's
 units in the centre and splits each output's units evenly to both sides, so each output needs an
-even number of units. Every met2 bus of a pair or mirror spans the whole row, so each drain sees
-the same wire. Dummies at both row ends are tied to the body ring, and the written netlist merges
+even number of units. Every met2 bus of a pair or mirror spans the whole row, and in a row of two gate nets both gate
+bars span every finger, so A and B see the same wires. In the two-row pair GA reaches its second
+bar through met1 straps round both rows, so GA carries more wiring than GB there. Dummies at both row ends are tied to the body ring, and the written netlist merges
 each device's fingers into one instance with its total W and nf.
 
 The deep-n-well nfet sits in a p-well closed by a p+ tap ring (PW). An n-well ring with its own
