@@ -316,4 +316,72 @@ test passives-mimcap-netlist {the plate and its nets as drawn and as Magic extra
         [lindex $found 1] [lindex $found 2] [dict get [lindex $found 3] w] [dict get [lindex $found 3] l]
 } -result {{{{TOP BOT} sky130_fd_pr__cap_mim_m3_1 {w 5 l 7}}} 5000 7000 {TOP BOT} sky130_fd_pr__cap_mim_m3_1 5 7}
 
+# ---------------------------------------------------------------------------
+# Values of the signed-off cells
+# ---------------------------------------------------------------------------
+
+# Values a bench prints as "name = number", each required once
+proc ::passivetest::benchValues {log names} {
+    set values [dict create]
+    set number {[+-]?[0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?}
+    foreach line [split $log \n] {
+        if {[regexp "^\\s*(\\w+)\\s*=\\s*($number)\\s*\$" $line -> name value]
+                && $name in $names} {
+            if {[dict exists $values $name]} {
+                error "the bench printed $name twice"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "the bench printed no $name"
+        }
+    }
+    return $values
+}
+
+# Runs a bench deck from benches/, where its .spiceinit lies
+proc ::passivetest::bench {deck names} {
+    if {[catch {exec sh -c "cd benches && exec timeout 300 ngspice -b $deck" 2>@1} log]} {
+        error "ngspice on $deck failed: [lrange [split $log \n] end-5 end]"
+    }
+    benchValues $log $names
+}
+
+test passives-bench-parse {bench values are read once each} -body {
+    ::passivetest::benchValues "x\nc_sim_pf = 1.043e+01\nc_hand_pf = 13.3\n" {c_sim_pf c_hand_pf}
+} -result {c_sim_pf 1.043e+01 c_hand_pf 13.3}
+
+test passives-bench-missing {a value the bench did not print fails} -body {
+    catch {::passivetest::benchValues "c_sim_pf = 1.0\n" {c_sim_pf c_hand_pf}} message
+    set message
+} -result {the bench printed no c_hand_pf}
+
+test passives-bench-garbled {a garbled value is not read} -body {
+    catch {::passivetest::benchValues "c_sim_pf = 1.0e+\nc_hand_pf = 2\n" {c_sim_pf c_hand_pf}} message
+    set message
+} -result {the bench printed no c_sim_pf}
+
+test passives-bench-twice {a value printed twice fails} -body {
+    catch {::passivetest::benchValues "r = 1\nr = 2\n" {r}} message
+    set message
+} -result {the bench printed r twice}
+
+# At 0.6 V the channel is weakly inverted, so the gate holds less than its
+# oxide capacitance; a factor of two either way fails.
+test passives-moscap-10p {rp_moscap_10p holds 10 pF at VGS 0.6 V, tt, against Cox W L} -body {
+    set values [::passivetest::bench moscap_c.sp {c_sim_pf c_hand_pf}]
+    set simulated [dict get $values c_sim_pf]
+    set ratio [expr {$simulated / [dict get $values c_hand_pf]}]
+    list [expr {$simulated >= 10.0}] [expr {$ratio > 0.6 && $ratio <= 1.0}]
+} -result {1 1}
+
+test passives-polyres-20k {rp_polyres_20k is 20 kohm at tt within 1 %, and its hand value within 2 %} -body {
+    set values [::passivetest::bench polyres_r.sp {r_sim_ohm r_hand_ohm}]
+    set simulated [dict get $values r_sim_ohm]
+    list [expr {abs($simulated - 20000) <= 200}] \
+        [expr {abs($simulated / [dict get $values r_hand_ohm] - 1) <= 0.02}]
+} -result {1 1}
+
 cleanupTests
