@@ -2,40 +2,56 @@
 # screen.tcl: device screen over the specification's corners
 # ---------------------------------------------------------------------------
 #
-# Every kit transistor size the cells use gets one .op at each corner.
-# A corner's sizes share one deck; a deck that fails is run again size
-# by size, so the failing size is named.  A run that cannot be judged
-# (no ngspice, no current, an error line) never counts as a pass.
+# Every kit device size the cells use is run at each corner: an .op for
+# transistors and res_high_po resistors, then one AC point for MIM
+# capacitors.  A corner's sizes share one deck; a deck that fails is run
+# again size by size, so the failing size is named.  A run that cannot be
+# judged (no ngspice, no current, an error line) never counts as a pass.
 
 # options are checked by the package's rp::options
 set auto_path [linsert $auto_path 0 [file dirname [file dirname [file normalize [info script]]]]]
 package require rajprim
 
 namespace eval rp::screen {
-    # kit transistors: the only devices screened
-    variable prefix sky130_fd_pr__
-    variable kitDevice {^sky130_fd_pr__[np]fet_}
+    # kit devices screened
+    variable prefix       sky130_fd_pr__
+    variable kitDevice    {^sky130_fd_pr__[np]fet_}
+    variable kitResistor  {^sky130_fd_pr__res_high_po}
+    variable kitCapacitor {^sky130_fd_pr__cap_mim_m3_[12]$}
+    # The passives' terminals and parameters are read from this section of
+    # the kit's library.  Every process section includes the same passive
+    # models, and a mismatch at another corner still fails in ngspice.
+    variable typical tt
+    # passive catalogues read so far, by library
+    variable kits [dict create]
     # ngspice lines that fail a run
     variable failLines {(?i)\m(error|fatal)\M|could not find a valid modelname|timestep too small|simulation\(s\) aborted}
     # proof that the .spiceinit was read
     variable initMark screen-init
     # a hung run fails instead of stalling the suite
     variable limit 300
-    # Every screened device is on, with VGS = VDS = vdd, so a current of
-    # 0 (an open model) or beyond 1 A (a diverged solve) is not a solution.
+    # Every screened device conducts: a transistor with VGS = VDS = vdd, a
+    # resistor with vdd across it and a capacitor driven by the AC source
+    # (6.3 uA for 1 pF).  A current of 0 (an open model) or beyond 1 A (a
+    # diverged solve) is not a solution.
     variable currentMin 1e-9
     variable currentMax 1.0
+    # capacitor drive, run after the .op
+    variable acAmplitude 1
+    variable acFrequency 1e6
 }
 
 # ---------------------------------------------------------------------------
 # Sizes from netlists
 # ---------------------------------------------------------------------------
 
-# Unique kit transistor sizes: dicts {model w l nf from}, first use kept
-proc rp::screen::sizes {files} {
+# Unique kit device sizes, first use kept: dicts {kind fet model w l nf
+# from} for transistors, {kind res|cap model [w] l from} for passives
+proc rp::screen::sizes {files args} {
+    set o [rp::options rp::screen::sizes {{lib word ""}} $args]
     set found [dict create]
     foreach file $files {
-        foreach size [FileSizes $file] {
+        foreach size [FileSizes $file [dict get $o lib]] {
             set id [id $size]
             if {![dict exists $found $id]} {
                 dict set found $id $size
@@ -45,8 +61,7 @@ proc rp::screen::sizes {files} {
     return [dict values $found]
 }
 
-proc rp::screen::FileSizes {file} {
-    variable kitDevice
+proc rp::screen::FileSizes {file lib} {
     if {![file isfile $file]} {
         error "$file: no such netlist"
     }
@@ -75,12 +90,39 @@ proc rp::screen::FileSizes {file} {
             }
         }
         set model [string tolower [lindex $head end]]
-        if {[llength $head] < 2 || ![regexp $kitDevice $model]} {
+        if {[llength $head] < 2} {
             continue
         }
-        lappend sizes [Size $file $lineNo [lindex $head 0] $model $params]
+        # a stray word after the model would hide the device
+        foreach word [lrange $head 1 end-1] next [lrange $head 2 end] {
+            if {[ModelKind [string tolower $word]] ne ""} {
+                error "$file:$lineNo: [lindex $head 0]: $word is followed by '$next',\
+                    not by parameters"
+            }
+        }
+        switch -- [ModelKind $model] {
+            fet {
+                lappend sizes [Size $file $lineNo [lindex $head 0] $model $params]
+            }
+            res - cap {
+                lappend sizes [PassiveSize $file $lineNo $head $model $params $lib]
+            }
+        }
     }
     return $sizes
+}
+
+# fet, res, cap or "" for a device the screen does not run
+proc rp::screen::ModelKind {model} {
+    variable kitDevice
+    variable kitResistor
+    variable kitCapacitor
+    foreach {kind pattern} [list fet $kitDevice res $kitResistor cap $kitCapacitor] {
+        if {[regexp $pattern $model]} {
+            return $kind
+        }
+    }
+    return ""
 }
 
 # {lineNo statement ...}: + lines joined to the card above
@@ -118,11 +160,7 @@ proc rp::screen::Size {file lineNo device model params} {
         if {[dict exists $values $key]} {
             error "$where: $key is given twice"
         }
-        if {![regexp {^(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]
-                || [scan $value %g] <= 0} {
-            error "$where: $param is not a positive number"
-        }
-        dict set values $key [Number [scan $value %g]]
+        dict set values $key [Positive $where $param $value]
     }
     foreach key {w l} {
         if {![dict exists $values $key]} {
@@ -136,8 +174,68 @@ proc rp::screen::Size {file lineNo device model params} {
     if {![string is integer -strict $nf]} {
         error "$where: nf=$nf is not a whole number of fingers"
     }
-    return [dict create model $model w [dict get $values w] \
+    return [dict create kind fet model $model w [dict get $values w] \
         l [dict get $values l] nf $nf from $file:$lineNo]
+}
+
+# A passive line checked against the kit's own subcircuit
+proc rp::screen::PassiveSize {file lineNo head model params lib} {
+    variable typical
+    set where "$file:$lineNo: [lindex $head 0]"
+    set kit [kit -lib $lib]
+    if {![dict exists $kit $model]} {
+        error "$where: $model is not a subcircuit of the kit's $typical models"
+    }
+    set terminals [dict get $kit $model terminals]
+    set declared [dict get $kit $model params]
+    set nodes [lrange $head 1 end-1]
+    if {[llength $nodes] != [llength $terminals]} {
+        error "$where: $model takes [llength $terminals] terminals ($terminals),\
+            not [llength $nodes]"
+    }
+    set values {}
+    foreach param $params {
+        if {![regexp {^([^=]+)=(.*)$} $param -> key value]} {
+            error "$where: garbled parameter '$param'"
+        }
+        set key [string tolower $key]
+        # m is ngspice's own multiplier, mult the kit's: neither is a size
+        if {$key eq "m"} {
+            continue
+        }
+        if {$key ni $declared} {
+            error "$where: [string toupper $key] is not a parameter of $model\
+                (the kit's: [join $declared {, }])"
+        }
+        if {$key ni {w l}} {
+            continue
+        }
+        if {[dict exists $values $key]} {
+            error "$where: $key is given twice"
+        }
+        dict set values $key [Positive $where $param $value]
+    }
+    set size [dict create kind [ModelKind $model] model $model]
+    foreach key {w l} {
+        if {$key ni $declared} {
+            continue
+        }
+        if {![dict exists $values $key]} {
+            error "$where: $model has no [string toupper $key]"
+        }
+        dict set size $key [dict get $values $key]
+    }
+    dict set size from $file:$lineNo
+    return $size
+}
+
+# Canonical value of a positive number, or an error naming the parameter
+proc rp::screen::Positive {where param value} {
+    if {![regexp {^(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $value]
+            || [scan $value %g] <= 0} {
+        error "$where: $param is not a positive number"
+    }
+    return [Number [scan $value %g]]
 }
 
 # Canonical number: 20, 2.5, 0.15
@@ -145,9 +243,21 @@ proc rp::screen::Number {value} {
     return [format %.6g $value]
 }
 
+proc rp::screen::Kind {who size} {
+    if {![dict exists $size kind]} {
+        error "$who: size has no kind: $size"
+    }
+    set kind [dict get $size kind]
+    if {$kind ni {fet res cap}} {
+        error "$who: kind '$kind' is not fet, res or cap"
+    }
+    return $kind
+}
+
 # A size fit for a deck
 proc rp::screen::CheckSize {who size} {
-    foreach key {model w l nf} {
+    set keys [dict get {fet {model w l nf} res {model l} cap {model w l}} [Kind $who $size]]
+    foreach key $keys {
         if {![dict exists $size $key]} {
             error "$who: size has no $key: $size"
         }
@@ -156,31 +266,44 @@ proc rp::screen::CheckSize {who size} {
         error "$who: model '[dict get $size model]' is not a name"
     }
     foreach key {w l nf} {
+        if {![dict exists $size $key]} {
+            continue
+        }
         set value [dict get $size $key]
         if {![string is double -strict $value] || $value <= 0} {
             error "$who: $key '$value' is not a positive number"
         }
     }
-    if {![string is integer -strict [dict get $size nf]]} {
+    if {[dict exists $size nf] && ![string is integer -strict [dict get $size nf]]} {
         error "$who: nf '[dict get $size nf]' is not a whole number"
     }
 }
 
-# Test-name part: nfet_01v8-w20-l0.15-nf8
+# Test-name part: nfet_01v8-w20-l0.15-nf8, res_high_po_0p69-l9.5
 proc rp::screen::id {size} {
     variable prefix
+    set kind [Kind rp::screen::id $size]
     set model [dict get $size model]
     if {[string match $prefix* $model]} {
         set model [string range $model [string length $prefix] end]
     }
-    return "$model-w[dict get $size w]-l[dict get $size l]-nf[dict get $size nf]"
+    if {$kind eq "fet"} {
+        return "$model-w[dict get $size w]-l[dict get $size l]-nf[dict get $size nf]"
+    }
+    foreach key {w l} {
+        if {[dict exists $size $key]} {
+            append model -$key[dict get $size $key]
+        }
+    }
+    return $model
 }
 
-# Schematic form, then the per-finger form that extraction gives
+# Schematic form, then for a transistor the per-finger form that
+# extraction gives
 proc rp::screen::forms {size} {
     CheckSize rp::screen::forms $size
     set schematic [dict merge $size {form schematic}]
-    if {[dict get $size nf] == 1} {
+    if {[dict get $size kind] ne "fet" || [dict get $size nf] == 1} {
         return [list $schematic]
     }
     set w [Number [expr {double([dict get $size w]) / [dict get $size nf]}]]
@@ -298,6 +421,101 @@ proc rp::screen::Section {lib section} {
     error "$lib: no section $section"
 }
 
+# Passive subcircuits of the kit's typical section and every file it
+# includes: dict model -> {terminals {..} params {..}}
+proc rp::screen::kit {args} {
+    variable typical
+    variable kits
+    set o [rp::options rp::screen::kit {{lib word ""}} $args]
+    set lib [dict get $o lib]
+    if {$lib eq ""} {
+        set lib [Library]
+    }
+    set key [file normalize $lib]
+    if {[dict exists $kits $key]} {
+        return [dict get $kits $key]
+    }
+
+    # includes, breadth first, each file read once
+    set queue {}
+    foreach line [Section $lib $typical] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            lappend queue [list [file join [file dirname $key] [string trim $path {"'}]] \
+                "$lib: section $typical"]
+        }
+    }
+    set found [dict create]
+    set read [dict create]
+    while {[llength $queue]} {
+        lassign [lindex $queue 0] file parent
+        set queue [lrange $queue 1 end]
+        set file [file normalize $file]
+        if {[dict exists $read $file]} {
+            continue
+        }
+        dict set read $file 1
+        if {![file isfile $file]} {
+            error "$parent includes $file, which is missing"
+        }
+        set in [open $file r]
+        try {
+            set text [read $in]
+        } finally {
+            close $in
+        }
+        foreach {- path} [regexp -all -inline -line -nocase {^\s*\.include\s+(\S+)} $text] {
+            lappend queue [list [file join [file dirname $file] [string trim $path {"'}]] $file]
+        }
+
+        # cards are joined only where a passive is defined
+        set passive 0
+        foreach {- name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+            if {[ModelKind [string tolower $name]] in {res cap}} {
+                set passive 1
+                break
+            }
+        }
+        if {!$passive} {
+            continue
+        }
+        foreach {lineNo card} [Statements $text] {
+            if {![regexp -nocase {^\.subckt\s} $card]} {
+                continue
+            }
+            regsub -all {\s*=\s*} $card = card
+            set words [lrange [regexp -all -inline {\S+} $card] 1 end]
+            set model [string tolower [lindex $words 0]]
+            if {[ModelKind $model] ni {res cap}} {
+                continue
+            }
+            set terminals {}
+            set params {}
+            foreach word [lrange $words 1 end] {
+                if {[string tolower $word] eq "params:"} {
+                    continue
+                }
+                if {[regexp {^([^=]+)=} $word -> name]} {
+                    lappend params [string tolower $name]
+                } elseif {[llength $params]} {
+                    error "$file:$lineNo: subcircuit $model has a terminal after its parameters"
+                } else {
+                    lappend terminals [string tolower $word]
+                }
+            }
+            set entry [dict create terminals $terminals params $params]
+            if {[dict exists $found $model] && [dict get $found $model] ne $entry} {
+                error "$file:$lineNo: subcircuit $model is defined again, differently"
+            }
+            dict set found $model $entry
+        }
+    }
+    if {![dict size $found]} {
+        error "$lib: section $typical defines none of the screen's passives"
+    }
+    dict set kits $key $found
+    return $found
+}
+
 # ---------------------------------------------------------------------------
 # Decks
 # ---------------------------------------------------------------------------
@@ -305,6 +523,8 @@ proc rp::screen::Section {lib section} {
 # One deck: each size on its own nodes, one 0 V sense source each
 proc rp::screen::deck {corner sizes args} {
     variable initMark
+    variable acAmplitude
+    variable acFrequency
     set o [rp::options rp::screen::deck {{lib word ""}} $args]
     foreach key {name process vdd temp res cap} {
         if {![dict exists $corner $key]} {
@@ -318,29 +538,66 @@ proc rp::screen::deck {corner sizes args} {
     append text [join [models $corner -lib [dict get $o lib]] \n]\n\n
     append text ".temp $temp\n"
     append text "vdd vdd 0 $vdd\n"
+
+    set devices ""
+    set dc {}
+    set ac {}
     set k 0
     foreach size $sizes {
         incr k
         CheckSize rp::screen::deck $size
         set model [dict get $size model]
-        set geometry "W=[dict get $size w] L=[dict get $size l] nf=[dict get $size nf]"
+        set geometry {}
+        foreach {key name} {w W l L nf nf} {
+            if {[dict exists $size $key]} {
+                lappend geometry $name=[dict get $size $key]
+            }
+        }
+        set geometry [join $geometry]
         set from [expr {[dict exists $size from] ? " from [dict get $size from]" : ""}]
-        append text "\n* [id $size]$from\n"
-        if {[string match *pfet* $model]} {
-            # pfet: d=g=0, s=b=vdd
-            append text "xd$k 0 0 s$k s$k $model $geometry\n"
-            append text "vs$k vdd s$k 0\n"
-        } else {
-            # nfet: d=g=vdd, s=b=0
-            append text "xd$k d$k d$k 0 0 $model $geometry\n"
-            append text "vs$k vdd d$k 0\n"
+        append devices "\n* [id $size]$from\n"
+        switch -- [dict get $size kind] {
+            fet {
+                if {[string match *pfet* $model]} {
+                    # pfet: d=g=0, s=b=vdd
+                    append devices "xd$k 0 0 s$k s$k $model $geometry\n"
+                    append devices "vs$k vdd s$k 0\n"
+                } else {
+                    # nfet: d=g=vdd, s=b=0
+                    append devices "xd$k d$k d$k 0 0 $model $geometry\n"
+                    append devices "vs$k vdd d$k 0\n"
+                }
+                lappend dc $k
+            }
+            res {
+                # r0 on vdd, r1 and body on 0
+                append devices "xd$k r$k 0 0 $model $geometry\n"
+                append devices "vs$k vdd r$k 0\n"
+                lappend dc $k
+            }
+            cap {
+                append devices "xd$k c$k 0 $model $geometry\n"
+                append devices "vs$k ac c$k 0\n"
+                lappend ac $k
+            }
         }
     }
+    if {[llength $ac]} {
+        append text "vac ac 0 dc 0 ac $acAmplitude\n"
+    }
+    append text $devices
+
     append text "\n.control\n"
     append text "echo $initMark \$num_threads\n"
     append text "op\n"
-    for {set i 1} {$i <= $k} {incr i} {
+    foreach i $dc {
         append text "print i(vs$i)\n"
+    }
+    if {[llength $ac]} {
+        append text "ac lin 1 $acFrequency $acFrequency\n"
+        foreach i $ac {
+            append text "print mag(i(vs$i))\n"
+        }
     }
     append text ".endc\n.end\n"
     return $text
@@ -373,18 +630,17 @@ proc rp::screen::judge {log status count} {
         if {[regexp "^$initMark\\s+(.*)\$" $line -> init]} {
             continue
         }
-        if {[regexp -nocase {^i\(vs(\d+)\)} $line]} {
-            # a current line must parse whole
-            set number {[+-]?[0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?}
-            if {![regexp -nocase "^i\\(vs(\\d+)\\)\\s*=\\s*($number)\$" $line -> k value]} {
-                lappend general "unparsed current line: $line"
-                continue
-            }
+        if {[catch {CurrentLine $line} reading]} {
+            lappend general $reading
+            continue
+        }
+        if {[llength $reading]} {
+            lassign $reading k value ac
             if {[dict exists $currents $k]} {
                 lappend general "current of vs$k printed twice"
                 continue
             }
-            dict set currents $k $value
+            dict set currents $k [list $value $ac]
         }
     }
     # an aborted run never reaches the mark
@@ -398,16 +654,57 @@ proc rp::screen::judge {log status count} {
         } elseif {![dict exists $currents $k]} {
             lappend results "no current printed for device $k"
         } else {
-            set current [expr {abs([dict get $currents $k])}]
-            if {$current < $currentMin || $current > $currentMax} {
-                lappend results "current of device $k is [dict get $currents $k] A,\
-                    outside $currentMin to $currentMax A for a device that is on"
-            } else {
+            lassign [dict get $currents $k] value ac
+            set current [expr {abs($value)}]
+            if {$current >= $currentMin && $current <= $currentMax} {
                 lappend results ok
+            } elseif {$ac} {
+                lappend results "AC current of device $k is $value A,\
+                    outside $currentMin to $currentMax A"
+            } else {
+                lappend results "current of device $k is $value A,\
+                    outside $currentMin to $currentMax A for a device that is on"
             }
         }
     }
     return $results
+}
+
+# {device value ac} of a printed current, {} for any other line
+proc rp::screen::CurrentLine {line} {
+    set number {[0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?}
+    if {[regexp -nocase {^i\(vs\d} $line]} {
+        set pattern "^i\\(vs(\\d+)\\)\\s*=\\s*(\[+-\]?$number)\$"
+        set ac 0
+    } elseif {[regexp -nocase {^mag\(i\(vs\d} $line]} {
+        # a magnitude has no sign
+        set pattern "^mag\\(i\\(vs(\\d+)\\)\\)\\s*=\\s*($number)\$"
+        set ac 1
+    } else {
+        return {}
+    }
+    # a current line must parse whole
+    if {![regexp -nocase $pattern $line -> k value]} {
+        error "unparsed current line: $line"
+    }
+    return [list $k $value $ac]
+}
+
+# Currents a run printed: dict device -> A (AC magnitudes included)
+proc rp::screen::currents {log} {
+    set out [dict create]
+    foreach line [split $log \n] {
+        set reading [CurrentLine [string trim $line]]
+        if {![llength $reading]} {
+            continue
+        }
+        lassign $reading k value
+        if {[dict exists $out $k]} {
+            error "rp::screen: current of vs$k printed twice"
+        }
+        dict set out $k $value
+    }
+    return $out
 }
 
 # ---------------------------------------------------------------------------
