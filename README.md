@@ -15,7 +15,7 @@ devices. The LVS of the guard rings and of the shielded route therefore stands o
 row in `signoff/pending`, with the project's own connectivity case in its place. The rest of the
 specification's cells are listed as open there too.
 
-The table gives each cell with signoff's figures from `make test` at commit 55377d8 (area of the
+The table gives each cell with signoff's figures from `make test` at commit 6dab9f8 (area of the
 bounding box in um2, wiring capacitance of the extracted netlist in fF).
 
 | cell | generator | what | area | wiring |
