@@ -248,7 +248,7 @@ test matched-pair-no-dummies {a pair drawn without dummies is still symmetric} -
 } -result {}
 
 # ---------------------------------------------------------------------------
-# The symmetry check on boxes given by hand
+# The symmetry check on boxes written into the test
 # ---------------------------------------------------------------------------
 
 # Two rows of two gates, 100 nm long and 1000 nm wide, at x 0 and 300
