@@ -9,6 +9,9 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 SIGNOFF  := signoff run signoff/rajprim.toml
 
+# benches whose rows are met on the schematic at every corner
+PRESIM_BENCHES := biasop noise
+
 # cells drawn by the primitives' generators; their netlists are committed
 PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
               rp_switch_array_w10 rp_guard_ring rp_guard_ring_gap3 \
@@ -20,7 +23,7 @@ PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
 PACKAGE := $(wildcard rajprim/*.tcl)
 LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
 
-.PHONY: all layout test tests signoff netlists clean
+.PHONY: all layout test tests signoff presim netlists clean
 
 all: layout
 
@@ -52,6 +55,12 @@ tests:
 
 signoff: layout
 	$(SIGNOFF)
+
+# Every corner of a release, on the hand-written schematics; verdicts in
+# build/presim/spec/table.md
+presim:
+	signoff sim signoff/rajprim.toml $(PRESIM_BENCHES) --schematic --samples 0 \
+	    -D scope=release --out build/presim
 
 # Every step runs; the last line counts the tcltest cases.
 test: layout

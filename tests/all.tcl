@@ -35,6 +35,7 @@ namespace eval ::suite {
         matched.test
         dnw_nfet.test
         passives.test
+        noise_hand.test
         shield_route.test
         corners.test
         device_screen.test
