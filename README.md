@@ -121,10 +121,37 @@ table come from the kit's models at tt and 27 C, and `benches/moscap_c.sp` and
 value falls as VGS approaches threshold: the 50 gates hold 13.3 pF of oxide capacitance, of which
 10.4 pF is seen at 0.6 V.
 
+### 1.4 Bias generator
+
+rp_biasgen makes VN, VP and VCM for the switch quad from the 10 uA reference. It is hand-written
+(`cells/rp_biasgen.spice`) from devices the primitives draw and has no layout yet, so signoff holds
+its rows on the schematic. An nfet_01v8_lvt VGS multiplier with a 4:11 res_high_po divider sets VN
+one lifted VGS above VCM, and an nfet_03v3_nvt flipped voltage follower holds VCM. The design, the
+two topologies it replaced and every figure with its run are in the bias generator study
+(`docs/biasgen-study.md`). Its ports are listed below.
+
+| port | meaning |
+|---|---|
+| VDDA, VSSA | 1.2 V supply and ground |
+| IREF | 10 uA reference input |
+| VN | nfet gate bias, filtered through about 104 kohm into 10 pF |
+| VP | pfet gate bias, within 8 mV of VSSA |
+| VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C |
+
+`make presim` runs its benches at the release's seven corners on the schematic. At commit
+2880fce it gave the figures below.
+
+| row | bench figure | worst of seven corners | limit |
+|---|---|---|---|
+| bias_current | biasop.idd_ua | 12.12 uA at ff 85 C | at most 40 uA |
+| iref_headroom | biasop.iref_headroom_mv | 177.2 mV at ff 85 C | at least 150 mV |
+| vn_noise | noise.vn_uvrms | 40.7 uV at ss 85 C | at most 60 uV |
+
 ## 2. Use
 
     make            # every cell's layout, GDS and netlist into build/mag, build/gds, build/spice
     make test       # tcltest suite, layout and signoff run; the last line is 'N passed, N failed'
+    make presim     # the benches of PRESIM_BENCHES on the schematics at all seven corners
 
 A generator runs inside Magic with the kit's `sky130A.magicrc` (`magic -dnull -noconsole`):
 
@@ -172,5 +199,5 @@ list holds a row. CI prints the list at the end of every run.
 | signoff/ | the signoff configuration, the locked specification and the open items |
 | tests/ | tcltest files, run by `tests/all.tcl` inside Magic; a new file must be added to the list in `all.tcl` |
 | tools/ | scripts that `make` runs |
-| benches/ | small ngspice decks that check the passives' values; run them from that folder |
+| benches/ | signoff's benches (biasop, noise) and small ngspice decks that check the passives' values and the noise set-up; run the small ones from that folder |
 | doc/, docs/ | the design review table and the studies |
