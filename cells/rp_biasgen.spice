@@ -25,8 +25,8 @@ XR2_10 R2_9 R2_10 VSSA sky130_fd_pr__res_high_po_0p35 L=20
 XR2_11 R2_10 VCM VSSA sky130_fd_pr__res_high_po_0p35 L=20
 
 * follower bias: pfet_01v8_lvt diode into a divider, one copy (rp_ccmirror)
-XPA Y Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=2
-XPB D1 Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=2
+XPA Y Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=4
+XPB D1 Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=4
 
 * VCM reference, half of VDDA - VSG (rp_polyres)
 XRA_1 Y RA_1 VSSA sky130_fd_pr__res_high_po_0p35 L=20
