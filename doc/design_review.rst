@@ -90,12 +90,12 @@ carries it.
      - The bias current as planned is 47 to 50 uA.
      - high
      - The reference is the VN diode current; small VP and VCM branches. VCM is held by a flipped voltage follower, so no mirrored sink is needed.
-     - met on the schematic: 10.93 to 12.12 uA over seven corners, worst at ff 85 C (``make presim`` at 2880fce; "Bias generator study", section 5). Open after extraction: rajprim:spec:bias_current.
+     - met on the schematic: 10.95 to 12.14 uA over seven corners, worst at ff 85 C (``make presim`` at fec8eab; "Bias generator study", section 5). Open after extraction: rajprim:spec:bias_current.
    * - R12
      - VN noise left out the chain that VN rides on.
      - high
      - VN filtered to VSSA through res_high_po into the decoupling.
-     - met on the schematic with the whole chain and the fixture's mirror: 33.2 to 40.7 uV over seven corners, worst at ss 85 C; the follower's share is 11.5 to 14.5 uV (``make presim`` and ``docs/studies/run.sh b2`` at 2880fce; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Open after extraction: rajprim:spec:vn_noise.
+     - met on the schematic with the whole chain and the fixture's mirror: 33.1 to 40.6 uV over seven corners, worst at ss 85 C; the follower's share is 11.5 to 14.4 uV (``make presim`` and ``docs/studies/run.sh b2`` at fec8eab; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Open after extraction: rajprim:spec:vn_noise.
    * - R13
      - Area only fits with MOS decoupling.
      - medium
@@ -125,7 +125,7 @@ carries it.
      - The ideal IREF source hides lost headroom. At ss -40 C with VCM 0.45 V the IREF pin is 22 mV under VDDA, and a real 1:1 pfet_01v8 L 1 um mirror delivers 5.0 uA (W 8) or 6.3 uA (W 32) instead of 10 uA. The diode's VGS at 10 uA is 0.59 to 0.73 V, not the 0.45 V the plan assumes for VN (studies, section 4).
      - high
      - Rule for rp_biasgen and its benches: IREF from a pfet mirror on VDDA in every bench, only its output branch counted in bias_current; V(VDDA) - V(IREF) at least 0.15 V at all corners; the diode's body on its source (deep n-well) gains 70 mV.
-     - met on the schematic: every bench feeds IREF from the fixture's mirror; V(VDDA) - V(IREF) is 177.2 to 249.9 mV over seven corners, worst at ff 85 C (``make presim`` at 2880fce). Open after extraction: rajprim:spec:iref_headroom.
+     - met on the schematic: every bench feeds IREF from the fixture's mirror; V(VDDA) - V(IREF) is 173.6 to 247.0 mV over seven corners, worst at ff 85 C (``make presim`` at fec8eab). Open after extraction: rajprim:spec:iref_headroom.
    * - S4
      - CI time. The extracted quad (two nfet and two pfet arrays, 579 equations) takes 115 s of CPU for 125 ns at 2 ps on one thread; CPU time grows as N^1.43 with netlist size. A block about 4 times the quad gives 8,300 s (linear) to 15,000 s (measured growth) for a whole run on 2 cores; KLU (6,400 s) still misses 3,600 s (studies, section 5).
      - medium

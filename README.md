@@ -135,17 +135,17 @@ two topologies it replaced and every figure with its run are in the bias generat
 | VDDA, VSSA | 1.2 V supply and ground |
 | IREF | 10 uA reference input |
 | VN | nfet gate bias, filtered through about 104 kohm into 10 pF |
-| VP | pfet gate bias, within 8 mV of VSSA |
+| VP | pfet gate bias, within 8.3 mV of VSSA |
 | VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C |
 
 `make presim` runs its benches at the release's seven corners on the schematic. At commit
-2880fce it gave the figures below.
+fec8eab it gave the figures below.
 
 | row | bench figure | worst of seven corners | limit |
 |---|---|---|---|
-| bias_current | biasop.idd_ua | 12.12 uA at ff 85 C | at most 40 uA |
-| iref_headroom | biasop.iref_headroom_mv | 177.2 mV at ff 85 C | at least 150 mV |
-| vn_noise | noise.vn_uvrms | 40.7 uV at ss 85 C | at most 60 uV |
+| bias_current | biasop.idd_ua | 12.14 uA at ff 85 C | at most 40 uA |
+| iref_headroom | biasop.iref_headroom_mv | 173.6 mV at ff 85 C | at least 150 mV |
+| vn_noise | noise.vn_uvrms | 40.6 uV at ss 85 C | at most 60 uV |
 
 ## 2. Use
 

@@ -13,7 +13,7 @@ schematic. The layout follows in its own issue.
 
 ## 1. Runs
 
-All figures come from commit 2880fce, run from the repository root with
+All figures come from commit fec8eab, run from the repository root with
 ngspice 45, the combined sky130 models and `ngbehavior=hsa`, one thread per
 run. The study decks are in docs/studies/ and take the corner's resistor and
 capacitor models (high at ss, low at ff) as signoff does.
@@ -28,7 +28,7 @@ capacitor models (high at ss, low at ff) as signoff does.
 | F | `docs/studies/run.sh b5` and `docs/studies/run.sh b6` (the two rejected topologies) |
 
 In every run IREF comes from the fixture's pfet_01v8 mirror (W 32 um, L 1 um)
-with an ideal 10 uA on its diode side. The mirror delivers 9.47 to 9.58 uA
+with an ideal 10 uA on its diode side. The mirror delivers 9.46 to 9.58 uA
 into the IREF pin (run C), because its output runs at a smaller VSD than its
 diode.
 
@@ -48,14 +48,14 @@ takes its gate from CMR and runs at the current of a pfet_01v8_lvt copy. Its
 drain drives the gate of an nfet_01v8 sink (W 16 um, L 1 um) on VCM, which
 absorbs the reference current and the follower's own, whatever their sum. A
 1 pF MIM capacitor from the sink's gate to VCM stabilises the loop. CMR is half
-of VDDA minus the VSG of the pfet_01v8_lvt reference diode (W 8 um, L 4 um),
+of VDDA minus the VSG of the pfet_01v8_lvt reference diode (W 8 um in 4 fingers, L 4 um),
 from a divider of 15 plus 15 resistor units. Both the follower's VGS and the
 diode's VSG are largest at ss -40 C, so VCM is lowest where the multiplier
 needs most headroom.
 
 VP is the drain of a pfet_01v8_lvt diode (W 2 um, L 8 um, n-well on VCM) with
 a small nfet_01v8 pull-down. Its VSG exceeds VCM at every corner, so VP rests
-within 8 mV of VSSA.
+within 8.3 mV of VSSA.
 
 The subcircuit's ports are listed in the following table.
 
@@ -96,18 +96,18 @@ corner figures are listed below (run A, figure biasop.vov_sw_mv).
 
 | corner | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-| overdrive (mV) | -48.3 | -43.3 | -48.8 | -31.0 | -35.8 | -55.3 | -61.5 |
-| VN (V) | 0.992 | 0.959 | 1.020 | 0.950 | 1.015 | 0.966 | 1.023 |
-| VCM (V) | 0.306 | 0.213 | 0.382 | 0.171 | 0.342 | 0.254 | 0.419 |
+| overdrive (mV) | -48.4 | -43.3 | -49.0 | -31.0 | -35.9 | -55.3 | -61.6 |
+| VN (V) | 0.995 | 0.962 | 1.024 | 0.953 | 1.017 | 0.969 | 1.026 |
+| VCM (V) | 0.309 | 0.217 | 0.386 | 0.174 | 0.345 | 0.258 | 0.423 |
 
-The corner spread is 30.5 mV, centred on -46.2 mV. The window's ends are
-31.0 mV (ss -40 C) and 38.5 mV (ff 85 C) away. Over temperature the
-multiplier tracks the switch within 5.5 mV at tt.
+The corner spread is 30.6 mV, centred on -46.3 mV. The window's ends are
+31.0 mV (ss -40 C) and 38.4 mV (ff 85 C) away. Over temperature the
+multiplier tracks the switch within 5.6 mV at tt.
 
 Over 40 mismatch samples at tt (run B) the overdrive has a mean of -48.9 mV
-and a sigma of 4.71 mV, from -56.7 to -41.1 mV. Mean plus and minus 3 sigma is
--63.0 to -34.7 mV. Adding 3 sigma to the corner extremes, as an estimate, gives
--16.9 mV at ss -40 C and -75.6 mV at ff 85 C, so both ends keep at least
+and a sigma of 4.71 mV, from -56.8 to -41.2 mV. Mean plus and minus 3 sigma is
+-63.0 to -34.8 mV. Adding 3 sigma to the corner extremes, as an estimate, gives
+-16.9 mV at ss -40 C and -75.7 mV at ff 85 C, so both ends keep at least
 15 mV. The samples ran at tt only, so this combination is not a simulation.
 
 ## 5. Supply current
@@ -117,40 +117,40 @@ idd_ua counts the VDDA and IREF pins.
 
 | branch | current at ff 85 C (uA) |
 |---|---|
-| IREF pin (multiplier device 7.35, divider 2.12) | 9.47 |
-| reference diode and CMR divider | 1.32 |
-| follower and its pfet copy | 1.33 |
-| total, idd_ua | 12.12 |
+| IREF pin (multiplier device 7.34, divider 2.12) | 9.46 |
+| reference diode and CMR divider | 1.34 |
+| follower and its pfet copy | 1.35 |
+| total, idd_ua | 12.14 |
 
 The VP branch takes 0.12 uA of the follower's current from VCM. The sink
-carries 10.68 uA, the reference plus the rest of the follower's current. Over the seven corners idd_ua runs from 10.93 to 12.12 uA (run A),
+carries 10.68 uA, the reference plus the rest of the follower's current. Over the seven corners idd_ua runs from 10.95 to 12.14 uA (run A),
 well under the 32 uA planned for 20 % margin to the specification's 40 uA.
 
 ## 6. VN noise
 
-VN noise is integrated from 1 kHz to 100 MHz. The noise bench gives 33.2 to
-40.7 uV (run A), worst at ss 85 C. Its set-up is checked against kT/C of an
+VN noise is integrated from 1 kHz to 100 MHz. The noise bench gives 33.1 to
+40.6 uV (run A), worst at ss 85 C. Its set-up is checked against kT/C of an
 R-C (case noise-hand-ktc). The breakdown by source follows (run D). Each
 entry is the rms of its devices' integrated noise at VN, and the entries add
 in power to the total exactly.
 
 | source (uV) | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-| total | 37.5 | 33.3 | 40.3 | 33.5 | 40.7 | 33.2 | 40.0 |
+| total | 37.4 | 33.3 | 40.2 | 33.5 | 40.6 | 33.1 | 39.8 |
 | VN filter resistor | 17.7 | 15.6 | 19.3 | 15.7 | 19.4 | 15.5 | 19.2 |
-| CMR divider | 17.6 | 15.7 | 18.7 | 15.8 | 18.9 | 15.6 | 18.4 |
-| R1 | 15.3 | 13.6 | 16.4 | 13.7 | 16.5 | 13.5 | 16.2 |
-| follower | 13.2 | 11.5 | 14.2 | 11.7 | 14.5 | 11.5 | 14.0 |
-| fixture mirror | 10.6 | 9.9 | 11.2 | 9.6 | 10.9 | 10.4 | 11.8 |
-| reference diode | 10.1 | 9.0 | 10.8 | 9.3 | 11.2 | 8.7 | 10.3 |
-| R2 | 8.3 | 7.4 | 8.8 | 7.6 | 9.0 | 7.3 | 8.6 |
+| CMR divider | 17.6 | 15.7 | 18.6 | 15.8 | 18.9 | 15.6 | 18.4 |
+| R1 | 15.3 | 13.6 | 16.3 | 13.6 | 16.5 | 13.5 | 16.2 |
+| follower | 13.1 | 11.5 | 14.1 | 11.6 | 14.4 | 11.5 | 13.9 |
+| fixture mirror | 10.6 | 9.9 | 11.2 | 9.6 | 10.9 | 10.4 | 11.7 |
+| reference diode | 10.0 | 8.9 | 10.7 | 9.3 | 11.2 | 8.6 | 10.2 |
+| R2 | 8.3 | 7.4 | 8.8 | 7.6 | 9.0 | 7.3 | 8.5 |
 | multiplier device | 7.7 | 6.4 | 8.7 | 6.3 | 8.5 | 6.7 | 9.1 |
-| pfet copy | 5.4 | 4.9 | 5.8 | 5.3 | 6.3 | 4.5 | 5.4 |
+| pfet copy | 5.4 | 4.8 | 5.8 | 5.2 | 6.2 | 4.5 | 5.3 |
 | sink | 1.5 | 1.2 | 1.7 | 1.3 | 1.7 | 1.3 | 1.8 |
 | decoupling, VP branch | 0.3 | 0.2 | 0.3 | 0.2 | 0.3 | 0.2 | 0.3 |
 
-The worst corner meets the 45 uV aim with 4.3 uV to spare and the 60 uV row
-with 19.3 uV. The filter's own share is its kT/C. With the decoupling cut the
+The worst corner meets the 45 uV aim with 4.4 uV to spare and the 60 uV row
+with 19.4 uV. The filter's own share is its kT/C. With the decoupling cut the
 filter no longer acts, which is what the vn_decap_open fault relies on.
 
 The filter and decoupling give VN a time constant of about 1 us. A step of
@@ -163,19 +163,19 @@ Both supplies were ramped from 0 in 1 us (run E, b3). After 20 us VCM and VN
 agree with the operating point within 0.001 mV at ss -40 C, tt and ff 85 C, so
 the generator starts by itself and has no second state. A 1 uA step drawn from
 VCM (b4) dips VCM by 1.6 to 5.3 mV with 0.05 to 50 pF on VCM and settles to
-0.19 to 0.42 mV. The overshoot beyond the settled value is at most 0.88 mV
+0.19 to 0.42 mV. The overshoot beyond the settled value is at most 0.86 mV
 (ss -40 C, 50 pF), so the loop rings little with any load the quad presents.
 
 ## 8. VP and the pfets
 
-VP rests between 0.01 uV and 8.0 mV above VSSA (run A). The probe
+VP rests between 0.01 uV and 8.3 mV above VSSA (run A). The probe
 pfet_01v8_lvt of the quad's size (W 40 um, L 0.35 um, n-well on VCM) then sees
 VCM - VP against its threshold as follows (run A, figure biasop.vov_psw_mv).
 
 | corner | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
 | abs(vth) (mV) | 293 | 436 | 168 | 546 | 278 | 325 | 58 |
-| VCM - VP - abs(vth) (mV) | 12.9 | -222.7 | 212.0 | -375.3 | 64.2 | -71.1 | 353.8 |
+| VCM - VP - abs(vth) (mV) | 16.2 | -219.5 | 215.2 | -372.4 | 67.2 | -67.6 | 357.2 |
 
 VP cannot go below the rail, so at tt and at 85 C the pfets are already on at
 rest, fully so at ff 85 C, where the device's threshold is 58 mV. At -40 C they
@@ -186,19 +186,19 @@ conduction at hot corners.
 ## 9. Headroom at ss -40 C
 
 Every current source keeps the headroom below at ss -40 C, as VDS minus vdsat
-(run C). The IREF row itself is worst at ff 85 C with 177.2 mV.
+(run C). The IREF row itself is worst at ff 85 C with 173.6 mV.
 
 | source | headroom at ss -40 C (mV) |
 |---|---|
-| fixture mirror output (VSD - vdsat) | 160.3 |
-| IREF pin, V(VDDA) - V(IREF) | 249.9 |
+| fixture mirror output (VSD - vdsat) | 157.4 |
+| IREF pin, V(VDDA) - V(IREF) | 247.0 |
 | multiplier device | 733.9 |
-| pfet copy into the follower | 412.4 |
-| nvt follower | 481.4 |
-| sink | 104.7 |
+| pfet copy into the follower | 409.7 |
+| nvt follower | 478.4 |
+| sink | 107.6 |
 | VP pull-down | -72.0, in triode by design |
 
 The overdrive and IREF headroom no longer bind at the same corner (design
 review T3). At ss -40 C the overdrive is -31.0 mV and the IREF pin has
-249.9 mV, because VCM falls to 0.171 V there. The sink, at 104.7 mV, is then
+247.0 mV, because VCM falls to 0.174 V there. The sink, at 107.6 mV, is then
 the closest source to its edge.
