@@ -54,8 +54,8 @@ diode's VSG are largest at ss -40 C, so VCM is lowest where the multiplier
 needs most headroom.
 
 VP is the drain of a pfet_01v8_lvt diode (W 2 um, L 8 um, n-well on VCM) with
-a small nfet_01v8 pull-down. Its VSG exceeds VCM at every corner, so VP rests
-within 8.3 mV of VSSA.
+a small nfet_01v8 pull-down. The diode is long and narrow, so its VSG nearly
+reaches VCM and VP stays within 8.3 mV of VSSA at every corner (run A).
 
 The subcircuit's ports are listed in the following table.
 
