@@ -3,12 +3,20 @@
 # ---------------------------------------------------------------------------
 
 namespace eval rp {
-    # type: Magic gate layer, diffusion, diffusion contact, model, min L rule
+    # type: Magic gate layer, diffusion, diffusion contact, model, oxide,
+    # min L rule, max L rule (empty: the generators' own limit)
     variable mosTypes {
-        nfet_01v8     {nfet    ndiff ndiffc sky130_fd_pr__nfet_01v8     poly.width}
-        nfet_01v8_lvt {nfetlvt ndiff ndiffc sky130_fd_pr__nfet_01v8_lvt poly.width}
-        pfet_01v8     {pfet    pdiff pdiffc sky130_fd_pr__pfet_01v8     poly.width}
-        pfet_01v8_lvt {pfetlvt pdiff pdiffc sky130_fd_pr__pfet_01v8_lvt pfetlvt.l.min}
+        nfet_01v8     {nfet    ndiff   ndiffc   sky130_fd_pr__nfet_01v8     lv poly.width    {}}
+        nfet_01v8_lvt {nfetlvt ndiff   ndiffc   sky130_fd_pr__nfet_01v8_lvt lv poly.width    {}}
+        pfet_01v8     {pfet    pdiff   pdiffc   sky130_fd_pr__pfet_01v8     lv poly.width    {}}
+        pfet_01v8_lvt {pfetlvt pdiff   pdiffc   sky130_fd_pr__pfet_01v8_lvt lv pfetlvt.l.min {}}
+        nfet_03v3_nvt {nnfet   mvndiff mvndiffc sky130_fd_pr__nfet_03v3_nvt mv mvfet.l.min   nvt.l.max}
+    }
+
+    # oxide: p tap, p tap contact, n tap, n tap contact
+    variable oxides {
+        lv {psubdiff   psc   nsubdiff   nsc}
+        mv {mvpsubdiff mvpsc mvnsubdiff mvnsc}
     }
 }
 
@@ -18,6 +26,22 @@ proc rp::mosType {type} {
         error "rp::mos: -type '$type' is not one of: [join [dict keys $mosTypes] {, }]"
     }
     return [dict get $mosTypes $type]
+}
+
+proc rp::mosOxide {type} {
+    return [lindex [mosType $type] 4]
+}
+
+# A rule's value for a device type.  Where tech.tcl holds a value under
+# the type's oxide as prefix (mv.diff.tap.space), that value replaces the
+# common one.
+proc rp::mosRule {type name} {
+    variable rule
+    set own [mosOxide $type].$name
+    if {[info exists rule($own)]} {
+        return $rule($own)
+    }
+    return [r $name]
 }
 
 proc rp::mosPolarity {type} {
@@ -221,11 +245,15 @@ proc rp::mosSpec {} {
 # start a cell.  Adds the row's columns, gate sides and bus order.
 proc rp::mosCheck {who argv} {
     set o [options $who [mosSpec] $argv]
-    lassign [mosType [dict get $o type]] gate diff contact model lminRule
+    lassign [mosType [dict get $o type]] gate diff contact model oxide lminRule lmaxRule
     set lmin [r $lminRule]
     if {[nm [dict get $o l]] < $lmin} {
         error "$who: -l [dict get $o l] um is below the kit's minimum of\
             [expr {$lmin / 1000.0}] um for [dict get $o type] ([ruleName $lminRule])"
+    }
+    if {$lmaxRule ne "" && [nm [dict get $o l]] > [r $lmaxRule]} {
+        error "$who: -l [dict get $o l] um is above the kit's limit of\
+            [expr {[r $lmaxRule] / 1000.0}] um for [dict get $o type] ([ruleName $lmaxRule])"
     }
 
     # one device unless a pattern of fingers is given

@@ -10,18 +10,21 @@ namespace eval rp {}
 #
 # A closed diffusion tap ring with licon, li, mcon and met1 all round.  The
 # box given is the inside of the ring; returns the ring's outer box.  The
-# default width holds one row of contacts.
+# default width holds one row of contacts.  A ring round thick-oxide
+# devices takes the oxide's own tap layers.
 
 proc rp::tapWidth {} {
     return [expr {[r licon.size] + 2 * [r tap.licon.encl1]}]
 }
 
-proc rp::tapRing {polarity x0 y0 x1 y1 {width {}}} {
+proc rp::tapRing {polarity x0 y0 x1 y1 {width {}} {oxide lv}} {
+    variable oxides
     if {$width eq ""} {
         set width [tapWidth]
     }
-    set tap [expr {$polarity eq "p" ? "psubdiff" : "nsubdiff"}]
-    set contact [expr {$polarity eq "p" ? "psc" : "nsc"}]
+    lassign [dict get $oxides $oxide] ptap pcontact ntap ncontact
+    set tap [expr {$polarity eq "p" ? $ptap : $ntap}]
+    set contact [expr {$polarity eq "p" ? $pcontact : $ncontact}]
     set X0 [expr {$x0 - $width}]
     set Y0 [expr {$y0 - $width}]
     set X1 [expr {$x1 + $width}]
@@ -82,8 +85,8 @@ proc rp::tapDistance {box inner} {
 proc rp::bodyRing {who type extent diffs {what ""}} {
     set polarity [mosPolarity $type]
     set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
-    set clear [snap [expr {max([r diff.space], [r m1.space], [r li.space] + $liPast, \
-        [r poly.endcap] + [r poly.tap.space])}]]
+    set clear [snap [expr {max([mosRule $type diff.tap.space], [r m1.space], \
+        [r li.space] + $liPast, [r poly.endcap] + [r poly.tap.space])}]]
     lassign $extent ex0 ey0 ex1 ey1
     set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
         [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
@@ -99,7 +102,7 @@ proc rp::bodyRing {who type extent diffs {what ""}} {
             kit's [fmt [expr {[r $reach] / 1000.0}]] um ([ruleName $reach])"
     }
 
-    set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] {*}$inner]
+    set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] {*}$inner {} [mosOxide $type]]
     lassign $ring rx0 ry0 rx1 ry1
     if {$polarity eq "p"} {
         set e [r nwell.ntap.encl]

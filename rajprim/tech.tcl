@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 #
 # Every value is in nanometres (areas in nm2) and carries the rule's name in
-# the SkyWater SKY130 periphery design rules.  No other file holds a rule
-# value.  The via table in draw.tcl holds the sizes of Magic's contact
-# areas and their metal margins, which come from Magic's sky130A tech file
-# rather than from the rule manual.
+# the SkyWater SKY130 periphery design rules, or the model for a length that
+# only the kit's SPICE models bound.  No other file holds a rule value.  The
+# via table in draw.tcl holds the sizes of Magic's contact areas and their
+# metal margins, which come from Magic's sky130A tech file rather than from
+# the rule manual.
 
 namespace eval rp {
     variable rule
@@ -27,6 +28,7 @@ rp::defrule grid                 5 "x.1"
 rp::defrule diff.width         150 "difftap.1"
 rp::defrule fet.width.min      420 "difftap.2"
 rp::defrule diff.space         270 "difftap.3"
+rp::defrule diff.tap.space     270 "difftap.3"
 rp::defrule nwell.pdiff.encl   180 "difftap.8"
 rp::defrule nwell.ndiff.space  340 "difftap.9"
 rp::defrule nwell.ntap.encl    180 "difftap.10"
@@ -41,6 +43,11 @@ rp::defrule nwell.dnwell.out   400 "nwell.5"
 rp::defrule nwell.dnwell.in   1030 "nwell.6"
 rp::defrule dnwell.nwell.space 4500 "nwell.7"
 
+# thick oxide (HVI).  For a thick-oxide device an mv. rule replaces the
+# rule of the same name without the prefix.
+rp::defrule mv.diff.tap.space  370 "hvdifftap.15b"
+rp::defrule mvfet.l.min        500 "hvpoly.13"
+
 # latch-up, from the centre of a tap contact
 rp::defrule ptap.ndiff.reach 15000 "LU.2"
 rp::defrule ntap.pdiff.reach 15000 "LU.3"
@@ -53,6 +60,9 @@ rp::defrule poly.diff.space     75 "poly.4"
 rp::defrule poly.tap.space      55 "poly.5"
 rp::defrule diff.ext.gate      250 "poly.7"
 rp::defrule poly.endcap        130 "poly.8"
+
+# lengths the kit's models cover
+rp::defrule nvt.l.max          900 "nfet_03v3_nvt model bins"
 
 # precision poly resistor
 rp::defrule hrpoly.width       350 "P+ poly.1a"

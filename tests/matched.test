@@ -154,7 +154,7 @@ test matched-pair-unknown {an unknown option names the known ones} -body {
 
 test matched-pair-nokit {a device type the kit lacks} -body {
     ::matchtest::refused mxtp2 {rp::pair mxtp2 -type nokit}
-} -result {rp::pair: -type 'nokit' is not one of: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
+} -result {rp::pair: -type 'nokit' is not one of: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt}
 
 test matched-pair-w-below {a finger just too narrow for three buses} -body {
     ::matchtest::refused mxtp3 {rp::pair mxtp3 -w 1.235}
@@ -299,7 +299,7 @@ test matched-mirror-unknown {an unknown option names the known ones} -body {
 
 test matched-mirror-nokit {a device type the kit lacks} -body {
     ::matchtest::refused mxtc2 {rp::ccmirror mxtc2 -type nokit}
-} -result {rp::ccmirror: -type 'nokit' is not one of: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
+} -result {rp::ccmirror: -type 'nokit' is not one of: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt}
 
 test matched-mirror-w-below {a finger just too narrow for three buses} -body {
     ::matchtest::refused mxtc3 {rp::ccmirror mxtc3 -w 1.235}

@@ -39,7 +39,7 @@ test options-pairs {an option without its value} -body {
 
 test options-type-nokit {a device type the kit lacks} -body {
     refused to3 {rp::switch_array to3 -type nokit}
-} -result {rp::switch_array: -type 'nokit' is not one of: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
+} -result {rp::switch_array: -type 'nokit' is not one of: nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, nfet_03v3_nvt}
 
 test options-w-not-number {a width that is not a number} -body {
     refused to4 {rp::switch_array to4 -w wide}

@@ -125,4 +125,43 @@ test switch-latchup-at-limit {the longest row in reach is clean in Magic's full 
     list [rp::geom::drcErrors tsw24] [rp::geom::drcErrors tsw25]
 } -result {{} {}}
 
+# ---------------------------------------------------------------------------
+# Native 3.3 V nfet
+# ---------------------------------------------------------------------------
+
+test switch-nvt-follower {the bias generator's follower: its model line, clean} -body {
+    rp::switch_array tsw26 -type nfet_03v3_nvt -w 5 -l 0.9 -nf 2
+    set line [lsearch -inline [split [rp::subckt tsw26 ""] \n] XMN*]
+    list $line [rp::geom::drcErrors tsw26]
+} -result {{XMN1 D G S B sky130_fd_pr__nfet_03v3_nvt L=0.9 W=10 nf=2} {}}
+
+test switch-nvt-l-below {a gate just under the thick-oxide least length} -body {
+    ::switchtest::refused tsw27 {rp::switch_array tsw27 -type nfet_03v3_nvt -l 0.45}
+} -result {rp::switch_array: -l 0.45 um is below the kit's minimum of 0.5 um for nfet_03v3_nvt (hvpoly.13)}
+
+test switch-nvt-l-above {a gate just over the longest the models cover} -body {
+    ::switchtest::refused tsw28 {rp::switch_array tsw28 -type nfet_03v3_nvt -l 0.905}
+} -result {rp::switch_array: -l 0.905 um is above the kit's limit of 0.9 um for nfet_03v3_nvt (nfet_03v3_nvt model bins)}
+
+test switch-nvt-drc-least {the least width and length are clean in Magic's full DRC} -body {
+    rp::switch_array tsw29 -type nfet_03v3_nvt -w 0.78 -l 0.5 -nf 8
+    rp::switch_array tsw30 -type nfet_03v3_nvt -w 1 -l 0.5 -nf 1 -gate bottom
+    list [rp::geom::drcErrors tsw29] [rp::geom::drcErrors tsw30]
+} -result {{} {}}
+
+test switch-nvt-drc-wide {wide fingers on one gate side are clean in Magic's full DRC} -body {
+    rp::switch_array tsw31 -type nfet_03v3_nvt -w 10 -l 0.9 -nf 3 -gate top
+    rp::switch_array tsw32 -type nfet_03v3_nvt -w 50 -l 0.5 -nf 2 -gate bottom
+    list [rp::geom::drcErrors tsw31] [rp::geom::drcErrors tsw32]
+} -result {{} {}}
+
+test switch-latchup-nvt {the thick-oxide p-tap ring has the same reach} -body {
+    ::switchtest::refused tsw33 {rp::switch_array tsw33 -type nfet_03v3_nvt -w 50 -l 0.9 -nf 24}
+} -result {rp::switch_array: -nf 24 fingers of -w 50 um and -l 0.9 um put the middle of the diffusion 15.285 um from the body ring's contacts, over the kit's 15 um (LU.2)}
+
+test switch-latchup-nvt-at-limit {the longest nvt row in reach is clean in Magic's full DRC} -body {
+    rp::switch_array tsw34 -type nfet_03v3_nvt -w 50 -l 0.9 -nf 23
+    rp::geom::drcErrors tsw34
+} -result {}
+
 cleanupTests
