@@ -14,7 +14,8 @@ PRESIM_BENCHES := biasop noise
 
 # cells drawn by the primitives' generators; their netlists are committed
 PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
-              rp_switch_array_w10 rp_guard_ring rp_guard_ring_gap3 \
+              rp_switch_array_w10 rp_switch_array_nvt \
+              rp_guard_ring rp_guard_ring_gap3 \
               rp_pair rp_pair_p rp_pair_cc2 rp_ccmirror rp_ccmirror_1to4 \
               rp_dnw_nfet rp_dnw_nfet_w20 \
               rp_moscap_10p rp_polyres_20k rp_mimcap_1p \
