@@ -15,8 +15,9 @@ devices. The LVS of the guard rings and of the shielded route therefore stands o
 row in `signoff/pending`, with the project's own connectivity case in its place. The rest of the
 specification's cells are listed as open there too.
 
-The table gives each cell with signoff's figures from `make test` at commit 6dab9f8 (area of the
-bounding box in um2, wiring capacitance of the extracted netlist in fF).
+The table gives each cell with signoff's figures from `make test` at commit 6dab9f8, and for
+rp_switch_array_nvt at commit b11d1ad (area of the bounding box in um2, wiring capacitance of
+the extracted netlist in fF).
 
 | cell | generator | what | area | wiring |
 |---|---|---|---|---|
@@ -24,6 +25,7 @@ bounding box in um2, wiring capacitance of the extracted netlist in fF).
 | rp_switch_array_p40 | rp::switch_array | the pfet switch, pfet_01v8 W 40 um (16 x 2.5 um), L 0.15 um, n+ tap ring in its n-well | 51.0 | 27.6 |
 | rp_switch_array_plvt40 | rp::switch_array | the lvt pfet switch, pfet_01v8_lvt W 40 um (16 x 2.5 um), L 0.35 um | 67.9 | 32.3 |
 | rp_switch_array_w10 | rp::switch_array | a wide-finger nfet switch, nfet_01v8 W 40 um (4 x 10 um), L 0.15 um | 56.0 | 18.3 |
+| rp_switch_array_nvt | rp::switch_array | the bias generator's source follower, native nfet_03v3_nvt W 10 um (2 x 5 um), L 0.9 um, thick-oxide p+ tap ring | 43.0 | 7.4 |
 | rp_dnw_nfet | rp::dnw_nfet | the quad's nfet switch, nfet_01v8 W 10 um (4 x 2.5 um), L 0.15 um, in an isolated p-well | 58.5 | 20.5 |
 | rp_dnw_nfet_w20 | rp::dnw_nfet | the same in W 20 um (8 x 2.5 um) | 72.3 | 28.3 |
 | rp_pair | rp::pair | the bias generator's matched pair, nfet_01v8_lvt W 4 um (2 x 2 um) each, L 0.5 um, ABBA | 32.5 | 7.5 |
