@@ -22,12 +22,15 @@ proc ::noisetest::setup {text} {
     return [list $sweep $scale]
 }
 
-# The R-C deck with the bench's analysis and scale written in
+# The R-C deck with the bench's analysis and scale written in.  Only
+# lines that hold nothing but NOISE or SCALE are replaced, and both must be there.
 proc ::noisetest::deck {template sweep scale} {
-    set out [string map [list NOISE "noise v(out) vin $sweep" \
-        SCALE "let ktc_uvrms = $scale * onoise_total"] $template]
-    if {$out eq $template} {
-        error "the R-C deck has no NOISE or SCALE line"
+    set out $template
+    foreach {mark line} [list NOISE "noise v(out) vin $sweep" \
+            SCALE "let ktc_uvrms = $scale * onoise_total"] {
+        if {![regsub -line "^\[ \t\]*$mark\[ \t\]*\$" $out $line out]} {
+            error "the R-C deck has no $mark line"
+        }
     }
     return $out
 }
@@ -68,6 +71,15 @@ test noise-hand-setup-scale {a bench without its scale line fails} -body {
     catch {::noisetest::setup "noise v(vn) iref_ideal dec 20 1k 100meg\n"} message
     set message
 } -result {the noise bench has no vn_uvrms line}
+
+test noise-hand-deck-marks {the marks are replaced on their own lines only} -body {
+    ::noisetest::deck "* the NOISE line\nNOISE\nSCALE\n" {dec 20 1k 100meg} 1e6
+} -result "* the NOISE line\nnoise v(out) vin dec 20 1k 100meg\nlet ktc_uvrms = 1e6 * onoise_total\n"
+
+test noise-hand-deck-missing {an R-C deck without its SCALE line fails} -body {
+    catch {::noisetest::deck "NOISE\n" {dec 20 1k 100meg} 1e6} message
+    set message
+} -result {the R-C deck has no SCALE line}
 
 test noise-hand-figure-twice {a figure printed twice fails} -body {
     catch {::noisetest::figure "ktc_uvrms = 20.1\nktc_uvrms = 20.2\n" ktc_uvrms} message
