@@ -21,8 +21,11 @@ PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
               rp_moscap_10p rp_polyres_20k rp_mimcap_1p \
               rp_shield_route
 
+# the primitives at their size limits, signed off like the cells above
+SIZES := $(sort $(basename $(notdir $(wildcard layout/sizes/*.tcl))))
+
 PACKAGE := $(wildcard rajprim/*.tcl)
-LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag)
+LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag) $(SIZES:%=build/sizes/mag/%.mag)
 
 .PHONY: all layout test tests signoff presim netlists clean
 
@@ -39,9 +42,19 @@ build/mag/%.mag: layout/%.tcl $(PACKAGE) tools/magic_run.tcl
 	@test -f $@ -a -f build/spice/$*.spice -a -f build/gds/$*.gds \
 	    || { echo "layout $*: a view is missing after the run"; exit 1; }
 
+build/sizes/mag/%.mag: layout/sizes/%.tcl $(PACKAGE) tools/magic_run.tcl
+	@mkdir -p build/log
+	@echo "layout $*"
+	@RP_SCRIPT=$< $(MAGIC) tools/magic_run.tcl > build/log/$*.log 2>&1 \
+	    || { grep -E '^error|rror' build/log/$*.log | tail -5; exit 1; }
+	@test -f $@ -a -f build/sizes/spice/$*.spice -a -f build/sizes/gds/$*.gds \
+	    || { echo "layout $*: a view is missing after the run"; exit 1; }
+
 # Copies the generated netlists into cells/ after a deliberate change.
 netlists: layout
+	@mkdir -p cells/sizes
 	@for cell in $(PRIMITIVES); do cp build/spice/$$cell.spice cells/$$cell.spice; done
+	@for cell in $(SIZES); do cp build/sizes/spice/$$cell.spice cells/sizes/$$cell.spice; done
 
 # tcltest suite inside Magic; writes build/tests/counts
 tests:

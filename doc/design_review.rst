@@ -14,7 +14,7 @@ R1 to R14 ("rajprim design review"); the plan was changed for each of them. The
 second review gave cases S1 to S4, which were found by reading; each was then
 run as the shortest simulation that shows it. The decks and their figures are
 in the studies ("Design-review studies: figures", sections 2 to 5), run with
-``docs/studies/run.sh CASE``.
+``doc/studies/run.sh CASE``.
 
 Severity is *high* where a binding row or a check would fail, or would pass
 on a faulty design; *medium* where a budget or a margin is lost; *low* where
@@ -95,7 +95,7 @@ carries it.
      - VN noise left out the chain that VN rides on.
      - high
      - VN filtered to VSSA through res_high_po into the decoupling.
-     - met on the schematic with the whole chain and the fixture's mirror: 33.1 to 40.6 uV over seven corners, worst at ss 85 C; the follower's share is 11.5 to 14.4 uV (``make presim`` and ``docs/studies/run.sh b2`` at fec8eab; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Open after extraction: rajprim:spec:vn_noise.
+     - met on the schematic with the whole chain and the fixture's mirror: 33.1 to 40.6 uV over seven corners, worst at ss 85 C; the follower's share is 11.5 to 14.4 uV (``make presim`` and ``doc/studies/run.sh b2`` at fec8eab; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Open after extraction: rajprim:spec:vn_noise.
    * - R13
      - Area only fits with MOS decoupling.
      - medium

@@ -162,38 +162,6 @@ proc rp::geom::ringHoles {boxes x0 y0 x1 y1 rw} {
     return $holes
 }
 
-# Magic's full DRC of a loaded cell: a list of {rule count}, empty when
-# clean.  The style is put back afterwards, so interactive work keeps its
-# faster default.
-proc rp::geom::drcErrors {cell} {
-    if {[lsearch -exact [cellname list allcells] $cell] < 0} {
-        error "rp::geom::drcErrors: no cell $cell is loaded"
-    }
-    set style [drc list style]
-    set background [drc status]
-    load $cell -silent
-    drc style drc(full)
-    drc on
-    try {
-        select top cell
-        drc check
-        drc catchup
-        set out {}
-        foreach {why boxes} [drc listall why] {
-            lappend out [list $why [llength $boxes]]
-        }
-    } finally {
-        select clear
-        if {$style ne ""} {
-            drc style $style
-        }
-        if {!$background} {
-            drc off
-        }
-    }
-    return $out
-}
-
 # ---------------------------------------------------------------------------
 # Matched devices
 # ---------------------------------------------------------------------------

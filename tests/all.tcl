@@ -37,6 +37,7 @@ namespace eval ::suite {
         passives.test
         noise_hand.test
         shield_route.test
+        sizes.test
         corners.test
         device_screen.test
     }

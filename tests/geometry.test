@@ -110,30 +110,6 @@ test geometry-ring-vias-in-gap {no via lands in a gap on either of its metals} -
     set inside
 } -result {}
 
-test geometry-ring-drc {accepted gaps at their limits are clean in Magic's full DRC} -body {
-    set out {}
-    foreach {cell gaps width} {
-        trd1 {}                                                   1.6
-        trd2 {{bottom 10 0.42 m2} {bottom 10.74 0.42 m2}}         1.7
-        trd3 {{left 2.4 4.8 m5} {bottom 3.06 4.8 m5}}             1.7
-        trd4 {{left 0.45 0.9 m3} {bottom 0.45 0.9 m3}}            1.7
-        trd5 {{left 6 1.0 m2} {top 12 2.0 m3} {right 14 2.0 m4}}  1.6
-        trd6 {{right 17.6 4.8 {m2 m3 m4 m5}}}                      1.7
-    } {
-        rp::guard_ring $cell -width $width -gaps $gaps
-        lappend out $cell [rp::geom::drcErrors $cell]
-    }
-    set out
-} -result {trd1 {} trd2 {} trd3 {} trd4 {} trd5 {} trd6 {}}
-
-test geometry-drc-finds {the DRC reader reports a strip under met2's width} -body {
-    rp::generate test trd7 {
-        rp::paint m2 0 0 50 1000
-        rp::port A m2 0 0 50 1000
-    }
-    expr {[llength [rp::geom::drcErrors trd7]] > 0}
-} -result 1
-
 # ---------------------------------------------------------------------------
 # Ring connectivity
 # ---------------------------------------------------------------------------
@@ -168,9 +144,16 @@ proc ringNodes {mag} {
     return $nodes
 }
 
-foreach cell {rp_guard_ring rp_guard_ring_gap3} {
+# every ring with a committed netlist, in cells/ or cells/sizes/
+set rings [lsort [glob -nocomplain cells/rp_guard_ring*.spice cells/sizes/rp_guard_ring*.spice]]
+if {![llength $rings]} {
+    error "no guard ring netlist in cells/ or cells/sizes/"
+}
+foreach netlist $rings {
+    set cell [file rootname [file tail $netlist]]
+    set folder [expr {[file tail [file dirname $netlist]] eq "sizes" ? "build/sizes/mag" : "build/mag"}]
     test geometry-connected-$cell "the built $cell extracts as one node, VSS" -body {
-        ringNodes build/mag/$cell.mag
+        ringNodes [file join $folder $cell.mag]
     } -result VSS
 }
 

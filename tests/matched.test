@@ -135,15 +135,6 @@ test matched-mos-bus-room {three buses need more width than two} -body {
     }
 } -result {rp::mos: -w 1.235 um is below 1.24 um, the least that holds 3 buses on met2 (-straps m2)}
 
-# The row has no body ring, so only the latch-up rule may fire.
-test matched-mos-two-gates-drc {two gate nets, dummies and three buses are clean} -body {
-    ::matchtest::row mxtm10 -w 1.24 -nf 4 -pattern {A B B A} -drains {A DA B DB} \
-        -gates {A GA B GB} -straps m2 -dummies 1 -span row
-    lmap fault [rp::geom::drcErrors mxtm10] {
-        expr {[string match {*(LU.2)} [lindex $fault 0]] ? [continue] : $fault}
-    }
-} -result {}
-
 # ---------------------------------------------------------------------------
 # rp::pair options
 # ---------------------------------------------------------------------------
@@ -184,12 +175,6 @@ test matched-pair-cc2-via {two rows need buses that hold a via2} -body {
     ::matchtest::refused mxtp9 {rp::pair mxtp9 -w 1.385 -nf 4 -style cc2}
 } -result {rp::pair: -w 1.385 um leaves met2 buses of 0.365 um, below the 0.37 um that a via2 to the met3 straps of -style cc2 needs}
 
-test matched-pair-least {the least widths of both styles draw, clean} -body {
-    rp::pair mxtp10 -w 1.24 -nf 2
-    rp::pair mxtp11 -w 1.39 -nf 4 -style cc2
-    list [rp::geom::drcErrors mxtp10] [rp::geom::drcErrors mxtp11]
-} -result {{} {}}
-
 # ---------------------------------------------------------------------------
 # rp::pair geometry
 # ---------------------------------------------------------------------------
@@ -197,22 +182,6 @@ test matched-pair-least {the least widths of both styles draw, clean} -body {
 test matched-pair-ports {ports of separate and shared gates} -body {
     list [dict get [rp::pair mxtp12] ports] [dict get [rp::pair mxtp13 -gate shared] ports]
 } -result {{DA DB GA GB S B} {DA DB G S B}}
-
-test matched-pair-drc {every style, gate and type is clean in Magic's full DRC} -body {
-    set faults {}
-    foreach {cell options} {
-        mxtp14 {-type nfet_01v8_lvt -w 2 -nf 2 -l 0.5}
-        mxtp15 {-type pfet_01v8_lvt -w 2 -nf 2 -l 0.35}
-        mxtp16 {-type nfet_01v8 -w 2 -nf 8 -l 1}
-        mxtp17 {-type pfet_01v8 -w 3 -nf 8 -l 0.5 -style cc2}
-        mxtp18 {-type nfet_01v8_lvt -w 2 -nf 4 -l 0.5 -style cc2 -gate shared}
-        mxtp19 {-type nfet_01v8 -w 1.5 -nf 2 -l 0.15 -dummies 0}
-    } {
-        rp::pair $cell {*}$options
-        lappend faults $cell [rp::geom::drcErrors $cell]
-    }
-    set faults
-} -result {mxtp14 {} mxtp15 {} mxtp16 {} mxtp17 {} mxtp18 {} mxtp19 {}}
 
 test matched-pair-symmetric {A and B share one centroid, and the gates are symmetric} -body {
     set faults {}
@@ -329,20 +298,6 @@ test matched-mirror-order {the diode in the centre, outputs split to both sides}
     list [rp::mirrorOrder {D0 2 D1 2} D1] [rp::mirrorOrder {D0 1 DOUT 4} DOUT] \
         [rp::mirrorOrder {D0 2 D1 2 D2 2} {D1 D2}]
 } -result {{D1 D0 D0 D1} {DOUT DOUT D0 DOUT DOUT} {D2 D1 D0 D0 D1 D2}}
-
-test matched-mirror-drc {mirrors of each kind are clean in Magic's full DRC} -body {
-    set faults {}
-    foreach {cell options} {
-        mxtc9  {-type pfet_01v8 -w 2 -l 1 -units 2}
-        mxtc10 {-type pfet_01v8 -w 2 -l 1 -units 2 -ratio 4 -outputs joined}
-        mxtc11 {-type nfet_01v8 -w 2.62 -l 0.5 -units 2 -ratio 4}
-        mxtc12 {-type nfet_01v8_lvt -w 1.24 -l 0.15 -units 1 -ratio 2 -outputs joined}
-    } {
-        rp::ccmirror $cell {*}$options
-        lappend faults $cell [rp::geom::drcErrors $cell]
-    }
-    set faults
-} -result {mxtc9 {} mxtc10 {} mxtc11 {} mxtc12 {}}
 
 test matched-mirror-symmetric {every device shares the diode's centroid} -body {
     set faults {}

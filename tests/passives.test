@@ -7,7 +7,6 @@ namespace import ::tcltest::*
 package require rajprim
 
 namespace eval ::passivetest {
-    variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     variable out build/tests/passives
 }
 
@@ -47,26 +46,6 @@ proc ::passivetest::devices {file} {
         lappend devices [list [lindex $words 0] [lrange $head 0 end-1] [lindex $head end] $params]
     }
     return $devices
-}
-
-# Devices of Magic's own extraction of a written .mag, in a Magic of its
-# own so that the session's cells are left alone
-proc ::passivetest::extracted {mag} {
-    variable magicrc
-    set cell [file rootname [file tail $mag]]
-    set dir [file normalize [file join build tests extract $cell]]
-    file delete -force $dir
-    file mkdir $dir
-    file copy $mag $dir
-    set script [file join $dir extract.tcl]
-    set fd [open $script w]
-    puts $fd [list load [file join $dir $cell.mag]]
-    puts $fd "extract no all\nextract all\next2spice lvs"
-    puts $fd [list ext2spice -o [file join $dir $cell.spice]]
-    puts $fd "exit 0"
-    close $fd
-    exec magic -dnull -noconsole -rcfile $magicrc $script >& [file join $dir extract.log]
-    devices [file join $dir $cell.spice]
 }
 
 # Gates read back from the mask layers: {l_nm w_nm} of each poly over
@@ -167,16 +146,6 @@ test passives-moscap-latchup {a long row of wide fingers leaves its middle out o
     ::passivetest::refused tpc10 {rp::moscap tpc10 -w 28.495 -l 4 -nf 8 -rows 1}
 } -result {rp::moscap: -nf 8 fingers of -w 28.495 um and -l 4 um put the middle of the diffusion 15.002 um from the nearest tap contact, over the kit's 15 um (LU.2)}
 
-test passives-moscap-latchup-at-limit {the widest finger in reach is clean in Magic's full DRC} -body {
-    rp::moscap tpc11 -w 28.49 -l 4 -nf 8 -rows 2
-    rp::geom::drcErrors tpc11
-} -result {}
-
-test passives-moscap-latchup-short-row {a short row of the widest fingers is in reach of the ring's sides} -body {
-    rp::moscap tpc12 -w 50 -l 4 -nf 1 -rows 1
-    rp::geom::drcErrors tpc12
-} -result {}
-
 test passives-moscap-latchup-long-row {the same fingers in a long row are refused} -body {
     ::passivetest::refused tpc13 {rp::moscap tpc13 -w 50 -l 4 -nf 8 -rows 1}
 } -result {rp::moscap: -nf 8 fingers of -w 50 um and -l 4 um put the middle of the diffusion 17.785 um from the nearest tap contact, over the kit's 15 um (LU.2)}
@@ -185,23 +154,17 @@ test passives-moscap-latchup-long-row {the same fingers in a long row are refuse
 # rp::moscap drawing
 # ---------------------------------------------------------------------------
 
-test passives-moscap-drc {the signed-off size and the least one are clean in Magic's full DRC} -body {
-    set ports [dict get [rp::moscap tpc14 -w 8 -l 4 -nf 10 -rows 5] ports]
-    rp::moscap tpc15 -w 0.42 -l 0.15 -nf 1 -rows 1
-    list $ports [rp::geom::drcErrors tpc14] [rp::geom::drcErrors tpc15]
-} -result {{TOP BOT} {} {}}
+test passives-moscap-ports {the signed-off size has its two ports} -body {
+    dict get [rp::moscap tpc14 -w 8 -l 4 -nf 10 -rows 5] ports
+} -result {TOP BOT}
 
-test passives-moscap-netlist {devices, sizes and nets as drawn and as Magic extracts them} -body {
+test passives-moscap-netlist {devices, sizes and nets as written and gates as drawn} -body {
     rp::moscap tpc16 -w 2 -l 1 -nf 3 -rows 2
     lassign [rp::write tpc16 $::passivetest::out] mag gds spice
     set written [::passivetest::devices $spice]
     set drawn [::passivetest::gates tpc16]
-    set found [::passivetest::extracted $mag]
-    list [lmap d $written {lrange $d 1 3}] [llength $drawn] [lsort -unique $drawn] \
-        [llength $found] [lsort -unique [lmap d $found {
-            list [lindex $d 1] [lindex $d 2] [dict get [lindex $d 3] w] [dict get [lindex $d 3] l]
-        }]]
-} -result {{{{BOT TOP BOT BOT} sky130_fd_pr__nfet_01v8 {l 1 w 6 nf 3}} {{BOT TOP BOT BOT} sky130_fd_pr__nfet_01v8 {l 1 w 6 nf 3}}} 6 {{1000 2000}} 6 {{{BOT TOP BOT BOT} sky130_fd_pr__nfet_01v8 2 1}}}
+    list [lmap d $written {lrange $d 1 3}] [llength $drawn] [lsort -unique $drawn]
+} -result {{{{BOT TOP BOT BOT} sky130_fd_pr__nfet_01v8 {l 1 w 6 nf 3}} {{BOT TOP BOT BOT} sky130_fd_pr__nfet_01v8 {l 1 w 6 nf 3}}} 6 {{1000 2000}}}
 
 # ---------------------------------------------------------------------------
 # rp::polyres options
@@ -251,30 +214,25 @@ test passives-polyres-segments-garbled {a segment count that is not an integer} 
 # rp::polyres drawing
 # ---------------------------------------------------------------------------
 
-test passives-polyres-drc {the signed-off size, the least and the widest are clean in Magic's full DRC} -body {
-    set ports [dict get [rp::polyres tpr11 -w 0.69 -l 9.5 -segments 4] ports]
-    rp::polyres tpr12 -w 0.35 -l 0.51 -segments 1
-    rp::polyres tpr13 -w 5.73 -l 2 -segments 3
-    list $ports [rp::geom::drcErrors tpr11] [rp::geom::drcErrors tpr12] [rp::geom::drcErrors tpr13]
-} -result {{R1 R2 B} {} {} {}}
+test passives-polyres-ports {the signed-off size has its three ports} -body {
+    dict get [rp::polyres tpr11 -w 0.69 -l 9.5 -segments 4] ports
+} -result {R1 R2 B}
 
-test passives-polyres-netlist {segments, lengths and the series path as drawn and as Magic extracts them} -body {
+test passives-polyres-netlist {segments, lengths and the series path as written and as drawn} -body {
     rp::polyres tpr14 -w 1.41 -l 3 -segments 3
     lassign [rp::write tpr14 $::passivetest::out] mag gds spice
     set bodies [dict get [rp::geom::boxes tpr14] POLYRES]
     list [::passivetest::chain [::passivetest::devices $spice] R1 R2] \
         [llength $bodies] [lsort -unique [lmap b $bodies {
             list [expr {[lindex $b 2] - [lindex $b 0]}] [expr {[lindex $b 3] - [lindex $b 1]}]
-        }]] \
-        [::passivetest::chain [::passivetest::extracted $mag] R1 R2]
-} -result {{{{sky130_fd_pr__res_high_po_1p41 3} {sky130_fd_pr__res_high_po_1p41 3} {sky130_fd_pr__res_high_po_1p41 3}} B 0} 3 {{1410 3000}} {{{sky130_fd_pr__res_high_po_1p41 3} {sky130_fd_pr__res_high_po_1p41 3} {sky130_fd_pr__res_high_po_1p41 3}} B 0}}
+        }]]
+} -result {{{{sky130_fd_pr__res_high_po_1p41 3} {sky130_fd_pr__res_high_po_1p41 3} {sky130_fd_pr__res_high_po_1p41 3}} B 0} 3 {{1410 3000}}}
 
-test passives-polyres-netlist-even {an even count ends R2 at the bottom of the last segment} -body {
+test passives-polyres-netlist-even {an even count ends R2 on the last segment} -body {
     rp::polyres tpr15 -w 0.69 -l 1.2 -segments 2
     lassign [rp::write tpr15 $::passivetest::out] mag gds spice
-    list [::passivetest::chain [::passivetest::devices $spice] R1 R2] \
-        [::passivetest::chain [::passivetest::extracted $mag] R1 R2]
-} -result {{{{sky130_fd_pr__res_high_po_0p69 1.2} {sky130_fd_pr__res_high_po_0p69 1.2}} B 0} {{{sky130_fd_pr__res_high_po_0p69 1.2} {sky130_fd_pr__res_high_po_0p69 1.2}} B 0}}
+    ::passivetest::chain [::passivetest::devices $spice] R1 R2
+} -result {{{sky130_fd_pr__res_high_po_0p69 1.2} {sky130_fd_pr__res_high_po_0p69 1.2}} B 0}
 
 # ---------------------------------------------------------------------------
 # rp::mimcap
@@ -300,21 +258,17 @@ test passives-mimcap-off-grid {a length off the 5 nm grid} -body {
     ::passivetest::refused tpm5 {rp::mimcap tpm5 -l 10.0025}
 } -result {rp::mimcap: -l 10.0025 um is off the kit's 5 nm grid}
 
-test passives-mimcap-drc {the 1 pF plate and the least and longest one are clean in Magic's full DRC} -body {
-    set ports [dict get [rp::mimcap tpm6 -w 22.2 -l 22.2] ports]
-    rp::mimcap tpm7 -w 2 -l 30
-    list $ports [rp::geom::drcErrors tpm6] [rp::geom::drcErrors tpm7]
-} -result {{TOP BOT} {} {}}
+test passives-mimcap-ports {the 1 pF plate has its two ports} -body {
+    dict get [rp::mimcap tpm6 -w 22.2 -l 22.2] ports
+} -result {TOP BOT}
 
-test passives-mimcap-netlist {the plate and its nets as drawn and as Magic extracts them} -body {
+test passives-mimcap-netlist {the plate and its nets as written and as drawn} -body {
     rp::mimcap tpm8 -w 5 -l 7
     lassign [rp::write tpm8 $::passivetest::out] mag gds spice
     lassign [lindex [dict get [rp::geom::boxes tpm8] CAPM] 0] x0 y0 x1 y1
-    set found [lindex [::passivetest::extracted $mag] 0]
     list [lmap d [::passivetest::devices $spice] {lrange $d 1 3}] \
-        [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
-        [lindex $found 1] [lindex $found 2] [dict get [lindex $found 3] w] [dict get [lindex $found 3] l]
-} -result {{{{TOP BOT} sky130_fd_pr__cap_mim_m3_1 {w 5 l 7}}} 5000 7000 {TOP BOT} sky130_fd_pr__cap_mim_m3_1 5 7}
+        [expr {$x1 - $x0}] [expr {$y1 - $y0}]
+} -result {{{{TOP BOT} sky130_fd_pr__cap_mim_m3_1 {w 5 l 7}}} 5000 7000}
 
 # ---------------------------------------------------------------------------
 # Values of the signed-off cells

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# switch_array.test: switch array option limits and DRC across sizes
+# switch_array.test: switch array option limits and buses
 # ---------------------------------------------------------------------------
 
 package require tcltest
@@ -44,24 +44,6 @@ test switch-bus-split {buses stay at 3 um until the wide spacing pays} -body {
     set out
 } -result {6.145 {3000 3000 145} 6.15 {3000 3000 150} 6.285 {3000 3000 285} 6.29 {3005 3005 280} 10 {4860 4860 280}}
 
-test switch-drc-threshold {the first wide finger is clean in Magic's full DRC} -body {
-    rp::switch_array tsw6 -type nfet_01v8 -w 6.15 -l 0.15 -nf 8
-    rp::switch_array tsw7 -type pfet_01v8 -w 6.15 -l 0.15 -nf 8
-    list [rp::geom::drcErrors tsw6] [rp::geom::drcErrors tsw7]
-} -result {{} {}}
-
-test switch-drc-wide {10 um fingers are clean in Magic's full DRC} -body {
-    rp::switch_array tsw8 -type nfet_01v8 -w 10 -l 0.15 -nf 8
-    rp::switch_array tsw9 -type pfet_01v8_lvt -w 10 -l 0.35 -nf 3 -gate top
-    list [rp::geom::drcErrors tsw8] [rp::geom::drcErrors tsw9]
-} -result {{} {}}
-
-test switch-drc-widest {50 um fingers are clean in Magic's full DRC} -body {
-    rp::switch_array tsw10 -type nfet_01v8 -w 50 -l 0.15 -nf 8
-    rp::switch_array tsw11 -type pfet_01v8 -w 50 -l 0.15 -nf 2 -gate bottom
-    list [rp::geom::drcErrors tsw10] [rp::geom::drcErrors tsw11]
-} -result {{} {}}
-
 # ---------------------------------------------------------------------------
 # Narrow fingers
 # ---------------------------------------------------------------------------
@@ -74,17 +56,9 @@ test switch-w-kit-legal {a width the kit allows but the buses do not} -body {
     ::switchtest::refused tsw13 {rp::switch_array tsw13 -w 0.42}
 } -result {rp::switch_array: -w 0.42 um is below 0.78 um, the least that holds an S and a D bus on met2 (-straps m2)}
 
-test switch-drc-least {the least drawn width draws, clean in Magic's full DRC} -body {
-    set ports [dict get [rp::switch_array tsw14 -w 0.78 -nf 8] ports]
-    rp::switch_array tsw15 -type pfet_01v8 -w 0.78 -nf 3 -gate top
-    list $ports [rp::geom::drcErrors tsw14] [rp::geom::drcErrors tsw15]
-} -result {{D G S B} {} {}}
-
-test switch-lone-bar {one short finger gated from one side is clean} -body {
-    rp::switch_array tsw16 -w 1 -l 0.15 -nf 1 -gate bottom
-    rp::switch_array tsw17 -type pfet_01v8 -w 1 -l 0.15 -nf 1 -gate top
-    list [rp::geom::drcErrors tsw16] [rp::geom::drcErrors tsw17]
-} -result {{} {}}
+test switch-least {the least drawn width draws, with its ports} -body {
+    dict get [rp::switch_array tsw14 -w 0.78 -nf 8] ports
+} -result {D G S B}
 
 # ---------------------------------------------------------------------------
 # Option limits
@@ -119,21 +93,14 @@ test switch-latchup-pfet {the pfet's n-tap ring has the same reach} -body {
     ::switchtest::refused tsw23 {rp::switch_array tsw23 -type pfet_01v8 -w 50 -nf 66}
 } -result {rp::switch_array: -nf 66 fingers of -w 50 um and -l 0.15 um put the middle of the diffusion 15.215 um from the body ring's contacts, over the kit's 15 um (LU.3)}
 
-test switch-latchup-at-limit {the longest row in reach is clean in Magic's full DRC} -body {
-    rp::switch_array tsw24 -w 50 -l 13.695 -nf 2
-    rp::switch_array tsw25 -type pfet_01v8 -w 50 -nf 64
-    list [rp::geom::drcErrors tsw24] [rp::geom::drcErrors tsw25]
-} -result {{} {}}
-
 # ---------------------------------------------------------------------------
 # Native 3.3 V nfet
 # ---------------------------------------------------------------------------
 
-test switch-nvt-follower {the bias generator's follower: its model line, clean} -body {
+test switch-nvt-follower {the bias generator's follower: its model line} -body {
     rp::switch_array tsw26 -type nfet_03v3_nvt -w 5 -l 0.9 -nf 2
-    set line [lsearch -inline [split [rp::subckt tsw26 ""] \n] XMN*]
-    list $line [rp::geom::drcErrors tsw26]
-} -result {{XMN1 D G S B sky130_fd_pr__nfet_03v3_nvt L=0.9 W=10 nf=2} {}}
+    lsearch -inline [split [rp::subckt tsw26 ""] \n] XMN*
+} -result {XMN1 D G S B sky130_fd_pr__nfet_03v3_nvt L=0.9 W=10 nf=2}
 
 test switch-nvt-l-below {a gate just under the thick-oxide least length} -body {
     ::switchtest::refused tsw27 {rp::switch_array tsw27 -type nfet_03v3_nvt -l 0.45}
@@ -143,25 +110,8 @@ test switch-nvt-l-above {a gate just over the longest the models cover} -body {
     ::switchtest::refused tsw28 {rp::switch_array tsw28 -type nfet_03v3_nvt -l 0.905}
 } -result {rp::switch_array: -l 0.905 um is above the kit's limit of 0.9 um for nfet_03v3_nvt (nfet_03v3_nvt model bins)}
 
-test switch-nvt-drc-least {the least width and length are clean in Magic's full DRC} -body {
-    rp::switch_array tsw29 -type nfet_03v3_nvt -w 0.78 -l 0.5 -nf 8
-    rp::switch_array tsw30 -type nfet_03v3_nvt -w 1 -l 0.5 -nf 1 -gate bottom
-    list [rp::geom::drcErrors tsw29] [rp::geom::drcErrors tsw30]
-} -result {{} {}}
-
-test switch-nvt-drc-wide {wide fingers on one gate side are clean in Magic's full DRC} -body {
-    rp::switch_array tsw31 -type nfet_03v3_nvt -w 10 -l 0.9 -nf 3 -gate top
-    rp::switch_array tsw32 -type nfet_03v3_nvt -w 50 -l 0.5 -nf 2 -gate bottom
-    list [rp::geom::drcErrors tsw31] [rp::geom::drcErrors tsw32]
-} -result {{} {}}
-
 test switch-latchup-nvt {the thick-oxide p-tap ring has the same reach} -body {
     ::switchtest::refused tsw33 {rp::switch_array tsw33 -type nfet_03v3_nvt -w 50 -l 0.9 -nf 24}
 } -result {rp::switch_array: -nf 24 fingers of -w 50 um and -l 0.9 um put the middle of the diffusion 15.285 um from the body ring's contacts, over the kit's 15 um (LU.2)}
-
-test switch-latchup-nvt-at-limit {the longest nvt row in reach is clean in Magic's full DRC} -body {
-    rp::switch_array tsw34 -type nfet_03v3_nvt -w 50 -l 0.9 -nf 23
-    rp::geom::drcErrors tsw34
-} -result {}
 
 cleanupTests

@@ -1,0 +1,74 @@
+#!/bin/bash
+# ----------------------------------------------------------------------------
+# run.sh: runs the review studies at their corners
+# ----------------------------------------------------------------------------
+# usage: doc/studies/run.sh s1..s4|b1..b6 [corner ...]
+# Each run goes to build/studies/CASE/CORNER/ with its own .spiceinit.
+# The deck's .lib line becomes the corner's model section, with the
+# resistor and capacitor corner of ss (high) and ff (low) swapped in as
+# signoff does, and its .temp line the corner's temperature.
+
+set -eu
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+
+case_=${1:?usage: run.sh s1..s4|b1..b6 [corner ...]}
+shift
+deck=$(ls "$here/${case_}"_*.sp)
+
+# corner table: name process temperature
+declare -A proc=([tt]=tt [tt_cold]=tt [tt_hot]=tt [ss_cold]=ss [ss_hot]=ss
+                 [ff_cold]=ff [ff_hot]=ff)
+declare -A temp=([tt]=27 [tt_cold]=-40 [tt_hot]=85 [ss_cold]=-40 [ss_hot]=85
+                 [ff_cold]=-40 [ff_hot]=85)
+declare -A passive=([tt]=nom [tt_cold]=nom [tt_hot]=nom [ss_cold]=high
+                    [ss_hot]=high [ff_cold]=low [ff_hot]=low)
+lib=$PDK_ROOT/sky130A/libs.tech/combined
+
+# default corners per case
+if [ $# -eq 0 ]; then
+    case $case_ in
+        s1) set -- tt ss_cold ;;
+        s4) set -- tt ;;
+        b3|b4) set -- ss_cold tt ff_hot ;;
+        *)  set -- tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ;;
+    esac
+fi
+
+mkdir -p "$root/build/studies/$case_"
+sum=$root/build/studies/$case_/summary.txt
+: > "$sum"
+
+for c in "$@"; do
+    dir=$root/build/studies/$case_/$c
+    mkdir -p "$dir"
+    printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' \
+        > "$dir/.spiceinit"
+    # model section with its passive corner
+    r=${passive[$c]}
+    awk -v s="${proc[$c]}" '$1 == ".lib" && $2 == s { on = 1; next }
+        $1 == ".endl" && on { exit } on && /^\./ { print }' "$lib/sky130.lib.spice" \
+        | sed -e "s#^\.include #.include $lib/#" \
+              -e "s/res_nom/res_$r/; s/cap_nom/cap_$r/" \
+              -e "s/res_typical__cap_typical/res_${r/nom/typical}__cap_${r/nom/typical}/" \
+        > "$dir/models.spice"
+    grep -q '^\.include' "$dir/models.spice" \
+        || { echo "$case_ $c: no model section ${proc[$c]}"; exit 1; }
+    # corner lines, netlists
+    sed -e "s#^\.lib .*sky130\.lib\.spice tt\$#.include $dir/models.spice#" \
+        -e "s#^\.temp 27\$#.temp ${temp[$c]}#" \
+        -e "s#\.\./\.\./build/extracted/#$root/build/extracted/#" \
+        -e "s#\.\./\.\./cells/#$root/cells/#" \
+        "$deck" > "$dir/$(basename "$deck")"
+    ( cd "$dir" && SPICE_USERINIT_DIR=$dir \
+        ngspice -b "$(basename "$deck")" > run.log 2>&1 ) \
+        || { echo "$case_ $c: ngspice failed, see $dir/run.log"; exit 1; }
+    if grep -qE '^Error|^ERROR|not available' "$dir/run.log"; then
+        echo "$case_ $c: errors in $dir/run.log"; exit 1
+    fi
+    # figures: name = value
+    grep -E '^[a-z_0-9]+ = [-+0-9.e]+$|^(Total analysis|Total elapsed|Transient (analysis|load|factor|solve)) time|^Circuit (Equations|total non-zeroes)|^Transient (iterations|timepoints) =' \
+        "$dir/run.log" | sed -e "s/^/$c  /" -e 's/ *$//' \
+        | tee -a "$sum"
+done

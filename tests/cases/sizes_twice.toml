@@ -1,0 +1,7 @@
+# one cell in two tables
+
+[[cell]]
+name = "a"
+
+[[cell]]
+name = "a"

@@ -11,9 +11,10 @@ is built from these primitives and signed off over corners and mismatch after ex
 
 Every primitive below is a signed-off cell: it passes signoff's DRC (the kit's KLayout deck and
 Magic's full rules), LVS and extraction, except that signoff's LVS cannot judge a cell without
-devices. The LVS of the guard rings and of the shielded route therefore stands open as a `tool:`
-row in `signoff/pending`, with the project's own connectivity case in its place. The rest of the
-specification's cells are listed as open there too.
+devices. The LVS of each guard ring and shielded route therefore stands open as a `tool:` row in
+`signoff/pending`, with the project's own connectivity case in its place. The rest of the
+specification's cells are listed as open there too. Each generator is also signed off at the
+limits of its options, in the cells of section 1.5.
 
 The table gives each cell with signoff's figures from `make test` at commit 6dab9f8, and for
 rp_switch_array_nvt at commit b11d1ad (area of the bounding box in um2, wiring capacitance of
@@ -130,7 +131,7 @@ rp_biasgen makes VN, VP and VCM for the switch quad from the 10 uA reference. It
 its rows on the schematic. An nfet_01v8_lvt VGS multiplier with a 4:11 res_high_po divider sets VN
 one lifted VGS above VCM, and an nfet_03v3_nvt flipped voltage follower holds VCM. The design, the
 two topologies it replaced and every figure with its run are in the bias generator study
-(`docs/biasgen-study.md`). Its ports are listed below.
+(`doc/biasgen-study.md`). Its ports are listed below.
 
 | port | meaning |
 |---|---|
@@ -149,9 +150,31 @@ fec8eab it gave the figures below.
 | iref_headroom | biasop.iref_headroom_mv | 173.6 mV at ff 85 C | at least 150 mV |
 | vn_noise | noise.vn_uvrms | 40.6 uV at ss 85 C | at most 60 uV |
 
+### 1.5 Sizes at the limits
+
+The sizes below are drawn by `layout/sizes/`, one script each, and signed off by `make test`
+like the cells above, so that signoff's DRC, LVS and extraction judge every generator where its
+options end. Their netlists are generated into `cells/sizes/` and held equal to the built ones.
+The tests never run Magic's DRC or compare an extraction with a netlist themselves, and the case
+`sizes-listed` fails when a script lacks its `[[cell]]` entry in `signoff/rajprim.toml` or its
+committed netlist. The table lists each family with what its sizes reach.
+
+| family | cells | what the sizes reach |
+|---|---|---|
+| rp::switch_array | 22 | the least (0.78 um) and widest (50 um) finger of each of the five device types, nf 1, 2, 3, 4, 8, 23 and 64, gates on one side or both, the first finger past the bus spacing (6.15 um) and the first with wider buses (6.29 um), the longest rows within latch-up reach (nfet L 13.695 um, pfet 64 fingers, nvt 23 fingers) |
+| rp::guard_ring | 6 | the narrowest ring (1.6 um), two least met2 gaps at least spacing, gaps at and on both sides of a corner on met3 and met5, one gap through met2 to met5 |
+| rp::dnw_nfet | 4 | the least lvt finger gated from one side, 10 um and 50 um fingers, the longest row within latch-up reach |
+| rp::pair | 7 | the least width of each style (1.24 and 1.39 um), 50 um fingers, nfet_01v8, pfet_01v8 and nfet_03v3_nvt pairs, a shared gate, no dummies |
+| rp::ccmirror | 3 | separate outputs, the least width, the greatest ratio (1:16) |
+| rp::moscap | 4 | one least gate, one 50 um finger, the widest fingers within reach in a long row, two rows of three gates |
+| rp::polyres | 5 | the shortest and the longest segment, the greatest width, an odd and an even segment count |
+| rp::mimcap | 4 | the least and the greatest plate, 2 x 30 um, 5 x 7 um |
+| rp::shield_route | 8 | the narrowest net and shields, a net and shields just over 3 um, an open route, the tightest U-turn, the shortest route, a route passing closest to its capped end, a route doubling back twice |
+
 ## 2. Use
 
     make            # every cell's layout, GDS and netlist into build/mag, build/gds, build/spice
+                    # and the sizes' into build/sizes
     make test       # tcltest suite, layout and signoff run; the last line is 'N passed, N failed'
     make presim     # the benches of PRESIM_BENCHES on the schematics at all seven corners
 
@@ -168,8 +191,8 @@ A generator runs inside Magic with the kit's `sky130A.magicrc` (`magic -dnull -n
 An option that is unknown, of the wrong type, off the 5 nm grid or beyond what the kit can make
 is refused with a message naming the option and the limit, and nothing is drawn. `rp::write`
 saves the .mag, the GDS and the netlist; a failure leaves none of them. After a deliberate change
-to a primitive, `make netlists` copies the generated netlists into `cells/`, where they are
-committed.
+to a primitive, `make netlists` copies the generated netlists into `cells/` and `cells/sizes/`,
+where they are committed.
 
 ## 3. Sign-off
 
@@ -196,10 +219,10 @@ list holds a row. CI prints the list at the end of every run.
 | folder | holds |
 |---|---|
 | rajprim/ | the Tcl package: rule values, drawing, `rp::mos`, the netlist writer and one file per primitive |
-| layout/ | one script per signed-off cell: its parameters |
-| cells/ | SPICE of every cell; the primitives' files are generated and committed |
+| layout/ | one script per signed-off cell: its parameters; `layout/sizes/` holds the sizes at the limits |
+| cells/ | SPICE of every cell; the primitives' files, and those of the sizes in `cells/sizes/`, are generated and committed |
 | signoff/ | the signoff configuration, the locked specification and the open items |
 | tests/ | tcltest files, run by `tests/all.tcl` inside Magic; a new file must be added to the list in `all.tcl` |
 | tools/ | scripts that `make` runs |
 | benches/ | signoff's benches (biasop, noise) and small ngspice decks that check the passives' values and the noise set-up; run the small ones from that folder |
-| doc/, docs/ | the design review table and the studies |
+| doc/ | the design review table, the bias generator study and its decks (`doc/studies/`) |
