@@ -43,16 +43,26 @@ build/mag/%.mag: layout/%.tcl $(PACKAGE) tools/magic_run.tcl
 netlists: layout
 	@for cell in $(PRIMITIVES); do cp build/spice/$$cell.spice cells/$$cell.spice; done
 
-# tcltest suite inside Magic; writes build/tests/counts
+# tcltest suite inside Magic; a whole run writes build/tests/counts, and a
+# subset chosen with RP_TESTS always fails.  Magic exits with the suite's
+# status, so any other exit status is a crash.
 tests:
 	@mkdir -p build/tests build/log
 	@rm -f build/tests/status build/tests/counts
 	@$(MAGIC) tests/all.tcl 2>&1 | tee build/log/tests.log \
 	    | { grep -a -v '^\(Loading\|Sourcing\|Scaled\|Input style\|2 Magic\|    ubm\|The following types\|Using \|Processing\|Switching\|Starting\|Magic 8\|WARNING: RLIMIT\|Root cell\|Creating new\)' || true; }; \
 	magic=$${PIPESTATUS[0]}; \
-	if [ "$$magic" != 0 ]; then echo "tests: Magic exited with status $$magic"; exit 1; fi; \
-	test -f build/tests/status || { echo "tests: the suite wrote no status"; exit 1; }; \
-	exit $$(cat build/tests/status)
+	status=$$(cat build/tests/status 2>/dev/null); \
+	if [ "$$magic" != 0 ] && [ "$$magic" != "$$status" ]; then echo "tests: Magic exited with status $$magic"; exit 1; fi; \
+	case "$$status" in \
+	    "")       echo "tests: the suite wrote no status"; exit 1 ;; \
+	    *[!0-9]*) echo "tests: build/tests/status holds '$$status', not an exit status"; exit 1 ;; \
+	esac; \
+	if [ -n "$${RP_TESTS+set}" ]; then \
+	    echo "tests: a subset of the suite ran (RP_TESTS=$$RP_TESTS); only a whole run without RP_TESTS can pass"; \
+	    exit 1; \
+	fi; \
+	exit $$status
 
 signoff: layout
 	$(SIGNOFF)

@@ -3,8 +3,10 @@
 # ---------------------------------------------------------------------------
 #
 # A failing case listed as tests:miss:NAME in signoff/pending is reported
-# and counted but does not fail the run; a listed case that passes does,
-# so that its row is removed.
+# and counted but does not fail the run.  A listed case that passes fails
+# it, so that its row is removed, and so does a row that names no case
+# that ran.  Files chosen with RP_TESTS are a subset, which writes no
+# counts and never passes.
 
 # Magic's interpreter lacks the clock ensemble that tcltest calls, though
 # its subcommands are there; the ensemble is made again from them.
@@ -49,6 +51,7 @@ namespace eval ::suite {
 }
 set auto_path [linsert $auto_path 0 $::suite::root]
 file mkdir [file join $::suite::root build tests tcltest]
+file delete [file join $::suite::root build tests counts] [file join $::suite::root build tests status]
 
 # ---------------------------------------------------------------------------
 # Case results, from tcltest's own counters around each case
@@ -125,8 +128,9 @@ namespace eval ::suite {
     }
 
     # RP_TESTS picks test files while working, e.g. RP_TESTS=geometry.test
+    set subset [info exists ::env(RP_TESTS)]
     set chosen $files
-    if {[info exists ::env(RP_TESTS)]} {
+    if {$subset} {
         set chosen {}
         foreach file $::env(RP_TESTS) {
             if {$file ni $files} {
@@ -188,12 +192,26 @@ namespace eval ::suite {
             set status 1
         }
     }
+
+    # rows that excuse nothing
+    set badRows {}
     foreach name $misses {
-        if {[dict exists $results $name] && [dict get $results $name] eq "passed"} {
-            puts "listed miss $name passes now: remove its row from signoff/pending"
-            set status 1
+        if {[dict exists $results $name]} {
+            if {[dict get $results $name] eq "passed"} {
+                puts "listed miss $name passes now: remove its row from signoff/pending"
+                lappend badRows $name
+            }
+        } elseif {$subset} {
+            puts "listed miss $name: no case of that name ran in this subset, so its row is not judged"
+        } else {
+            puts "listed miss $name names no case that ran: correct or remove its row in signoff/pending"
+            lappend badRows $name
         }
     }
+    if {[llength $badRows]} {
+        set status 1
+    }
+
     foreach name $skipped {
         puts "SKIPPED: $name (a skipped case fails the run)"
         set status 1
@@ -216,15 +234,27 @@ namespace eval ::suite {
         set status 1
     }
 
-    # file errors, repeated names and unjudged cases count as failures
+    # file errors, repeated names, unjudged cases and bad rows count as failures
     set failures [expr {[llength $failed] + [llength $skipped] + [llength $unrun]
-        + [llength $duplicates] + [llength $fileErrors]}]
-    set out [open [file join $root build tests counts] w]
-    puts $out "$passed $failures"
-    close $out
+        + [llength $duplicates] + [llength $fileErrors] + [llength $badRows]}]
+
+    # A subset exits 2 when none of its cases failed, so that no caller can
+    # take it for a pass of the suite.
+    if {$subset} {
+        set names [expr {[llength $chosen] ? [join $chosen ", "] : "no file"}]
+        puts "subset of the suite ($names, [llength $chosen] of [llength $files] files):\
+            $passed passed, $failures failed; not a verdict of the suite"
+        if {$status == 0} {
+            set status 2
+        }
+    } else {
+        set out [open [file join $root build tests counts] w]
+        puts $out "$passed $failures"
+        close $out
+        puts "tcltest: $passed passed, $failures failed"
+    }
     set out [open [file join $root build tests status] w]
     puts $out $status
     close $out
-    puts "tcltest: $passed passed, $failures failed"
 }
 exit $::suite::status

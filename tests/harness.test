@@ -72,11 +72,19 @@ proc ::harness::root {name files {pending ""}} {
     return $root
 }
 
-# Runs a command in DIR without the caller's RP_TESTS; {status lines}
-proc ::harness::run {dir command} {
+# Runs a command in DIR without the caller's RP_TESTS, with the variables
+# of ENVIRONMENT set; {status lines}
+proc ::harness::run {dir command {environment {}}} {
     set here [pwd]
-    set saved [array get ::env RP_TESTS]
-    unset -nocomplain ::env(RP_TESTS)
+    set names [lsort -unique [list RP_TESTS {*}[dict keys $environment]]]
+    set saved [dict create]
+    foreach name $names {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        unset -nocomplain ::env($name)
+    }
+    array set ::env $environment
     cd $dir
     try {
         set status 0
@@ -87,18 +95,45 @@ proc ::harness::run {dir command} {
         }
     } finally {
         cd $here
+        foreach name $names {
+            unset -nocomplain ::env($name)
+        }
         array set ::env $saved
     }
     set lines [lmap line [split $output \n] {
-        expr {[regexp {^(FAILED|FILE ERROR|DUPLICATE|NOT RUN|SKIPPED|listed miss|tcltest:|tests:)} $line]
+        expr {[regexp {^(FAILED|FILE ERROR|DUPLICATE|NOT RUN|SKIPPED|listed miss|tcltest:|tests:|subset of the suite|no test counts|[0-9]+ passed)} $line]
               ? $line : [continue]}
     }]
     return [list $status $lines]
 }
 
-proc ::harness::suiteRun {root} {
+proc ::harness::suiteRun {root {environment {}}} {
     variable magicrc
-    return [run $root [list magic -dnull -noconsole -rcfile $magicrc tests/all.tcl]]
+    return [run $root [list magic -dnull -noconsole -rcfile $magicrc tests/all.tcl] $environment]
+}
+
+# A root that also holds the Makefile and tools/counts.tcl
+proc ::harness::makeRoot {name files {pending ""}} {
+    variable top
+    set root [root $name $files $pending]
+    file mkdir [file join $root tools]
+    file copy [file join $top Makefile] [file join $root Makefile]
+    file copy [file join $top tools counts.tcl] [file join $root tools counts.tcl]
+    return $root
+}
+
+# An empty root for tools/counts.tcl
+proc ::harness::countsRoot {name} {
+    variable base
+    set root [file join $base $name]
+    file delete -force $root
+    file mkdir [file join $root build tests]
+    return $root
+}
+
+proc ::harness::countsRun {root {environment {}}} {
+    variable top
+    return [run $root [list tclsh [file join $top tools counts.tcl] build/tests/counts] $environment]
 }
 
 # ---------------------------------------------------------------------------
@@ -169,7 +204,34 @@ test harness-listed-miss {a failing case listed in signoff/pending passes the ru
 test harness-listed-miss-passes {a listed case that passes fails the run} -body {
     suiteRun [root listedPass {} "tests:miss:geometry-ok   no longer a miss\n"]
 } -result [list 1 [list {listed miss geometry-ok passes now: remove its row from signoff/pending} \
-    "tcltest: $::harness::suiteSize passed, 0 failed"]]
+    "tcltest: $::harness::suiteSize passed, 1 failed"]]
+
+test harness-miss-no-case {a listed miss that names no case fails the run} -body {
+    suiteRun [root missNoCase {} "tests:miss:no-such-case   a row for a case that does not exist\n"]
+} -result [list 1 [list {listed miss no-such-case names no case that ran: correct or remove its row in signoff/pending} \
+    "tcltest: $::harness::suiteSize passed, 1 failed"]]
+
+# ---------------------------------------------------------------------------
+# Subsets chosen by RP_TESTS
+# ---------------------------------------------------------------------------
+
+test harness-subset {a subset prints its own line, fails and writes no counts} -body {
+    set root [root subset {}]
+    lassign [suiteRun $root {RP_TESTS geometry.test}] status lines
+    list $status $lines [file exists [file join $root build tests counts]]
+} -result [list 2 [list "subset of the suite (geometry.test, 1 of $::harness::suiteSize files): 1 passed, 0 failed; not a verdict of the suite"] 0]
+
+test harness-subset-failure {a subset with a failing case} -body {
+    set files [dict create geometry.test [standIn {zz-fail 0}]]
+    suiteRun [root subsetFailure $files] {RP_TESTS geometry.test}
+} -result [list 1 [list {FAILED: zz-fail} \
+    "subset of the suite (geometry.test, 1 of $::harness::suiteSize files): 0 passed, 1 failed; not a verdict of the suite"]]
+
+test harness-subset-miss-left-out {a listed miss in a file the subset left out} -body {
+    set files [dict create geometry.test [standIn {zz-miss 0}]]
+    suiteRun [root subsetMiss $files "tests:miss:zz-miss   a known miss\n"] {RP_TESTS options.test}
+} -result [list 2 [list {listed miss zz-miss: no case of that name ran in this subset, so its row is not judged} \
+    "subset of the suite (options.test, 1 of $::harness::suiteSize files): 1 passed, 0 failed; not a verdict of the suite"]]
 
 # ---------------------------------------------------------------------------
 # The Makefile's tests target
@@ -204,6 +266,69 @@ test harness-make-clean {make tests passes a suite that passes} -body {
     } \n]
     lindex [run $root {make --no-print-directory tests}] 0
 } -result 0
+
+test harness-make-empty-status {make tests fails a suite that leaves its status empty} -body {
+    set root [file join $base makeEmptyStatus]
+    file delete -force $root
+    file mkdir $root
+    file copy [file join $top Makefile] [file join $root Makefile]
+    write [file join $root tests all.tcl] [join {
+        {file mkdir build/tests}
+        {close [open build/tests/status w]}
+        {exit 0}
+    } \n]
+    lassign [run $root {make --no-print-directory tests}] status lines
+    list [expr {$status != 0}] $lines
+} -result {1 {{tests: the suite wrote no status}}}
+
+test harness-make-subset {make tests fails a subset and says so} -body {
+    set root [makeRoot makeSubset {}]
+    lassign [run $root {make --no-print-directory tests} {RP_TESTS geometry.test}] status lines
+    list [expr {$status != 0}] $lines [file exists [file join $root build tests counts]]
+} -result [list 1 [list \
+    "subset of the suite (geometry.test, 1 of $::harness::suiteSize files): 1 passed, 0 failed; not a verdict of the suite" \
+    {tests: a subset of the suite ran (RP_TESTS=geometry.test); only a whole run without RP_TESTS can pass}] 0]
+
+# The layout and signoff steps of make test are left out of this copy.
+test harness-make-test-subset {make test fails a subset and ends without a count} -body {
+    set root [makeRoot makeTestSubset {}]
+    lassign [run $root {make --no-print-directory test -o layout SIGNOFF=true} {RP_TESTS geometry.test}] \
+        status lines
+    list [expr {$status != 0}] $lines
+} -result [list 1 [list \
+    "subset of the suite (geometry.test, 1 of $::harness::suiteSize files): 1 passed, 0 failed; not a verdict of the suite" \
+    {tests: a subset of the suite ran (RP_TESTS=geometry.test); only a whole run without RP_TESTS can pass} \
+    {no test counts, so the suite counts as failed: build/tests/counts is missing because RP_TESTS chose a subset of the suite}]]
+
+# ---------------------------------------------------------------------------
+# The count line of make test
+# ---------------------------------------------------------------------------
+
+test harness-counts {two counts give the count line} -body {
+    set root [countsRoot counts]
+    write [file join $root build tests counts] "12 3\n"
+    countsRun $root
+} -result {0 {{12 passed, 3 failed}}}
+
+test harness-counts-missing {no counts file} -body {
+    countsRun [countsRoot countsMissing]
+} -result {1 {{no test counts, so the suite counts as failed: build/tests/counts is missing, so the suite did not finish a whole run}}}
+
+test harness-counts-subset {no counts file after a subset} -body {
+    countsRun [countsRoot countsSubset] {RP_TESTS geometry.test}
+} -result {1 {{no test counts, so the suite counts as failed: build/tests/counts is missing because RP_TESTS chose a subset of the suite}}}
+
+test harness-counts-empty {an empty counts file} -body {
+    set root [countsRoot countsEmpty]
+    write [file join $root build tests counts] ""
+    countsRun $root
+} -result {1 {{no test counts, so the suite counts as failed: build/tests/counts is empty}}}
+
+test harness-counts-garbled {a counts file that holds no two counts} -body {
+    set root [countsRoot countsGarbled]
+    write [file join $root build tests counts] "12 passed\n"
+    countsRun $root
+} -result {1 {{no test counts, so the suite counts as failed: build/tests/counts holds "12 passed", not two counts}}}
 
 }
 

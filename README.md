@@ -187,9 +187,13 @@ the reason. Keys of the form `rajprim:CHECK:ITEM` are signoff's items; `views:`,
 starts with `tool:` marks an item that signoff itself cannot judge, and names the project's own
 check that stands in. A failing test case listed as `tests:miss:NAME` is reported but does not
 fail `make test`. Every other failure does, and so do a test file that stops with an error or runs
-no case, two cases of one name, and a file that is missing from the list in `tests/all.tcl` or
-from `tests/`; each of these counts as a failure in the last line. No release is made while the
-list holds a row. CI prints the list at the end of every run.
+no case, two cases of one name, a file that is missing from the list in `tests/all.tcl` or from
+`tests/`, and a `tests:miss:` row whose case passes or did not run; each of these counts as a
+failure in the last line. Test files picked with `RP_TESTS` (for example `RP_TESTS=geometry.test
+make tests`) run as a subset of the suite, which prints its own line, writes no counts and fails
+both `make tests` and `make test`. A subset reports a `tests:miss:` row whose case it did not run
+as not judged. No release is made while the list holds a row. CI prints the list at the end of
+every run.
 
 ## 5. Layout of the repository
 
