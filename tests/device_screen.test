@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# device_screen.test: every cell device size solves at all corners
+# device_screen.test: cell device sizes meet their estimates at every corner
 # ---------------------------------------------------------------------------
 
 package require tcltest
@@ -20,15 +20,21 @@ namespace eval ::screentest {
     variable pattern; variable form; variable corner; variable dir
     variable text; variable files; variable kit; variable width
     variable head; variable delta; variable body; variable area
-    variable perimeter; variable capacitance
+    variable perimeter; variable capacitance; variable currents
+    variable expected; variable expectation; variable fet; variable res
+    variable cap; variable in; variable out; variable case
+    variable device; variable model; variable what; variable file
+    variable folder; variable k
 }
 
-# Every form of every size the cells use
+# Every form of every size the cells use, cells/sizes/ included when it
+# is there
 proc ::screentest::cellForms {} {
     set files [lsort [glob -nocomplain [file join cells *.spice]]]
     if {![llength $files]} {
         error "no netlists in cells/"
     }
+    lappend files {*}[lsort [glob -nocomplain [file join cells sizes *.spice]]]
     # one case per form, first use kept
     set forms [dict create]
     foreach size [rp::screen::sizes $files] {
@@ -68,6 +74,11 @@ proc ::screentest::verdicts {} {
         set seconds [format %.1f [expr {([::tcl::clock::milliseconds] - $start) / 1000.0}]]
         set sweep [list [expr {$code ? "error" : "ok"}] $result]
         puts "device screen: [llength $forms] size forms, $seconds s, runs in $runs/cells"
+        if {!$code} {
+            lassign [spread [rp::spec::corners $limits]] least greatest
+            puts [format "device screen: reading / estimate from %.3f (%s at %s) to %.3f (%s at %s)" \
+                {*}$least {*}$greatest]
+        }
     }
     lassign $sweep status result
     if {$status ne "ok"} {
@@ -76,7 +87,34 @@ proc ::screentest::verdicts {} {
     return $result
 }
 
-# "corner: reason" for each corner where ID fails; "" when all solve
+# Least and greatest reading / estimate of the cell runs' shared decks:
+# {ratio id corner} each
+proc ::screentest::spread {corners} {
+    variable forms
+    variable runs
+    set ratios {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set currents [rp::screen::currents [readFile [file join $runs cells $name ngspice.log]]]
+        set k 0
+        foreach form $forms {
+            incr k
+            if {![dict exists $currents $k]} {
+                continue
+            }
+            set estimate [lindex [rp::screen::expect $corner $form] 1]
+            lappend ratios [list [expr {[dict get $currents $k] / $estimate}] \
+                [rp::screen::id $form] $name]
+        }
+    }
+    if {![llength $ratios]} {
+        error "no currents in the cell runs"
+    }
+    set ratios [lsort -real -index 0 $ratios]
+    return [list [lindex $ratios 0] [lindex $ratios end]]
+}
+
+# "corner: reason" for each corner where ID fails; "" when all pass
 proc ::screentest::failures {id} {
     set out {}
     dict for {corner verdicts} [verdicts] {
@@ -143,7 +181,7 @@ test screen-corners {the screen covers the specification's seven corners} -body 
 namespace eval ::screentest {
     foreach form $forms {
         set id [rp::screen::id $form]
-        test screen-$id "$id ([dict get $form form], [dict get $form from]) solves at every corner" \
+        test screen-$id "$id ([dict get $form form], [dict get $form from]) meets its estimate at every corner" \
             -body [list ::screentest::failures $id] -result {}
     }
 }
@@ -244,75 +282,213 @@ test screen-self-program-word {a program name with a space is refused} -body {
 # Judging ngspice's output
 # ---------------------------------------------------------------------------
 
-variable goodLog "screen-init 1\ni(vs1) = 3.906016e-03\ni(vs2) = -1.2e-05\n"
+# Estimates at tt of nfet_01v8 W 1 L 0.15, res_high_po_0p69 L 9.5 and
+# cap_mim_m3_1 22.2 x 22.2 um
+variable fet {op 4.2133e-4}
+variable res {op 2.4000e-4}
+variable cap {ac 6.2772e-6}
+
+# A log with the .spiceinit mark and LINES
+proc ::screentest::log {args} {
+    return "screen-init 1\n[join $args \n]\n"
+}
+
+# 1 for each VALUE of device 1 that passes against EXPECTATION
+proc ::screentest::passes {line expectation values} {
+    lmap value $values {
+        set text [format $line $value]
+        expr {[rp::screen::judge [::screentest::log $text] 0 [list $expectation]] eq "ok"}
+    }
+}
+
+# EXPECTATION's estimate times each factor, as ngspice prints it
+proc ::screentest::times {expectation factors} {
+    lmap factor $factors {
+        format %.6e [expr {[lindex $expectation 1] * $factor}]
+    }
+}
+
+variable goodLog "screen-init 1\ni(vs1) = 4.369436e-04\ni(vs2) = 2.400016e-04\n"
 
 test screen-judge-good {two currents, one thread} -body {
-    rp::screen::judge $goodLog 0 2
+    rp::screen::judge $goodLog 0 [list $fet $res]
 } -result {ok ok}
 
 test screen-judge-status {a non-zero exit fails every size} -body {
-    rp::screen::judge $goodLog 1 2
+    rp::screen::judge $goodLog 1 [list $fet $res]
 } -result {{ngspice exited with status 1} {ngspice exited with status 1}}
 
 test screen-judge-timestep {timestep too small fails} -body {
-    rp::screen::judge "$goodLog\ndoAnalyses: TRAN:  Timestep too small\n" 0 1
+    rp::screen::judge "$goodLog\ndoAnalyses: TRAN:  Timestep too small\n" 0 [list $fet]
 } -result {{doAnalyses: TRAN:  Timestep too small}}
 
 test screen-judge-missing {a missing current fails its size} -body {
-    rp::screen::judge "screen-init 1\ni(vs1) = 1e-3\n" 0 2
+    rp::screen::judge [::screentest::log "i(vs1) = 4.2e-4"] 0 [list $fet $fet]
 } -result {ok {no current printed for device 2}}
 
 test screen-judge-nan {a non-finite current fails} -body {
-    rp::screen::judge "screen-init 1\ni(vs1) = nan\n" 0 1
+    rp::screen::judge [::screentest::log "i(vs1) = nan"] 0 [list $fet]
 } -result {{unparsed current line: i(vs1) = nan}}
 
 test screen-judge-zero {a zero current is no solution} -body {
-    rp::screen::judge "screen-init 1\ni(vs1) = 0.000000e+00\n" 0 1
-} -result {{current of device 1 is 0.000000e+00 A, outside 1e-9 to 1.0 A for a device that is on}}
+    rp::screen::judge [::screentest::log "i(vs1) = 0.000000e+00"] 0 [list $fet]
+} -result {{current of device 1 is 0.000000e+00 A, 0 times its estimate of 4.2133e-04 A (1/3 to 3 allowed)}}
 
-test screen-judge-absurd {a current of 1e30 A is no solution} -body {
-    rp::screen::judge "screen-init 1\ni(vs1) = -1e30\n" 0 1
-} -result {{current of device 1 is -1e30 A, outside 1e-9 to 1.0 A for a device that is on}}
+test screen-judge-absurd {a current of -1e30 A is no solution} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = -1e30"] 0 [list $fet]
+} -result {{current of device 1 is -1e30 A, the wrong sign for its deck line, which gives +4.2133e-04 A}}
 
-test screen-judge-bounds {just inside and just past each bound, either sign} -body {
-    lmap value {1.01e-9 -1.01e-9 0.99e-9 -0.99 1.01 -1.01} {
-        expr {[rp::screen::judge "screen-init 1\ni(vs1) = $value\n" 0 1] eq "ok"}
+test screen-judge-bounds {a transistor just inside and just past each end of its window} -body {
+    ::screentest::passes "i(vs1) = %s" $fet \
+        [::screentest::times $fet [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
+} -result {1 0 1 0}
+
+test screen-judge-res-bounds {a resistor just inside and just past each end of its window} -body {
+    ::screentest::passes "i(vs1) = %s" $res \
+        [::screentest::times $res [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
+} -result {1 0 1 0}
+
+test screen-judge-ac-bounds {a capacitor just inside and just past each end of its window} -body {
+    ::screentest::passes "mag(i(vs1)) = %s" $cap \
+        [::screentest::times $cap [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
+} -result {1 0 1 0}
+
+test screen-judge-wrong-sign {a transistor and a resistor current of the wrong sign} -body {
+    list {*}[::screentest::passes "i(vs1) = %s" $fet [::screentest::times $fet {1 -1}]] \
+        {*}[::screentest::passes "i(vs1) = %s" $res [::screentest::times $res {1 -1}]]
+} -result {1 0 1 0}
+
+test screen-judge-fet-2na {an on transistor at 2 nA} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 2e-09"] 0 [list $fet]
+} -result {{current of device 1 is 2e-09 A, 4.75e-06 times its estimate of 4.2133e-04 A (1/3 to 3 allowed)}}
+
+test screen-judge-mim-low {a 1 pF MIM read 1000 times low} -body {
+    rp::screen::judge [::screentest::log "mag(i(vs1)) = 6.277185e-09"] 0 [list $cap]
+} -result {{AC current of device 1 is 6.277185e-09 A, 0.001 times its estimate of 6.2772e-06 A (1/3 to 3 allowed)}}
+
+# the smallest current of the cell runs
+test screen-judge-smallest {pfet_01v8 W 2 L 1 at ss_cold, 1.14 uA} -body {
+    set expected [rp::screen::expect [::screentest::corner ss_cold] \
+        [::screentest::size sky130_fd_pr__pfet_01v8 2 1 1]]
+    rp::screen::judge [::screentest::log "i(vs1) = 1.139896e-06"] 0 [list $expected]
+} -result ok
+
+test screen-judge-order {a device past its window beside one inside, in both orders} -body {
+    set in [::screentest::times $fet 1]
+    set out [::screentest::times $fet 3.03]
+    list [rp::screen::judge [::screentest::log "i(vs1) = $out" "i(vs2) = $in"] 0 [list $fet $fet]] \
+        [rp::screen::judge [::screentest::log "i(vs1) = $in" "i(vs2) = $out"] 0 [list $fet $fet]]
+} -match glob -result {{{current of device 1 is 1.276630e-03 A, 3.03 times *} ok} {ok {current of device 2 is 1.276630e-03 A, 3.03 times *}}}
+
+test screen-judge-analysis {a reading of the other analysis fails} -body {
+    list [rp::screen::judge [::screentest::log "mag(i(vs1)) = 4.2e-04"] 0 [list $fet]] \
+        [rp::screen::judge [::screentest::log "i(vs1) = 6.3e-06"] 0 [list $cap]]
+} -result {{{device 1 printed an AC magnitude, not its .op current}} {{device 1 printed an .op current, not its AC magnitude}}}
+
+test screen-judge-no-estimate {a size without an estimate never passes} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 4.2e-04"] 0 {{}}
+} -result {{device 1 has no estimate: the screen cannot judge its model}}
+
+test screen-judge-garbled {an expectation that is not {op A} or {ac A}} -body {
+    lmap expectation {{op} {dc 1e-3} {op 0} {ac -6e-6} {op 1e-3 ac}} {
+        catch {rp::screen::judge [::screentest::log "i(vs1) = 1e-3"] 0 [list $expectation]}
     }
-} -result {1 1 0 1 0 0}
+} -result {1 1 1 1 1}
+
+test screen-judge-garbled-message {the refusal names the device and the expectation} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 1e-3"] 0 [list $fet {dc 1e-3}]
+} -returnCodes error -result {rp::screen::judge: expectation of device 2 is not {op A} or {ac A}, A not 0 and positive for ac: 'dc 1e-3'}
 
 test screen-judge-init {a run without the screen's .spiceinit fails} -body {
-    rp::screen::judge "i(vs1) = 1e-3\n" 0 1
+    rp::screen::judge "i(vs1) = 4.2e-4\n" 0 [list $fet]
 } -result {{ngspice did not run on one thread from the screen's .spiceinit}}
 
 test screen-judge-ac-good {an operating-point current and an AC magnitude} -body {
-    rp::screen::judge "screen-init 1\ni(vs1) = 2.400016e-04\nmag(i(vs2)) = 6.277185e-06\n" 0 2
+    rp::screen::judge [::screentest::log "i(vs1) = 2.400016e-04" "mag(i(vs2)) = 6.277185e-06"] 0 \
+        [list $res $cap]
 } -result {ok ok}
 
 test screen-judge-ac-missing {a missing AC magnitude fails its size} -body {
-    rp::screen::judge "screen-init 1\ni(vs1) = 2.4e-04\n" 0 2
+    rp::screen::judge [::screentest::log "i(vs1) = 2.4e-04"] 0 [list $res $cap]
 } -result {ok {no current printed for device 2}}
 
 test screen-judge-ac-unparsed {a non-finite AC magnitude fails} -body {
-    rp::screen::judge "screen-init 1\nmag(i(vs1)) = nan\n" 0 1
+    rp::screen::judge [::screentest::log "mag(i(vs1)) = nan"] 0 [list $cap]
 } -result {{unparsed current line: mag(i(vs1)) = nan}}
 
 test screen-judge-ac-sign {a magnitude with a sign is not ngspice's} -body {
-    rp::screen::judge "screen-init 1\nmag(i(vs1)) = -6.3e-06\n" 0 1
+    rp::screen::judge [::screentest::log "mag(i(vs1)) = -6.3e-06"] 0 [list $cap]
 } -result {{unparsed current line: mag(i(vs1)) = -6.3e-06}}
 
 test screen-judge-ac-zero {a capacitor that gives zero fails} -body {
-    rp::screen::judge "screen-init 1\nmag(i(vs1)) = 0.000000e+00\n" 0 1
-} -result {{AC current of device 1 is 0.000000e+00 A, outside 1e-9 to 1.0 A}}
-
-test screen-judge-ac-bounds {just inside and just past each bound} -body {
-    lmap value {1.01e-9 0.99e-9 0.99 1.01} {
-        expr {[rp::screen::judge "screen-init 1\nmag(i(vs1)) = $value\n" 0 1] eq "ok"}
-    }
-} -result {1 0 1 0}
+    rp::screen::judge [::screentest::log "mag(i(vs1)) = 0.000000e+00"] 0 [list $cap]
+} -result {{AC current of device 1 is 0.000000e+00 A, 0 times its estimate of 6.2772e-06 A (1/3 to 3 allowed)}}
 
 test screen-judge-ac-twice {an operating-point and an AC line for one device} -body {
-    rp::screen::judge "screen-init 1\ni(vs1) = 1e-3\nmag(i(vs1)) = 1e-3\n" 0 1
+    rp::screen::judge [::screentest::log "i(vs1) = 1e-3" "mag(i(vs1)) = 1e-3"] 0 [list $fet]
 } -result {{current of vs1 printed twice}}
+
+# ---------------------------------------------------------------------------
+# Estimates
+# ---------------------------------------------------------------------------
+
+# Hand figures from the first bins' parameters.  nfet_01v8: Cox = 3.9 x
+# 8.854e-12 / 4.148e-9 = 8.3248e-3 F/m2; field (1.2 + 0.51901) / 4.148e-9 =
+# 4.1442e8 V/m, so ua and ub give 1 - 0.31441 + 0.28753 and the mobility is
+# 0.0318614 / 0.97312 = 0.032741 m2/Vs; k' = 272.56 uA/V2, and
+# 0.5 x 272.56 uA x (1 / 0.15) x (1.2 - 0.51901)^2 = 421.33 uA.
+test screen-estimate-fet {nfet_01v8 W 1 L 0.15 at tt against its hand figure} -body {
+    set expected [rp::screen::expect [::screentest::corner tt] \
+        [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]]
+    list [lindex $expected 0] [format %.5g [lindex $expected 1]]
+} -result {op 0.00042133}
+
+# pfet_01v8_lvt: Cox 8.1634e-3 F/m2, field 3.9066e8 V/m, mobility
+# 2.5323e-3 / (1 - 1.17410 + 0.46423) = 8.7276e-3 m2/Vs, k' 71.245 uA/V2,
+# 0.5 x 71.245 uA x (40 / 0.35) x 0.74749^2 = 2.2747 mA, positive from the
+# deck's sense source
+test screen-estimate-pfet {pfet_01v8_lvt W 40 L 0.35 at tt against its hand figure, positive} -body {
+    set expected [rp::screen::expect [::screentest::corner tt] \
+        [::screentest::size sky130_fd_pr__pfet_01v8_lvt 40 0.35 16]]
+    list [lindex $expected 0] [format %.5g [lindex $expected 1]]
+} -result {op 0.0022747}
+
+# The hand case's 4999.97 ohm at 27 C; res_high_po_0p35 has its width
+# cut by 0.0672 x (0.69 - 0.35) for crowding, weff 0.32615 um, so L 20 at
+# -40 C is 717.57 + 325 x 20.247 / 0.32615 x (1 - 0.0359 + 0.0060) =
+# 20288 ohm.
+test screen-estimate-res {two resistors against their hand figures} -body {
+    list [format %.5g [lindex [rp::screen::expect [::screentest::corner tt] \
+            [::screentest::passive res sky130_fd_pr__res_high_po_0p69 l 9.5]] 1]] \
+        [format %.5g [lindex [rp::screen::expect [::screentest::corner tt_cold] \
+            [::screentest::passive res sky130_fd_pr__res_high_po_0p35 l 20]] 1]]
+} -result {0.00024 5.9149e-05}
+
+# 2 fF/um2 x 22.35 um squared = 0.99905 pF at 1 MHz and 1 V
+test screen-estimate-cap {cap_mim_m3_1 22.2 x 22.2 um against its hand figure} -body {
+    set expected [rp::screen::expect [::screentest::corner ss_hot] \
+        [::screentest::passive cap sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]]
+    list [lindex $expected 0] [format %.5g [lindex $expected 1]]
+} -result {ac 6.2772e-06}
+
+test screen-estimate-nokit {a model without an estimate is refused} -body {
+    rp::screen::expect [::screentest::corner tt] [::screentest::size nokit 1 0.15 1]
+} -returnCodes error -match glob -result {rp::screen::expect: the screen cannot judge nokit (it judges nfet_01v8, *)}
+
+test screen-estimate-off {a supply below the threshold is refused} -body {
+    rp::screen::expect [dict replace [::screentest::corner tt] vdd 1.0] \
+        [::screentest::size sky130_fd_pr__pfet_01v8 2 1 1]
+} -returnCodes error -result {rp::screen: vdd 1.0 V does not turn sky130_fd_pr__pfet_01v8 on (vth -1.05955351 V)}
+
+test screen-estimate-no-width {a resistor without a width} -body {
+    rp::screen::expect [::screentest::corner tt] \
+        [::screentest::passive res sky130_fd_pr__res_high_po l 10]
+} -returnCodes error -result {rp::screen: sky130_fd_pr__res_high_po has no width, given or in its name}
+
+test screen-estimate-no-temp {a corner without a temperature} -body {
+    rp::screen::expect [dict remove [::screentest::corner tt] temp] \
+        [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]
+} -returnCodes error -match glob -result {rp::screen::expect: corner has no temp: *}
 
 # ---------------------------------------------------------------------------
 # Sizes, forms and models
@@ -372,6 +548,72 @@ test screen-sizes-cap-garbled {a capacitor length without its =} -body {
 test screen-sizes-cap-stray {a garbled word between a capacitor model and its parameters} -body {
     rp::screen::sizes [list [file join tests cases cell_cap_stray.spice]]
 } -returnCodes error -result {tests/cases/cell_cap_stray.spice:6: XC1: sky130_fd_pr__cap_mim_m3_1 is followed by 'W22.2', not by parameters}
+
+# every kit device the screen cannot judge is named, never passed over
+namespace eval ::screentest {
+    foreach {case device model} {
+        res-xhigh   XR1 sky130_fd_pr__res_xhigh_po_0p35
+        diode       D1  sky130_fd_pr__diode_pw2nd_05v5
+        varactor    XC1 SKY130_FD_PR__CAP_VAR_LVT
+        esd         XM1 sky130_fd_pr__esd_nfet_g5v0d10v5
+        res-generic XR1 sky130_fd_pr__res_generic_po
+        typo        XM1 sky130_fd_pr_nfet_01v8
+        hvt         XM1 sky130_fd_pr__pfet_01v8_hvt
+    } {
+        set file [file join tests cases cell_kit_[string map {- _} $case].spice]
+        test screen-sizes-kit-$case "$model is an error, not a netlist without sizes" \
+            -body [list rp::screen::sizes [list $file]] -returnCodes error -match glob \
+            -result "$file:6: $device: the screen cannot judge $model (it judges *)"
+    }
+}
+
+test screen-sizes-kit-message {the refusal lists what the screen judges} -body {
+    rp::screen::sizes [list [file join tests cases cell_kit_diode.spice]]
+} -returnCodes error -result {tests/cases/cell_kit_diode.spice:6: D1: the screen cannot judge sky130_fd_pr__diode_pw2nd_05v5 (it judges nfet_01v8, nfet_01v8_lvt, nfet_03v3_nvt, pfet_01v8, pfet_01v8_lvt, res_high_po of any kit width and cap_mim_m3_1 and _2)}
+
+test screen-sizes-kit-stray {a garbled word after a model named like the kit's} -body {
+    rp::screen::sizes [list [file join tests cases cell_kit_stray.spice]]
+} -returnCodes error -result {tests/cases/cell_kit_stray.spice:6: XM1: sky130_fd_pr_nfet_01v8 is followed by 'W1', not by parameters}
+
+# Only the netlists of the declared generators may hold no device
+namespace eval ::screentest {
+    foreach {case what} {
+        empty         "an empty netlist"
+        no_device     "a hand-written cell without devices"
+        pair_header   "a cell without devices from a generator that draws them"
+        ring_copied   "a ring's netlist under another cell's name"
+    } {
+        set file [file join tests cases cell_$case.spice]
+        test screen-sizes-[string map {_ -} $case] "$what is an error" \
+            -body [list rp::screen::sizes [list $file]] -returnCodes error \
+            -result "$file: holds no kit device, and is not a netlist that rp::guard_ring or rp::shield_route wrote for its cell"
+    }
+}
+
+test screen-sizes-ring-route {a ring and a route hold no device, without error} -body {
+    rp::screen::sizes [list [file join tests cases cell_ring.spice] [file join tests cases cell_route.spice]]
+} -result {}
+
+test screen-sizes-ring-device {a device in a ring's netlist} -body {
+    rp::screen::sizes [list [file join tests cases cell_ring_device.spice]]
+} -returnCodes error -result {tests/cases/cell_ring_device.spice:5: sky130_fd_pr__nfet_01v8 in a netlist of rp::guard_ring, whose cells hold no device}
+
+test screen-sizes-deviceless-cells {the committed rings and routes pass without sizes} -body {
+    set files {}
+    foreach folder [list cells [file join cells sizes]] {
+        foreach pattern {rp_guard_ring*.spice rp_shield_route*.spice} {
+            lappend files {*}[glob -nocomplain -directory $folder $pattern]
+        }
+    }
+    list [expr {[llength $files] >= 3}] [rp::screen::sizes $files]
+} -result {1 {}}
+
+test screen-sizes-device-beside-ring {a file with devices after a ring's is read} -body {
+    lmap size [rp::screen::sizes [list [file join tests cases cell_ring.spice] \
+            [file join tests cases cell_passives.spice]]] {
+        rp::screen::id $size
+    }
+} -result {res_high_po_0p69-l9.5 cap_mim_m3_1-w22.2-l22.2 cap_mim_m3_2-w10-l5}
 
 test screen-kit {the kit's passive terminals and parameters} -body {
     set kit [rp::screen::kit]
@@ -447,6 +689,18 @@ test screen-deck-passives {a resistor across vdd, a capacitor on the AC source a
         expr {$line in $lines}
     }] [expr {[lsearch -exact $lines op] < [lsearch -exact $lines {ac lin 1 1e6 1e6}]}]
 } -result {1 1 1 1 1 1 1 1 0 1}
+
+# Each .op line's sense source runs from vdd into its device, so ngspice
+# prints every such current positive; the judge relies on it.
+test screen-deck-signs {an nfet, a pfet and a resistor each read positive} -body {
+    set dir [file join $runs self signs]
+    set verdicts [rp::screen::run [::screentest::corner tt] [list \
+        [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1] \
+        [::screentest::size sky130_fd_pr__pfet_01v8_lvt 2 0.35 1] \
+        [::screentest::passive res sky130_fd_pr__res_high_po_0p69 l 9.5]] $dir]
+    set currents [rp::screen::currents [::screentest::readFile [file join $dir ngspice.log]]]
+    list [dict values $verdicts] [lmap k {1 2 3} {expr {[dict get $currents $k] > 0}}]
+} -result {{ok ok ok} {1 1 1}}
 
 test screen-deck-no-ac {a deck without capacitors has no AC source or analysis} -body {
     set text [rp::screen::deck [::screentest::corner tt] \

@@ -4,9 +4,10 @@
 #
 # Every kit device size the cells use is run at each corner: an .op for
 # transistors and res_high_po resistors, then one AC point for MIM
-# capacitors.  A corner's sizes share one deck; a deck that fails is run
-# again size by size, so the failing size is named.  A run that cannot be
-# judged (no ngspice, no current, an error line) never counts as a pass.
+# capacitors.  Each reading is judged against the size's own estimate.  A
+# corner's sizes share one deck; a deck that fails is run again size by
+# size, so the failing size is named.  A run that cannot be judged (no
+# ngspice, no current, an error line) never counts as a pass.
 
 # options are checked by the package's rp::options
 set auto_path [linsert $auto_path 0 [file dirname [file dirname [file normalize [info script]]]]]
@@ -15,9 +16,14 @@ package require rajprim
 namespace eval rp::screen {
     # kit devices screened
     variable prefix       sky130_fd_pr__
-    variable kitDevice    {^sky130_fd_pr__[np]fet_}
-    variable kitResistor  {^sky130_fd_pr__res_high_po}
+    variable kitResistor  {^sky130_fd_pr__res_high_po(_[0-9]+p[0-9]+)?$}
     variable kitCapacitor {^sky130_fd_pr__cap_mim_m3_[12]$}
+    # Any other model named like the kit's, near misses included, is an
+    # error: a kit device the screen passed over would go unscreened.
+    variable kitName      {(?i)^sky130_?fd_?pr}
+    # Generators whose cells hold no device.  Their netlists are known by
+    # the first line rp::subckt writes, so new sizes need no entry here.
+    variable deviceless   {rp::guard_ring rp::shield_route}
     # The passives' terminals and parameters are read from this section of
     # the kit's library.  Every process section includes the same passive
     # models, and a mismatch at another corner still fails in ngspice.
@@ -30,15 +36,62 @@ namespace eval rp::screen {
     variable initMark screen-init
     # a hung run fails instead of stalling the suite
     variable limit 300
-    # Every screened device conducts: a transistor with VGS = VDS = vdd, a
-    # resistor with vdd across it and a capacitor driven by the AC source
-    # (6.3 uA for 1 pF).  A current of 0 (an open model) or beyond 1 A (a
-    # diverged solve) is not a solution.
-    variable currentMin 1e-9
-    variable currentMax 1.0
     # capacitor drive, run after the .op
     variable acAmplitude 1
     variable acFrequency 1e6
+
+    # Every reading must lie within this factor of its estimate, either way
+    variable factor 3.0
+
+    # Each .op sense source runs from vdd into its device, which carries
+    # the current on to ground.  ngspice prints a source's current as the
+    # current entering its + node, so every kind of .op line reads positive.
+    variable sign {nfet 1 pfet 1 res 1}
+
+    # Square-law constants, copied from the first bin of each model in
+    # continuous/models_fet.spice (nshort_model.1, nlowvt_model.1,
+    # ntvnative_model.1, pshort_model.1, plowvt_model.1).  That bin is the
+    # long, wide one (L 8 to 20 um, W 7 um and up), where vth0 and u0
+    # describe a plain channel; the short bins' are fitting terms, a few
+    # with a negative u0.  nfet_03v3_nvt stops at L 0.908 um, so its first
+    # bin is L 0.6 to 0.908 um.
+    #                                vth0 (V)      u0 (m2/Vs)    ua (m/V)        ub (m/V)2       toxe (m)
+    variable fets {
+        sky130_fd_pr__nfet_01v8      { 0.5190093   0.0318614    -7.5866357e-10   1.674192e-18    4.148e-9}
+        sky130_fd_pr__nfet_01v8_lvt  { 0.417908    0.03198837   -1.3015602e-9    2.67551e-18     4.148e-9}
+        sky130_fd_pr__nfet_03v3_nvt  { 0.0713243   0.0898544     4.203204e-9     2.98748e-18     1.16e-8}
+        sky130_fd_pr__pfet_01v8      {-1.05955351  0.0104766    -5.6585471e-10   9.3302446e-19   4.23e-9}
+        sky130_fd_pr__pfet_01v8_lvt  {-0.452509    2.5322839e-3 -3.0054e-9       3.0419e-18      4.23e-9}
+    }
+    # gate oxide permittivity, F/m
+    variable oxide [expr {3.9 * 8.854e-12}]
+
+    # res_high_po at tt (continuous/models_resistors.spice with
+    # continuous/parameters_res_nom.spice), lengths in um: a body of
+    # sheet x (l + length) / weff in series with one head of
+    # head / (weff + headWidth), where weff = w + width, less
+    # crowding x (crowdingBelow - w) below crowdingBelow.  tc1 and tc2 act
+    # on the body only, about tnom (C).
+    variable highPo {
+        sheet          325.0
+        length         0.247
+        width          -0.001
+        crowding       0.0672
+        crowdingBelow  0.69
+        head           345.8312
+        headWidth      0.1558
+        tc1            0.514e-3
+        tc2            0.122e-5
+        tnom           30.0
+    }
+
+    # cap_mim_m3_1 and _2 at tt (continuous/models_capacitors.spice with
+    # continuous/parameters_cap_nom.spice): F/um2 over a plate grown by
+    # grow um each way
+    variable mim {
+        area  2e-15
+        grow  0.15
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -62,6 +115,8 @@ proc rp::screen::sizes {files args} {
 }
 
 proc rp::screen::FileSizes {file lib} {
+    variable kitName
+    variable deviceless
     if {![file isfile $file]} {
         error "$file: no such netlist"
     }
@@ -89,40 +144,86 @@ proc rp::screen::FileSizes {file lib} {
                 lappend head $word
             }
         }
-        set model [string tolower [lindex $head end]]
         if {[llength $head] < 2} {
             continue
         }
+        set device [lindex $head 0]
+        set model [string tolower [lindex $head end]]
         # a stray word after the model would hide the device
         foreach word [lrange $head 1 end-1] next [lrange $head 2 end] {
-            if {[ModelKind [string tolower $word]] ne ""} {
-                error "$file:$lineNo: [lindex $head 0]: $word is followed by '$next',\
+            if {[ModelKind [string tolower $word]] ne "" || [regexp $kitName $word]} {
+                error "$file:$lineNo: $device: $word is followed by '$next',\
                     not by parameters"
             }
         }
         switch -- [ModelKind $model] {
             fet {
-                lappend sizes [Size $file $lineNo [lindex $head 0] $model $params]
+                lappend sizes [Size $file $lineNo $device $model $params]
             }
             res - cap {
                 lappend sizes [PassiveSize $file $lineNo $head $model $params $lib]
             }
+            default {
+                if {[regexp $kitName $model]} {
+                    error "$file:$lineNo: $device: the screen cannot judge\
+                        [lindex $head end] (it judges [Judged])"
+                }
+            }
         }
+    }
+
+    # only rings and routes may hold no device
+    set generator [Generator $file $text]
+    if {$generator in $deviceless} {
+        if {[llength $sizes]} {
+            set size [lindex $sizes 0]
+            error "[dict get $size from]: [dict get $size model] in a netlist\
+                of $generator, whose cells hold no device"
+        }
+    } elseif {![llength $sizes]} {
+        error "$file: holds no kit device, and is not a netlist that\
+            [join $deviceless { or }] wrote for its cell"
     }
     return $sizes
 }
 
-# fet, res, cap or "" for a device the screen does not run
+# The generator a netlist's first line names, when that line is the one
+# rp::subckt writes for this very file; "" otherwise
+proc rp::screen::Generator {file text} {
+    set first [lindex [split $text \n] 0]
+    set pattern {^\* (\S+)\.spice: generated by (\S+)(?: from \S+)? \(rajprim/netlist\.tcl\)$}
+    if {![regexp $pattern $first -> cell generator]
+            || $cell ne [file rootname [file tail $file]]} {
+        return ""
+    }
+    return $generator
+}
+
+# fet, res, cap or "" for a model the screen does not run
 proc rp::screen::ModelKind {model} {
-    variable kitDevice
+    variable fets
     variable kitResistor
     variable kitCapacitor
-    foreach {kind pattern} [list fet $kitDevice res $kitResistor cap $kitCapacitor] {
+    if {[dict exists $fets $model]} {
+        return fet
+    }
+    foreach {kind pattern} [list res $kitResistor cap $kitCapacitor] {
         if {[regexp $pattern $model]} {
             return $kind
         }
     }
     return ""
+}
+
+# Models the screen judges, for messages
+proc rp::screen::Judged {} {
+    variable fets
+    variable prefix
+    set out {}
+    foreach model [dict keys $fets] {
+        lappend out [string range $model [string length $prefix] end]
+    }
+    return "[join $out {, }], res_high_po of any kit width and cap_mim_m3_1 and _2"
 }
 
 # {lineNo statement ...}: + lines joined to the card above
@@ -309,6 +410,95 @@ proc rp::screen::forms {size} {
     set w [Number [expr {double([dict get $size w]) / [dict get $size nf]}]]
     set finger [dict merge $size [dict create w $w nf 1 form per-finger]]
     return [list $schematic $finger]
+}
+
+# ---------------------------------------------------------------------------
+# Estimates
+# ---------------------------------------------------------------------------
+
+# Deck line of a size: nfet, pfet, res or cap
+proc rp::screen::Line {size} {
+    set kind [Kind rp::screen::Line $size]
+    if {$kind ne "fet"} {
+        return $kind
+    }
+    return [expr {[string match *pfet* [dict get $size model]] ? "pfet" : "nfet"}]
+}
+
+# Expected reading of a size at a corner: {op A}, the .op current signed
+# as ngspice prints it, or {ac A}, the magnitude at the AC point
+proc rp::screen::expect {corner size} {
+    variable sign
+    variable acAmplitude
+    variable acFrequency
+    foreach key {vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "rp::screen::expect: corner has no $key: $corner"
+        }
+    }
+    CheckSize rp::screen::expect $size
+    set model [dict get $size model]
+    if {[ModelKind $model] ne [dict get $size kind]} {
+        error "rp::screen::expect: the screen cannot judge $model (it judges [Judged])"
+    }
+    set vdd [dict get $corner vdd]
+    set line [Line $size]
+    switch -- $line {
+        nfet - pfet {
+            set current [SquareLaw $model [dict get $size w] [dict get $size l] $vdd]
+        }
+        res {
+            set current [expr {$vdd / [Resistance $size [dict get $corner temp]]}]
+        }
+        cap {
+            set capacitance [Capacitance [dict get $size w] [dict get $size l]]
+            return [list ac [expr {2 * acos(-1) * $acFrequency * $capacitance * $acAmplitude}]]
+        }
+    }
+    return [list op [expr {[dict get $sign $line] * $current}]]
+}
+
+# 0.5 k' (W/L) (VGS - vth)^2 in saturation, VGS = VDS = vdd.  k' takes the
+# model's own mobility at that gate drive (mobmod 0 with Vbs = 0), because
+# the pfet_01v8_lvt's u0 alone is under a third of it.
+proc rp::screen::SquareLaw {model w l vdd} {
+    variable fets
+    variable oxide
+    lassign [dict get $fets $model] vth0 u0 ua ub toxe
+    set vth [expr {abs($vth0)}]
+    if {$vdd <= $vth} {
+        error "rp::screen: vdd $vdd V does not turn $model on (vth $vth0 V)"
+    }
+    set field [expr {($vdd + $vth) / $toxe}]
+    set mobility [expr {$u0 / (1 + $ua * $field + $ub * $field ** 2)}]
+    set k [expr {$mobility * $oxide / $toxe}]
+    return [expr {0.5 * $k * $w / $l * ($vdd - $vth) ** 2}]
+}
+
+# res_high_po at TEMP C, ohm; the width is W or the model name's
+proc rp::screen::Resistance {size temp} {
+    variable highPo
+    dict with highPo {}
+    set model [dict get $size model]
+    if {[dict exists $size w]} {
+        set w [dict get $size w]
+    } elseif {[regexp {_([0-9]+)p([0-9]+)$} $model -> units decimals]} {
+        set w [expr {double("$units.$decimals")}]
+    } else {
+        error "rp::screen: $model has no width, given or in its name"
+    }
+    set weff [expr {$w + $width - $crowding * max($crowdingBelow - $w, 0)}]
+    set delta [expr {$temp - $tnom}]
+    set body [expr {$sheet * ([dict get $size l] + $length) / $weff
+        * (1 + $tc1 * $delta + $tc2 * $delta ** 2)}]
+    return [expr {$head / ($weff + $headWidth) + $body}]
+}
+
+# MIM capacitance, F, of a W x L um plate
+proc rp::screen::Capacitance {w l} {
+    variable mim
+    dict with mim {}
+    return [expr {$area * ($w + $grow) * ($l + $grow)}]
 }
 
 # ---------------------------------------------------------------------------
@@ -556,17 +746,18 @@ proc rp::screen::deck {corner sizes args} {
         set geometry [join $geometry]
         set from [expr {[dict exists $size from] ? " from [dict get $size from]" : ""}]
         append devices "\n* [id $size]$from\n"
-        switch -- [dict get $size kind] {
-            fet {
-                if {[string match *pfet* $model]} {
-                    # pfet: d=g=0, s=b=vdd
-                    append devices "xd$k 0 0 s$k s$k $model $geometry\n"
-                    append devices "vs$k vdd s$k 0\n"
-                } else {
-                    # nfet: d=g=vdd, s=b=0
-                    append devices "xd$k d$k d$k 0 0 $model $geometry\n"
-                    append devices "vs$k vdd d$k 0\n"
-                }
+        # every .op sense source from vdd into its device
+        switch -- [Line $size] {
+            pfet {
+                # d=g=0, s=b=vdd
+                append devices "xd$k 0 0 s$k s$k $model $geometry\n"
+                append devices "vs$k vdd s$k 0\n"
+                lappend dc $k
+            }
+            nfet {
+                # d=g=vdd, s=b=0
+                append devices "xd$k d$k d$k 0 0 $model $geometry\n"
+                append devices "vs$k vdd d$k 0\n"
                 lappend dc $k
             }
             res {
@@ -603,12 +794,18 @@ proc rp::screen::deck {corner sizes args} {
     return $text
 }
 
-# Per size, in order: ok or the reason it failed
-proc rp::screen::judge {log status count} {
+# Per size, in order: ok or the reason it failed.  EXPECTED holds one
+# expectation per size, as rp::screen::expect gives it, or {} for a size
+# the screen cannot judge.
+proc rp::screen::judge {log status expected} {
+    return [lindex [Verdicts $log $status $expected] 1]
+}
+
+# {general verdicts}: the failures of the whole run, then each size's
+# verdict
+proc rp::screen::Verdicts {log status expected} {
     variable failLines
     variable initMark
-    variable currentMin
-    variable currentMax
     set general {}
     if {$status eq "124"} {
         lappend general "ngspice ran past the screen's time limit"
@@ -648,26 +845,58 @@ proc rp::screen::judge {log status count} {
         lappend general "ngspice did not run on one thread from the screen's .spiceinit"
     }
     set results {}
-    for {set k 1} {$k <= $count} {incr k} {
+    set k 0
+    foreach expectation $expected {
+        incr k
+        CheckExpectation $k $expectation
         if {[llength $general]} {
             lappend results [join [lrange $general 0 5] "; "]
         } elseif {![dict exists $currents $k]} {
             lappend results "no current printed for device $k"
         } else {
-            lassign [dict get $currents $k] value ac
-            set current [expr {abs($value)}]
-            if {$current >= $currentMin && $current <= $currentMax} {
-                lappend results ok
-            } elseif {$ac} {
-                lappend results "AC current of device $k is $value A,\
-                    outside $currentMin to $currentMax A"
-            } else {
-                lappend results "current of device $k is $value A,\
-                    outside $currentMin to $currentMax A for a device that is on"
-            }
+            lappend results [Reading $k $expectation {*}[dict get $currents $k]]
         }
     }
-    return $results
+    return [list $general $results]
+}
+
+proc rp::screen::CheckExpectation {k expectation} {
+    if {![llength $expectation]} {
+        return
+    }
+    lassign $expectation analysis estimate
+    if {[llength $expectation] != 2 || $analysis ni {op ac}
+            || ![string is double -strict $estimate] || $estimate == 0
+            || ($analysis eq "ac" && $estimate < 0)} {
+        error "rp::screen::judge: expectation of device $k is not {op A} or {ac A},\
+            A not 0 and positive for ac: '$expectation'"
+    }
+}
+
+# ok, or why a printed current is not its estimate's
+proc rp::screen::Reading {k expectation value ac} {
+    variable factor
+    if {![llength $expectation]} {
+        return "device $k has no estimate: the screen cannot judge its model"
+    }
+    lassign $expectation analysis estimate
+    if {$analysis eq "op" && $ac} {
+        return "device $k printed an AC magnitude, not its .op current"
+    }
+    if {$analysis eq "ac" && !$ac} {
+        return "device $k printed an .op current, not its AC magnitude"
+    }
+    set what [expr {$ac ? "AC current" : "current"}]
+    set ratio [expr {$value / $estimate}]
+    if {$ratio < 0} {
+        return [format "current of device %d is %s A, the wrong sign for its deck line,\
+            which gives %+.4e A" $k $value $estimate]
+    }
+    if {$ratio >= 1.0 / $factor && $ratio <= $factor} {
+        return ok
+    }
+    return [format "%s of device %d is %s A, %.3g times its estimate of %.4e A\
+        (1/%g to %g allowed)" $what $k $value $ratio $estimate $factor $factor]
 }
 
 # {device value ac} of a printed current, {} for any other line
@@ -796,7 +1025,8 @@ proc rp::screen::Write {file text} {
     }
 }
 
-# Runs tasks {dir deck count} at most WORKERS at once; results in order
+# Runs tasks {dir deck expected} at most WORKERS at once; {general
+# verdicts} of each, in order
 proc rp::screen::Pool {tasks workers modcheck program} {
     set results {}
     set running {}
@@ -804,14 +1034,14 @@ proc rp::screen::Pool {tasks workers modcheck program} {
     try {
         while {[llength $results] < [llength $tasks]} {
             while {[llength $running] < $workers && $next < [llength $tasks]} {
-                lassign [lindex $tasks $next] dir deck count
-                lappend running [list [Launch $dir $deck $modcheck $program] $count]
+                lassign [lindex $tasks $next] dir deck expected
+                lappend running [list [Launch $dir $deck $modcheck $program] $expected]
                 incr next
             }
-            lassign [lindex $running 0] job count
+            lassign [lindex $running 0] job expected
             set running [lrange $running 1 end]
             lassign [Collect $job] log status
-            lappend results [judge $log $status $count]
+            lappend results [Verdicts $log $status $expected]
         }
     } on error {message options} {
         # no run left behind
@@ -844,32 +1074,40 @@ proc rp::screen::Runs {places sizes o} {
     }
     set sizes [dict values $unique]
 
+    # A size the screen has no estimate for is still run, so that ngspice
+    # can name what is wrong with it, but it never passes.
     set tasks {}
     foreach place $places {
         lassign $place corner folder
-        lappend tasks [list $folder [deck $corner $sizes -lib $lib] [llength $sizes]]
+        set expected [lmap size $sizes {
+            expr {[ModelKind [dict get $size model]] eq [dict get $size kind]
+                ? [expect $corner $size] : {}}
+        }]
+        lappend tasks [list $folder [deck $corner $sizes -lib $lib] $expected]
     }
     set shared [Pool $tasks $workers $modcheck $program]
 
+    # only a run that failed as a whole is split
     set out [dict create]
     set alone {}
     set where {}
-    foreach place $places verdicts $shared {
+    foreach place $places task $tasks result $shared {
         lassign $place corner folder
+        lassign $result general verdicts
         set name [dict get $corner name]
         dict set out $name [dict create]
-        set failed [expr {[lsearch -exact -not $verdicts ok] >= 0}]
-        foreach size $sizes verdict $verdicts {
+        foreach size $sizes verdict $verdicts expectation [lindex $task 2] {
             set id [id $size]
             dict set out $name $id $verdict
-            if {$failed && [llength $sizes] > 1} {
-                lappend alone [list [file join $folder $id] [deck $corner [list $size] -lib $lib] 1]
+            if {[llength $general] && [llength $sizes] > 1} {
+                lappend alone [list [file join $folder $id] \
+                    [deck $corner [list $size] -lib $lib] [list $expectation]]
                 lappend where [list $name $id]
             }
         }
     }
-    foreach key $where verdicts [Pool $alone $workers $modcheck $program] {
-        dict set out {*}$key [lindex $verdicts 0]
+    foreach key $where result [Pool $alone $workers $modcheck $program] {
+        dict set out {*}$key [lindex $result 1 0]
     }
     return $out
 }

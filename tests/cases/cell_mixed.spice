@@ -11,7 +11,6 @@ XM3 B A VSS VSS sky130_fd_pr__nfet_01v8 W=8.0 L=0.15 nf=4 mult=2
 * continued onto a + line
 XM4 A A VSS VSS sky130_fd_pr__nfet_01v8_lvt
 + L=0.18 W=1 nf=1
-* not screened: a cell, a resistor of the kit
+* not screened: a cell
 X5 A B VDD VSS cell_inner
-XR6 A B VSS sky130_fd_pr__res_xhigh_po_0p35 L=10
 .ends
