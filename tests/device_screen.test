@@ -24,7 +24,9 @@ namespace eval ::screentest {
     variable expected; variable expectation; variable fet; variable res
     variable cap; variable in; variable out; variable case
     variable device; variable model; variable what; variable file
-    variable folder; variable k
+    variable folder; variable k; variable line; variable vth
+    variable estimate; variable logs; variable log; variable thresholds
+    variable pfet; variable pair
 }
 
 # Every form of every size the cells use, cells/sizes/ included when it
@@ -95,14 +97,24 @@ proc ::screentest::spread {corners} {
     set ratios {}
     foreach corner $corners {
         set name [dict get $corner name]
-        set currents [rp::screen::currents [readFile [file join $runs cells $name ngspice.log]]]
+        set log [readFile [file join $runs cells $name ngspice.log]]
+        set currents [rp::screen::currents $log]
+        set thresholds [rp::screen::thresholds $log]
         set k 0
         foreach form $forms {
             incr k
             if {![dict exists $currents $k]} {
                 continue
             }
-            set estimate [lindex [rp::screen::expect $corner $form] 1]
+            set expectation [rp::screen::expect $corner $form]
+            if {[lindex $expectation 0] eq "fet"} {
+                if {![dict exists $thresholds $k]} {
+                    continue
+                }
+                set estimate [rp::screen::estimate $expectation [lindex [dict get $thresholds $k] 1]]
+            } else {
+                set estimate [rp::screen::estimate $expectation]
+            }
             lappend ratios [list [expr {[dict get $currents $k] / $estimate}] \
                 [rp::screen::id $form] $name]
         }
@@ -270,6 +282,28 @@ test screen-self-no-timeout {no timeout on PATH is an error, not an unguarded ru
     set ::env(PATH) $path
 } -returnCodes error -result {rp::screen: timeout is not on PATH: the screen cannot run}
 
+# ngspice buffers its standard output but not its warnings.  Sent down one
+# pipe, a warning written while a buffer is half sent lands inside a
+# printed line (i(vs61) = 1.29359, then 3e-03 after the warning, in a
+# deck of 86 sizes at ss_cold).  The stand-in writes in that order.
+test screen-self-stderr {a warning from ngspice never splits a printed line} -setup {
+    set dir [file normalize [file join $runs self stderr-bin]]
+    file delete -force $dir
+    file mkdir $dir
+    set file [file join $dir ngspice]
+    set out [open $file w]
+    puts $out "#!/bin/sh"
+    puts $out "printf 'screen-init 1\\ni(vs1) = 1.55'"
+    puts $out "printf '\\nChecking parameters for BSIM 4.5 model xd1:nshort_model.48\\nWarning: Eta0 = -0.0286127 is negative.\\n' >&2"
+    puts $out "printf '9464e-04\\n@m.xd1.msky130_fd_pr__nfet_01v8\[vth\] = 7.715726e-01\\n'"
+    close $out
+    file attributes $file -permissions 0755
+} -body {
+    rp::screen::run [::screentest::corner tt] \
+        [list [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]] \
+        [file join $runs self stderr] -ngspice $file
+} -result {nfet_01v8-w1-l0.15-nf1 ok}
+
 test screen-self-option {an unknown option is refused} -body {
     rp::screen::run [::screentest::corner tt] {} build -threads 4
 } -returnCodes error -result {rp::screen::run: unknown option -threads (known: -modcheck, -ngspice, -workers, -lib)}
@@ -282,9 +316,13 @@ test screen-self-program-word {a program name with a space is refused} -body {
 # Judging ngspice's output
 # ---------------------------------------------------------------------------
 
-# Estimates at tt of nfet_01v8 W 1 L 0.15, res_high_po_0p69 L 9.5 and
-# cap_mim_m3_1 22.2 x 22.2 um
-variable fet {op 4.2133e-4}
+# Expectations at tt of nfet_01v8 W 1 L 0.15, res_high_po_0p69 L 9.5 and
+# cap_mim_m3_1 22.2 x 22.2 um.  The nfet's vth is the one its tt run
+# prints (screen-self-good), which gives an estimate of 1.0412e-04 A.
+variable fet [rp::screen::expect [::screentest::corner tt] \
+    [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]]
+variable fetVth 7.715726e-01
+variable fetEstimate [rp::screen::estimate $fet $fetVth]
 variable res {op 2.4000e-4}
 variable cap {ac 6.2772e-6}
 
@@ -293,24 +331,31 @@ proc ::screentest::log {args} {
     return "screen-init 1\n[join $args \n]\n"
 }
 
-# 1 for each VALUE of device 1 that passes against EXPECTATION
-proc ::screentest::passes {line expectation values} {
+# vth line of device K, as the deck prints it
+proc ::screentest::vth {k value {model sky130_fd_pr__nfet_01v8}} {
+    return "@m.xd$k.m$model\[vth\] = $value"
+}
+
+# 1 for each VALUE of device 1 that passes against EXPECTATION; the
+# current line is followed by LINES
+proc ::screentest::passes {line expectation values args} {
     lmap value $values {
         set text [format $line $value]
-        expr {[rp::screen::judge [::screentest::log $text] 0 [list $expectation]] eq "ok"}
+        expr {[rp::screen::judge [::screentest::log $text {*}$args] 0 [list $expectation]] eq "ok"}
     }
 }
 
-# EXPECTATION's estimate times each factor, as ngspice prints it
-proc ::screentest::times {expectation factors} {
+# ESTIMATE times each factor, as ngspice prints it
+proc ::screentest::times {estimate factors} {
     lmap factor $factors {
-        format %.6e [expr {[lindex $expectation 1] * $factor}]
+        format %.6e [expr {$estimate * $factor}]
     }
 }
 
-variable goodLog "screen-init 1\ni(vs1) = 4.369436e-04\ni(vs2) = 2.400016e-04\n"
+variable goodLog [::screentest::log "i(vs1) = 1.559464e-04" [::screentest::vth 1 $fetVth] \
+    "i(vs2) = 2.400016e-04"]
 
-test screen-judge-good {two currents, one thread} -body {
+test screen-judge-good {a transistor with its vth and a resistor, one thread} -body {
     rp::screen::judge $goodLog 0 [list $fet $res]
 } -result {ok ok}
 
@@ -323,65 +368,70 @@ test screen-judge-timestep {timestep too small fails} -body {
 } -result {{doAnalyses: TRAN:  Timestep too small}}
 
 test screen-judge-missing {a missing current fails its size} -body {
-    rp::screen::judge [::screentest::log "i(vs1) = 4.2e-4"] 0 [list $fet $fet]
+    rp::screen::judge [::screentest::log "i(vs1) = 1.56e-4" [::screentest::vth 1 $fetVth] \
+        [::screentest::vth 2 $fetVth]] 0 [list $fet $fet]
 } -result {ok {no current printed for device 2}}
 
 test screen-judge-nan {a non-finite current fails} -body {
-    rp::screen::judge [::screentest::log "i(vs1) = nan"] 0 [list $fet]
+    rp::screen::judge [::screentest::log "i(vs1) = nan" [::screentest::vth 1 $fetVth]] 0 [list $fet]
 } -result {{unparsed current line: i(vs1) = nan}}
 
 test screen-judge-zero {a zero current is no solution} -body {
-    rp::screen::judge [::screentest::log "i(vs1) = 0.000000e+00"] 0 [list $fet]
-} -result {{current of device 1 is 0.000000e+00 A, 0 times its estimate of 4.2133e-04 A (1/3 to 3 allowed)}}
+    rp::screen::judge [::screentest::log "i(vs1) = 0.000000e+00" [::screentest::vth 1 $fetVth]] 0 [list $fet]
+} -result {{current of device 1 is 0.000000e+00 A, 0 times its estimate of 1.0412e-04 A at vth 7.715726e-01 V (1/3 to 3 allowed)}}
 
 test screen-judge-absurd {a current of -1e30 A is no solution} -body {
-    rp::screen::judge [::screentest::log "i(vs1) = -1e30"] 0 [list $fet]
-} -result {{current of device 1 is -1e30 A, the wrong sign for its deck line, which gives +4.2133e-04 A}}
+    rp::screen::judge [::screentest::log "i(vs1) = -1e30" [::screentest::vth 1 $fetVth]] 0 [list $fet]
+} -result {{current of device 1 is -1e30 A, the wrong sign for its deck line, which gives +1.0412e-04 A at vth 7.715726e-01 V}}
 
 test screen-judge-bounds {a transistor just inside and just past each end of its window} -body {
     ::screentest::passes "i(vs1) = %s" $fet \
-        [::screentest::times $fet [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
+        [::screentest::times $fetEstimate [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]] \
+        [::screentest::vth 1 $fetVth]
 } -result {1 0 1 0}
 
 test screen-judge-res-bounds {a resistor just inside and just past each end of its window} -body {
     ::screentest::passes "i(vs1) = %s" $res \
-        [::screentest::times $res [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
+        [::screentest::times [lindex $res 1] [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
 } -result {1 0 1 0}
 
 test screen-judge-ac-bounds {a capacitor just inside and just past each end of its window} -body {
     ::screentest::passes "mag(i(vs1)) = %s" $cap \
-        [::screentest::times $cap [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
+        [::screentest::times [lindex $cap 1] [list 2.97 3.03 [expr {1 / 2.97}] [expr {1 / 3.03}]]]
 } -result {1 0 1 0}
 
 test screen-judge-wrong-sign {a transistor and a resistor current of the wrong sign} -body {
-    list {*}[::screentest::passes "i(vs1) = %s" $fet [::screentest::times $fet {1 -1}]] \
-        {*}[::screentest::passes "i(vs1) = %s" $res [::screentest::times $res {1 -1}]]
+    list {*}[::screentest::passes "i(vs1) = %s" $fet [::screentest::times $fetEstimate {1 -1}] \
+            [::screentest::vth 1 $fetVth]] \
+        {*}[::screentest::passes "i(vs1) = %s" $res [::screentest::times [lindex $res 1] {1 -1}]]
 } -result {1 0 1 0}
 
 test screen-judge-fet-2na {an on transistor at 2 nA} -body {
-    rp::screen::judge [::screentest::log "i(vs1) = 2e-09"] 0 [list $fet]
-} -result {{current of device 1 is 2e-09 A, 4.75e-06 times its estimate of 4.2133e-04 A (1/3 to 3 allowed)}}
+    rp::screen::judge [::screentest::log "i(vs1) = 2e-09" [::screentest::vth 1 $fetVth]] 0 [list $fet]
+} -result {{current of device 1 is 2e-09 A, 1.92e-05 times its estimate of 1.0412e-04 A at vth 7.715726e-01 V (1/3 to 3 allowed)}}
 
 test screen-judge-mim-low {a 1 pF MIM read 1000 times low} -body {
     rp::screen::judge [::screentest::log "mag(i(vs1)) = 6.277185e-09"] 0 [list $cap]
 } -result {{AC current of device 1 is 6.277185e-09 A, 0.001 times its estimate of 6.2772e-06 A (1/3 to 3 allowed)}}
 
-# the smallest current of the cell runs
+# the smallest current of the cell runs, with the vth of its run
 test screen-judge-smallest {pfet_01v8 W 2 L 1 at ss_cold, 1.14 uA} -body {
-    set expected [rp::screen::expect [::screentest::corner ss_cold] \
+    set expectation [rp::screen::expect [::screentest::corner ss_cold] \
         [::screentest::size sky130_fd_pr__pfet_01v8 2 1 1]]
-    rp::screen::judge [::screentest::log "i(vs1) = 1.139896e-06"] 0 [list $expected]
+    rp::screen::judge [::screentest::log "i(vs1) = 1.139896e-06" \
+        [::screentest::vth 1 1.105701e+00 sky130_fd_pr__pfet_01v8]] 0 [list $expectation]
 } -result ok
 
 test screen-judge-order {a device past its window beside one inside, in both orders} -body {
-    set in [::screentest::times $fet 1]
-    set out [::screentest::times $fet 3.03]
-    list [rp::screen::judge [::screentest::log "i(vs1) = $out" "i(vs2) = $in"] 0 [list $fet $fet]] \
-        [rp::screen::judge [::screentest::log "i(vs1) = $in" "i(vs2) = $out"] 0 [list $fet $fet]]
-} -match glob -result {{{current of device 1 is 1.276630e-03 A, 3.03 times *} ok} {ok {current of device 2 is 1.276630e-03 A, 3.03 times *}}}
+    set in [::screentest::times $fetEstimate 1]
+    set out [::screentest::times $fetEstimate 3.03]
+    set vth [list [::screentest::vth 1 $fetVth] [::screentest::vth 2 $fetVth]]
+    list [rp::screen::judge [::screentest::log "i(vs1) = $out" "i(vs2) = $in" {*}$vth] 0 [list $fet $fet]] \
+        [rp::screen::judge [::screentest::log "i(vs1) = $in" "i(vs2) = $out" {*}$vth] 0 [list $fet $fet]]
+} -match glob -result {{{current of device 1 is 3.154* A, 3.03 times *} ok} {ok {current of device 2 is 3.154* A, 3.03 times *}}}
 
 test screen-judge-analysis {a reading of the other analysis fails} -body {
-    list [rp::screen::judge [::screentest::log "mag(i(vs1)) = 4.2e-04"] 0 [list $fet]] \
+    list [rp::screen::judge [::screentest::log "mag(i(vs1)) = 1.0e-04" [::screentest::vth 1 $fetVth]] 0 [list $fet]] \
         [rp::screen::judge [::screentest::log "i(vs1) = 6.3e-06"] 0 [list $cap]]
 } -result {{{device 1 printed an AC magnitude, not its .op current}} {{device 1 printed an .op current, not its AC magnitude}}}
 
@@ -389,15 +439,20 @@ test screen-judge-no-estimate {a size without an estimate never passes} -body {
     rp::screen::judge [::screentest::log "i(vs1) = 4.2e-04"] 0 {{}}
 } -result {{device 1 has no estimate: the screen cannot judge its model}}
 
-test screen-judge-garbled {an expectation that is not {op A} or {ac A}} -body {
-    lmap expectation {{op} {dc 1e-3} {op 0} {ac -6e-6} {op 1e-3 ac}} {
-        catch {rp::screen::judge [::screentest::log "i(vs1) = 1e-3"] 0 [list $expectation]}
+test screen-judge-garbled {an expectation that is not {op A}, {ac A} or {fet MODEL W L VDD TEMP}} -body {
+    lmap expectation {
+        {op} {dc 1e-3} {op 0} {ac -6e-6} {op 1e-3 ac} {fet sky130_fd_pr__nfet_01v8 1 0.15 1.2}
+        {fet nokit 1 0.15 1.2 27} {fet sky130_fd_pr__nfet_01v8 0 0.15 1.2 27}
+        {fet sky130_fd_pr__nfet_01v8 1 0.15 1.2 warm}
+    } {
+        catch {rp::screen::judge [::screentest::log "i(vs1) = 1e-3" [::screentest::vth 1 $fetVth]] \
+            0 [list $expectation]}
     }
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test screen-judge-garbled-message {the refusal names the device and the expectation} -body {
-    rp::screen::judge [::screentest::log "i(vs1) = 1e-3"] 0 [list $fet {dc 1e-3}]
-} -returnCodes error -result {rp::screen::judge: expectation of device 2 is not {op A} or {ac A}, A not 0 and positive for ac: 'dc 1e-3'}
+    rp::screen::judge [::screentest::log "i(vs1) = 1e-3"] 0 [list $res {dc 1e-3}]
+} -returnCodes error -result {rp::screen::judge: expectation of device 2 is not {op A} with A not 0, {ac A} with A above 0, or {fet MODEL W L VDD TEMP} of a transistor the screen judges: 'dc 1e-3'}
 
 test screen-judge-init {a run without the screen's .spiceinit fails} -body {
     rp::screen::judge "i(vs1) = 4.2e-4\n" 0 [list $fet]
@@ -429,29 +484,127 @@ test screen-judge-ac-twice {an operating-point and an AC line for one device} -b
 } -result {{current of vs1 printed twice}}
 
 # ---------------------------------------------------------------------------
+# Judging a transistor's vth
+# ---------------------------------------------------------------------------
+
+test screen-vth-missing {a transistor without its vth line fails} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04"] 0 [list $fet]
+} -result {{no vth printed for device 1}}
+
+test screen-vth-garbled {a vth line that does not parse fails its device} -body {
+    lmap line {
+        {@m.xd1.msky130_fd_pr__nfet_01v8[vth] = nan}
+        {@m.xd1.msky130_fd_pr__nfet_01v8[vth] =}
+        {@m.xd1.msky130_fd_pr__nfet_01v8[vth] 7.715726e-01}
+        {@m.xd1.msky130_fd_pr__nfet_01v8[vdsat] = 7.715726e-01}
+    } {
+        rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04" $line] 0 [list $fet]
+    }
+} -result {{{unparsed vth line: @m.xd1.msky130_fd_pr__nfet_01v8[vth] = nan}} {{unparsed vth line: @m.xd1.msky130_fd_pr__nfet_01v8[vth] =}} {{unparsed vth line: @m.xd1.msky130_fd_pr__nfet_01v8[vth] 7.715726e-01}} {{unparsed vth line: @m.xd1.msky130_fd_pr__nfet_01v8[vdsat] = 7.715726e-01}}}
+
+test screen-vth-garbled-neighbour {a garbled vth line fails its own device only} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04" [::screentest::vth 1 $fetVth] \
+        "i(vs2) = 1.559464e-04" [::screentest::vth 2 0.77.1]] 0 [list $fet $fet]
+} -result {ok {unparsed vth line: @m.xd2.msky130_fd_pr__nfet_01v8[vth] = 0.77.1}}
+
+test screen-vth-garbled-device {a vth line whose device cannot be read fails the run} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04" [::screentest::vth 1 $fetVth] \
+        {@m.xd.msky130_fd_pr__nfet_01v8[vth] = 7.7e-01}] 0 [list $fet]
+} -result {{unparsed vth line: @m.xd.msky130_fd_pr__nfet_01v8[vth] = 7.7e-01}}
+
+# 1 mV below vdd the estimate is 0.80 nA, so 1 nA is still judged and passes
+test screen-vth-vdd {a vth at or above vdd leaves the transistor off, a failure} -body {
+    lmap vth {1.199e+00 1.200000e+00 1.25e+00} {
+        rp::screen::judge [::screentest::log "i(vs1) = 1.0e-09" [::screentest::vth 1 $vth]] 0 [list $fet]
+    }
+} -result {ok {{device 1: vth of sky130_fd_pr__nfet_01v8 is 1.200000e+00 V, at or above vdd 1.2 V: the device is not on}} {{device 1: vth of sky130_fd_pr__nfet_01v8 is 1.25e+00 V, at or above vdd 1.2 V: the device is not on}}}
+
+# ngspice prints a pfet's vth as a positive magnitude (screen-deck-signs)
+test screen-vth-sign {a negative or zero vth of an enhancement transistor fails} -body {
+    set pfet [rp::screen::expect [::screentest::corner tt] \
+        [::screentest::size sky130_fd_pr__pfet_01v8 2.5 0.15 1]]
+    list [rp::screen::judge [::screentest::log "i(vs1) = 1.233910e-04" \
+            [::screentest::vth 1 -6.349513e-01 sky130_fd_pr__pfet_01v8]] 0 [list $pfet]] \
+        [rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04" [::screentest::vth 1 0]] 0 [list $fet]]
+} -result {{{device 1: vth of sky130_fd_pr__pfet_01v8 is -6.349513e-01 V: ngspice prints an enhancement transistor's threshold positive, a pfet's too}} {{device 1: vth of sky130_fd_pr__nfet_01v8 is 0 V: ngspice prints an enhancement transistor's threshold positive, a pfet's too}}}
+
+# The native device's vth goes below zero when hot; its gate drive is
+# then above vdd.  Readings of nfet_03v3_nvt W 5 L 0.9 from its own runs.
+test screen-vth-native {a native transistor's negative vth is its own and passes} -body {
+    lmap {corner current vth} {ff_hot 5.371412e-04 -4.81449e-02 tt_hot 5.063981e-04 -2.01151e-02} {
+        set expectation [rp::screen::expect [::screentest::corner $corner] \
+            [::screentest::size sky130_fd_pr__nfet_03v3_nvt 5 0.9 1]]
+        rp::screen::judge [::screentest::log "i(vs1) = $current" \
+            [::screentest::vth 1 $vth sky130_fd_pr__nfet_03v3_nvt]] 0 [list $expectation]
+    }
+} -result {ok ok}
+
+test screen-vth-twice {two unequal vth lines for one device fail in both orders} -body {
+    set logs {}
+    foreach pair [list [list $fetVth 9.0e-01] [list 9.0e-01 $fetVth]] {
+        lappend logs [rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04" \
+            [::screentest::vth 1 [lindex $pair 0]] [::screentest::vth 1 [lindex $pair 1]]] 0 [list $fet]]
+    }
+    set logs
+} -result {{{vth of device 1 printed twice}} {{vth of device 1 printed twice}}}
+
+test screen-vth-good-garbled {a good and a garbled vth line for one device fail in both orders} -body {
+    set logs {}
+    foreach pair [list [list $fetVth nan] [list nan $fetVth]] {
+        lappend logs [rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04" \
+            [::screentest::vth 1 [lindex $pair 0]] [::screentest::vth 1 [lindex $pair 1]]] 0 [list $fet]]
+    }
+    set logs
+} -result {{{unparsed vth line: @m.xd1.msky130_fd_pr__nfet_01v8[vth] = nan}} {{unparsed vth line: @m.xd1.msky130_fd_pr__nfet_01v8[vth] = nan}}}
+
+test screen-vth-model {a vth printed for another model fails} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 1.559464e-04" \
+        [::screentest::vth 1 $fetVth sky130_fd_pr__nfet_01v8_lvt]] 0 [list $fet]
+} -result {{device 1 printed the vth of sky130_fd_pr__nfet_01v8_lvt, not of its sky130_fd_pr__nfet_01v8}}
+
+test screen-vth-passive {a vth line for a resistor fails it} -body {
+    rp::screen::judge [::screentest::log "i(vs1) = 2.400016e-04" [::screentest::vth 1 $fetVth]] 0 [list $res]
+} -result {{device 1 printed a vth, but is not a transistor}}
+
+# ---------------------------------------------------------------------------
 # Estimates
 # ---------------------------------------------------------------------------
 
-# Hand figures from the first bins' parameters.  nfet_01v8: Cox = 3.9 x
-# 8.854e-12 / 4.148e-9 = 8.3248e-3 F/m2; field (1.2 + 0.51901) / 4.148e-9 =
-# 4.1442e8 V/m, so ua and ub give 1 - 0.31441 + 0.28753 and the mobility is
-# 0.0318614 / 0.97312 = 0.032741 m2/Vs; k' = 272.56 uA/V2, and
-# 0.5 x 272.56 uA x (1 / 0.15) x (1.2 - 0.51901)^2 = 421.33 uA.
+# Hand figure of nfet_01v8 W 1 L 0.15 at tt (27 C) from the vth of its tt
+# run, 0.7715726 V, and the first bin's constants.
+#   Cox      3.9 x 8.854e-12 / 4.148e-9                    = 8.3246e-3 F/m2
+#   field    (1.2 + 0.77157) / 4.148e-9                    = 4.7531e8 V/m
+#   ua, ub   1 - 0.36060 + 0.37823                         = 1.01763
+#   T/Tnom   300.15 / 303.15 = 0.990104, ^-1.8134          = 1.01820
+#   mu       0.0318614 / 1.01763 x 1.01820                 = 0.031879 m2/Vs
+#   vsat     8e4 - 1.4e5 x (0.990104 - 1)                  = 81385 m/s
+#   Esat L   2 x 81385 / 0.031879 x 0.15e-6                = 0.76588 V
+#   Vov      1.2 - 0.77157                                 = 0.42843 V
+#   I        0.5 x 265.38 uA/V2 x (1 / 0.15) x 0.42843^2
+#            / (1 + 0.42843 / 0.76588) = 162.37 uA / 1.55939 = 104.12 uA
 test screen-estimate-fet {nfet_01v8 W 1 L 0.15 at tt against its hand figure} -body {
-    set expected [rp::screen::expect [::screentest::corner tt] \
+    set expectation [rp::screen::expect [::screentest::corner tt] \
         [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]]
-    list [lindex $expected 0] [format %.5g [lindex $expected 1]]
-} -result {op 0.00042133}
+    list $expectation [format %.5g [rp::screen::estimate $expectation 0.7715726]]
+} -result {{fet sky130_fd_pr__nfet_01v8 1 0.15 1.2 27} 0.00010412}
 
-# pfet_01v8_lvt: Cox 8.1634e-3 F/m2, field 3.9066e8 V/m, mobility
-# 2.5323e-3 / (1 - 1.17410 + 0.46423) = 8.7276e-3 m2/Vs, k' 71.245 uA/V2,
-# 0.5 x 71.245 uA x (40 / 0.35) x 0.74749^2 = 2.2747 mA, positive from the
-# deck's sense source
-test screen-estimate-pfet {pfet_01v8_lvt W 40 L 0.35 at tt against its hand figure, positive} -body {
-    set expected [rp::screen::expect [::screentest::corner tt] \
-        [::screentest::size sky130_fd_pr__pfet_01v8_lvt 40 0.35 16]]
-    list [lindex $expected 0] [format %.5g [lindex $expected 1]]
-} -result {op 0.0022747}
+# pfet_01v8 W 2.5 L 0.15 at tt, vth 0.6349513 V from its tt run.
+#   Cox      3.9 x 8.854e-12 / 4.23e-9                     = 8.1633e-3 F/m2
+#   field    (1.2 + 0.63495) / 4.23e-9                     = 4.3379e8 V/m
+#   ua, ub   1 - 0.24546 + 0.17557                         = 0.93011
+#   T/Tnom   0.990104^-0.33954                             = 1.00338
+#   mu       0.0104766 / 0.93011 x 1.00338                 = 0.011302 m2/Vs
+#   vsat     1.603125e5 - 9.09e4 x (0.990104 - 1)          = 1.6121e5 m/s
+#   Esat L   2 x 1.6121e5 / 0.011302 x 0.15e-6             = 4.27923 V
+#   Vov      1.2 - 0.63495                                 = 0.56505 V
+#   I        0.5 x 92.261 uA/V2 x (2.5 / 0.15) x 0.56505^2
+#            / (1 + 0.56505 / 4.27923) = 245.47 uA / 1.13204 = 216.84 uA,
+#            positive from the deck's sense source
+test screen-estimate-pfet {pfet_01v8 W 2.5 L 0.15 at tt against its hand figure, positive} -body {
+    set expectation [rp::screen::expect [::screentest::corner tt] \
+        [::screentest::size sky130_fd_pr__pfet_01v8 2.5 0.15 1]]
+    format %.5g [rp::screen::estimate $expectation 0.6349513]
+} -result 0.00021684
 
 # The hand case's 4999.97 ohm at 27 C; res_high_po_0p35 has its width
 # cut by 0.0672 x (0.69 - 0.35) for crowding, weff 0.32615 um, so L 20 at
@@ -475,10 +628,15 @@ test screen-estimate-nokit {a model without an estimate is refused} -body {
     rp::screen::expect [::screentest::corner tt] [::screentest::size nokit 1 0.15 1]
 } -returnCodes error -match glob -result {rp::screen::expect: the screen cannot judge nokit (it judges nfet_01v8, *)}
 
-test screen-estimate-off {a supply below the threshold is refused} -body {
-    rp::screen::expect [dict replace [::screentest::corner tt] vdd 1.0] \
-        [::screentest::size sky130_fd_pr__pfet_01v8 2 1 1]
-} -returnCodes error -result {rp::screen: vdd 1.0 V does not turn sky130_fd_pr__pfet_01v8 on (vth -1.05955351 V)}
+test screen-estimate-off {a vth at vdd is refused} -body {
+    rp::screen::estimate [rp::screen::expect [::screentest::corner tt] \
+        [::screentest::size sky130_fd_pr__pfet_01v8 2 1 1]] 1.2
+} -returnCodes error -result {vth of sky130_fd_pr__pfet_01v8 is 1.2 V, at or above vdd 1.2 V: the device is not on}
+
+test screen-estimate-no-vth {a transistor's estimate needs its vth as a number} -body {
+    list [catch {rp::screen::estimate $fet} message] $message \
+        {*}[lmap vth {{} 0.7x nan inf} {catch {rp::screen::estimate $fet $vth}}]
+} -result {1 {rp::screen::estimate: vth '' of sky130_fd_pr__nfet_01v8 is not a number} 1 1 1 1}
 
 test screen-estimate-no-width {a resistor without a width} -body {
     rp::screen::expect [::screentest::corner tt] \
@@ -691,16 +849,28 @@ test screen-deck-passives {a resistor across vdd, a capacitor on the AC source a
 } -result {1 1 1 1 1 1 1 1 0 1}
 
 # Each .op line's sense source runs from vdd into its device, so ngspice
-# prints every such current positive; the judge relies on it.
-test screen-deck-signs {an nfet, a pfet and a resistor each read positive} -body {
+# prints every such current positive, and it prints a pfet's vth positive
+# like an nfet's.  The judge relies on both.
+test screen-deck-signs {an nfet, a pfet and a resistor each read positive, both vth too} -body {
     set dir [file join $runs self signs]
     set verdicts [rp::screen::run [::screentest::corner tt] [list \
         [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1] \
         [::screentest::size sky130_fd_pr__pfet_01v8_lvt 2 0.35 1] \
         [::screentest::passive res sky130_fd_pr__res_high_po_0p69 l 9.5]] $dir]
-    set currents [rp::screen::currents [::screentest::readFile [file join $dir ngspice.log]]]
-    list [dict values $verdicts] [lmap k {1 2 3} {expr {[dict get $currents $k] > 0}}]
-} -result {{ok ok ok} {1 1 1}}
+    set log [::screentest::readFile [file join $dir ngspice.log]]
+    set currents [rp::screen::currents $log]
+    set thresholds [rp::screen::thresholds $log]
+    list [dict values $verdicts] [lmap k {1 2 3} {expr {[dict get $currents $k] > 0}}] \
+        [lmap k {1 2} {expr {[lindex [dict get $thresholds $k] 1] > 0}}] [dict keys $thresholds]
+} -result {{ok ok ok} {1 1 1} {1 1} {1 2}}
+
+test screen-deck-vth {each transistor's vth is printed after its current, a passive's never} -body {
+    set text [rp::screen::deck [::screentest::corner tt] [list \
+        [::screentest::size sky130_fd_pr__pfet_01v8 2.5 0.15 1] \
+        [::screentest::passive res sky130_fd_pr__res_high_po_0p69 l 9.5] \
+        [::screentest::size sky130_fd_pr__nfet_03v3_nvt 5 0.9 1]]]
+    lsearch -all -inline -regexp [split $text \n] {^print}
+} -result {{print i(vs1)} {print @m.xd1.msky130_fd_pr__pfet_01v8[vth]} {print i(vs2)} {print i(vs3)} {print @m.xd3.msky130_fd_pr__nfet_03v3_nvt[vth]}}
 
 test screen-deck-no-ac {a deck without capacitors has no AC source or analysis} -body {
     set text [rp::screen::deck [::screentest::corner tt] \

@@ -4,10 +4,11 @@
 #
 # Every kit device size the cells use is run at each corner: an .op for
 # transistors and res_high_po resistors, then one AC point for MIM
-# capacitors.  Each reading is judged against the size's own estimate.  A
-# corner's sizes share one deck; a deck that fails is run again size by
-# size, so the failing size is named.  A run that cannot be judged (no
-# ngspice, no current, an error line) never counts as a pass.
+# capacitors.  Each reading is judged against the size's own estimate, a
+# transistor's taken at the vth that ngspice prints for it in the same
+# run.  A corner's sizes share one deck; a deck that fails is run again
+# size by size, so the failing size is named.  A run that cannot be judged
+# (no ngspice, no current or vth, an error line) never counts as a pass.
 
 # options are checked by the package's rp::options
 set auto_path [linsert $auto_path 0 [file dirname [file dirname [file normalize [info script]]]]]
@@ -48,21 +49,27 @@ namespace eval rp::screen {
     # current entering its + node, so every kind of .op line reads positive.
     variable sign {nfet 1 pfet 1 res 1}
 
-    # Square-law constants, copied from the first bin of each model in
-    # continuous/models_fet.spice (nshort_model.1, nlowvt_model.1,
-    # ntvnative_model.1, pshort_model.1, plowvt_model.1).  That bin is the
-    # long, wide one (L 8 to 20 um, W 7 um and up), where vth0 and u0
-    # describe a plain channel; the short bins' are fitting terms, a few
-    # with a negative u0.  nfet_03v3_nvt stops at L 0.908 um, so its first
-    # bin is L 0.6 to 0.908 um.
-    #                                vth0 (V)      u0 (m2/Vs)    ua (m/V)        ub (m/V)2       toxe (m)
+    # First-bin constants of each model, .model NAME.1 in
+    # continuous/models_fet.spice (nshort_model, nlowvt_model,
+    # ntvnative_model, pshort_model, plowvt_model).  That bin is the long,
+    # wide one (L 8 to 20 um, W 7 um and up), where u0 describes a plain
+    # channel; the short bins' are fitting terms, a few with a negative u0.
+    # nfet_03v3_nvt stops at L 0.908 um, so its first bin is L 0.6 to
+    # 0.908 um.  Every bin has tnom 30 C.
+    #                                u0 (m2/Vs)    ua (m/V)        ub (m/V)2       toxe (m)   vsat (m/s)   ute        at (m/s)
     variable fets {
-        sky130_fd_pr__nfet_01v8      { 0.5190093   0.0318614    -7.5866357e-10   1.674192e-18    4.148e-9}
-        sky130_fd_pr__nfet_01v8_lvt  { 0.417908    0.03198837   -1.3015602e-9    2.67551e-18     4.148e-9}
-        sky130_fd_pr__nfet_03v3_nvt  { 0.0713243   0.0898544     4.203204e-9     2.98748e-18     1.16e-8}
-        sky130_fd_pr__pfet_01v8      {-1.05955351  0.0104766    -5.6585471e-10   9.3302446e-19   4.23e-9}
-        sky130_fd_pr__pfet_01v8_lvt  {-0.452509    2.5322839e-3 -3.0054e-9       3.0419e-18      4.23e-9}
+        sky130_fd_pr__nfet_01v8      { 0.0318614    -7.5866357e-10   1.674192e-18    4.148e-9   8e4          -1.8134    1.4e5}
+        sky130_fd_pr__nfet_01v8_lvt  { 0.03198837   -1.3015602e-9    2.67551e-18     4.148e-9   1.6114e5     -1.0777    3.3308e5}
+        sky130_fd_pr__nfet_03v3_nvt  { 0.0898544     4.203204e-9     2.98748e-18     1.16e-8    1.139932e5   -1.613     3.726e4}
+        sky130_fd_pr__pfet_01v8      { 0.0104766    -5.6585471e-10   9.3302446e-19   4.23e-9    1.603125e5   -0.33954   9.09e4}
+        sky130_fd_pr__pfet_01v8_lvt  { 2.5322839e-3 -3.0054e-9       3.0419e-18      4.23e-9    1.2376e5     -0.22271   2.856e5}
     }
+    variable fetTnom 30.0
+    # ngspice prints vth in the device's own polarity, so an enhancement
+    # pfet's reads positive like an nfet's.  The native device's threshold
+    # lies near zero and goes negative when hot or short (about -0.3 V at
+    # L 0.5 um, ff_hot), which is its normal state and not a fault.
+    variable native {sky130_fd_pr__nfet_03v3_nvt}
     # gate oxide permittivity, F/m
     variable oxide [expr {3.9 * 8.854e-12}]
 
@@ -426,7 +433,9 @@ proc rp::screen::Line {size} {
 }
 
 # Expected reading of a size at a corner: {op A}, the .op current signed
-# as ngspice prints it, or {ac A}, the magnitude at the AC point
+# as ngspice prints it, {ac A}, the magnitude at the AC point, or for a
+# transistor {fet MODEL W L VDD TEMP}, whose current rp::screen::estimate
+# gives from the threshold its run prints
 proc rp::screen::expect {corner size} {
     variable sign
     variable acAmplitude
@@ -442,13 +451,14 @@ proc rp::screen::expect {corner size} {
         error "rp::screen::expect: the screen cannot judge $model (it judges [Judged])"
     }
     set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
     set line [Line $size]
     switch -- $line {
         nfet - pfet {
-            set current [SquareLaw $model [dict get $size w] [dict get $size l] $vdd]
+            return [list fet $model [dict get $size w] [dict get $size l] $vdd $temp]
         }
         res {
-            set current [expr {$vdd / [Resistance $size [dict get $corner temp]]}]
+            set current [expr {$vdd / [Resistance $size $temp]}]
         }
         cap {
             set capacitance [Capacitance [dict get $size w] [dict get $size l]]
@@ -458,21 +468,59 @@ proc rp::screen::expect {corner size} {
     return [list op [expr {[dict get $sign $line] * $current}]]
 }
 
-# 0.5 k' (W/L) (VGS - vth)^2 in saturation, VGS = VDS = vdd.  k' takes the
-# model's own mobility at that gate drive (mobmod 0 with Vbs = 0), because
-# the pfet_01v8_lvt's u0 alone is under a third of it.
-proc rp::screen::SquareLaw {model w l vdd} {
-    variable fets
-    variable oxide
-    lassign [dict get $fets $model] vth0 u0 ua ub toxe
-    set vth [expr {abs($vth0)}]
-    if {$vdd <= $vth} {
-        error "rp::screen: vdd $vdd V does not turn $model on (vth $vth0 V)"
+# Signed estimate of an expectation, A.  A transistor's takes the vth
+# that its run printed.
+proc rp::screen::estimate {expectation {vth ""}} {
+    variable sign
+    if {![llength $expectation]} {
+        error "rp::screen::estimate: no expectation"
     }
-    set field [expr {($vdd + $vth) / $toxe}]
-    set mobility [expr {$u0 / (1 + $ua * $field + $ub * $field ** 2)}]
-    set k [expr {$mobility * $oxide / $toxe}]
-    return [expr {0.5 * $k * $w / $l * ($vdd - $vth) ** 2}]
+    CheckExpectation "rp::screen::estimate: expectation" $expectation
+    if {[lindex $expectation 0] ne "fet"} {
+        return [lindex $expectation 1]
+    }
+    lassign $expectation - model w l vdd temp
+    if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $vth]} {
+        error "rp::screen::estimate: vth '$vth' of $model is not a number"
+    }
+    set line [Line [dict create kind fet model $model]]
+    return [expr {[dict get $sign $line] * [Drain $model $w $l $vdd $temp $vth]}]
+}
+
+# Saturation current at VGS = VDS = vdd, A:
+# 0.5 mu Cox (W/L) Vov^2 / (1 + Vov / (Esat L)).
+# vth is the model's own at the operating point, so the check holds the
+# current to the device's size and its own threshold.  A wrong threshold
+# moves the estimate with the current and is not caught by this alone.
+proc rp::screen::Drain {model w l vdd temp vth} {
+    variable fets
+    variable fetTnom
+    variable oxide
+    variable native
+    lassign [dict get $fets $model] u0 ua ub toxe vsat ute at
+    if {$vth <= 0 && $model ni $native} {
+        error "vth of $model is $vth V: ngspice prints an enhancement\
+            transistor's threshold positive, a pfet's too"
+    }
+    set overdrive [expr {$vdd - $vth}]
+    if {$overdrive <= 0} {
+        error "vth of $model is $vth V, at or above vdd $vdd V: the device is not on"
+    }
+
+    # mobility at the gate field (mobmod 0, Vbs 0) and temperature
+    set field [expr {($vdd + abs($vth)) / $toxe}]
+    set warmth [expr {($temp + 273.15) / ($fetTnom + 273.15)}]
+    set mobility [expr {$u0 / (1 + $ua * $field + $ub * $field ** 2) * $warmth ** $ute}]
+
+    # velocity saturation over L
+    set velocity [expr {$vsat - $at * ($warmth - 1)}]
+    if {$velocity <= 0} {
+        error "$model: vsat falls to $velocity m/s at $temp C"
+    }
+    set esat [expr {2 * $velocity / $mobility}]
+    set cox [expr {$oxide / $toxe}]
+    return [expr {0.5 * $mobility * $cox * $w / $l * $overdrive ** 2
+        / (1 + $overdrive / ($esat * $l * 1e-6))}]
 }
 
 # res_high_po at TEMP C, ohm; the width is W or the model name's
@@ -732,6 +780,7 @@ proc rp::screen::deck {corner sizes args} {
     set devices ""
     set dc {}
     set ac {}
+    set thresholds [dict create]
     set k 0
     foreach size $sizes {
         incr k
@@ -753,12 +802,14 @@ proc rp::screen::deck {corner sizes args} {
                 append devices "xd$k 0 0 s$k s$k $model $geometry\n"
                 append devices "vs$k vdd s$k 0\n"
                 lappend dc $k
+                dict set thresholds $k $model
             }
             nfet {
                 # d=g=vdd, s=b=0
                 append devices "xd$k d$k d$k 0 0 $model $geometry\n"
                 append devices "vs$k vdd d$k 0\n"
                 lappend dc $k
+                dict set thresholds $k $model
             }
             res {
                 # r0 on vdd, r1 and body on 0
@@ -783,6 +834,10 @@ proc rp::screen::deck {corner sizes args} {
     append text "op\n"
     foreach i $dc {
         append text "print i(vs$i)\n"
+        # the kit's subcircuit names its device m<model>
+        if {[dict exists $thresholds $i]} {
+            append text "print @m.xd$i.m[dict get $thresholds $i]\[vth\]\n"
+        }
     }
     if {[llength $ac]} {
         append text "ac lin 1 $acFrequency $acFrequency\n"
@@ -815,6 +870,9 @@ proc rp::screen::Verdicts {log status expected} {
         lappend general "ngspice $status"
     }
     set currents [dict create]
+    set thresholds [dict create]
+    # device -> why its vth cannot be used
+    set faults [dict create]
     set init ""
     foreach line [split $log \n] {
         set line [string trim $line]
@@ -838,6 +896,25 @@ proc rp::screen::Verdicts {log status expected} {
                 continue
             }
             dict set currents $k [list $value $ac]
+            continue
+        }
+
+        # A garbled vth line that names its device fails that device only.
+        if {[catch {VthLine $line} reading]} {
+            if {[regexp -nocase {^@m\.xd(\d+)\.} $line -> k]} {
+                dict set faults [scan $k %d] $reading
+            } else {
+                lappend general $reading
+            }
+            continue
+        }
+        if {[llength $reading]} {
+            lassign $reading k model value
+            if {[dict exists $thresholds $k]} {
+                dict set faults $k "vth of device $k printed twice"
+                continue
+            }
+            dict set thresholds $k [list $model $value]
         }
     }
     # an aborted run never reaches the mark
@@ -848,55 +925,101 @@ proc rp::screen::Verdicts {log status expected} {
     set k 0
     foreach expectation $expected {
         incr k
-        CheckExpectation $k $expectation
+        CheckExpectation "rp::screen::judge: expectation of device $k" $expectation
         if {[llength $general]} {
             lappend results [join [lrange $general 0 5] "; "]
         } elseif {![dict exists $currents $k]} {
             lappend results "no current printed for device $k"
+        } elseif {[dict exists $faults $k]} {
+            lappend results [dict get $faults $k]
         } else {
-            lappend results [Reading $k $expectation {*}[dict get $currents $k]]
+            set threshold [expr {[dict exists $thresholds $k] ? [dict get $thresholds $k] : {}}]
+            lappend results [Reading $k $expectation {*}[dict get $currents $k] $threshold]
         }
     }
     return [list $general $results]
 }
 
-proc rp::screen::CheckExpectation {k expectation} {
+proc rp::screen::CheckExpectation {who expectation} {
+    variable fets
     if {![llength $expectation]} {
         return
     }
-    lassign $expectation analysis estimate
-    if {[llength $expectation] != 2 || $analysis ni {op ac}
-            || ![string is double -strict $estimate] || $estimate == 0
-            || ($analysis eq "ac" && $estimate < 0)} {
-        error "rp::screen::judge: expectation of device $k is not {op A} or {ac A},\
-            A not 0 and positive for ac: '$expectation'"
+    lassign $expectation analysis
+    if {$analysis eq "fet"} {
+        lassign $expectation - model w l vdd temp
+        set good [expr {[llength $expectation] == 6 && [dict exists $fets $model]}]
+        foreach value [list $w $l $vdd] {
+            if {![string is double -strict $value] || $value <= 0} {
+                set good 0
+            }
+        }
+        if {![string is double -strict $temp]} {
+            set good 0
+        }
+    } else {
+        set estimate [lindex $expectation 1]
+        set good [expr {[llength $expectation] == 2 && $analysis in {op ac}
+            && [string is double -strict $estimate] && $estimate != 0
+            && ($analysis eq "op" || $estimate > 0)}]
+    }
+    if {!$good} {
+        error "$who is not {op A} with A not 0, {ac A} with A above 0, or\
+            {fet MODEL W L VDD TEMP} of a transistor the screen judges: '$expectation'"
     }
 }
 
+# {estimate note} of device K, or an error giving why it has none.
+# THRESHOLD is the {model vth} its run printed, {} for none.
+proc rp::screen::DeviceEstimate {k expectation threshold} {
+    if {[lindex $expectation 0] ne "fet"} {
+        if {[llength $threshold]} {
+            error "device $k printed a vth, but is not a transistor"
+        }
+        return [list [lindex $expectation 1] ""]
+    }
+    set model [lindex $expectation 1]
+    if {![llength $threshold]} {
+        error "no vth printed for device $k"
+    }
+    lassign $threshold printed vth
+    if {$printed ne $model} {
+        error "device $k printed the vth of $printed, not of its $model"
+    }
+    if {[catch {estimate $expectation $vth} current]} {
+        error "device $k: $current"
+    }
+    return [list $current " at vth $vth V"]
+}
+
 # ok, or why a printed current is not its estimate's
-proc rp::screen::Reading {k expectation value ac} {
+proc rp::screen::Reading {k expectation value ac threshold} {
     variable factor
     if {![llength $expectation]} {
         return "device $k has no estimate: the screen cannot judge its model"
     }
-    lassign $expectation analysis estimate
-    if {$analysis eq "op" && $ac} {
+    set analysis [lindex $expectation 0]
+    if {$analysis in {op fet} && $ac} {
         return "device $k printed an AC magnitude, not its .op current"
     }
     if {$analysis eq "ac" && !$ac} {
         return "device $k printed an .op current, not its AC magnitude"
     }
+    if {[catch {DeviceEstimate $k $expectation $threshold} found]} {
+        return $found
+    }
+    lassign $found estimate note
     set what [expr {$ac ? "AC current" : "current"}]
     set ratio [expr {$value / $estimate}]
     if {$ratio < 0} {
         return [format "current of device %d is %s A, the wrong sign for its deck line,\
-            which gives %+.4e A" $k $value $estimate]
+            which gives %+.4e A%s" $k $value $estimate $note]
     }
     if {$ratio >= 1.0 / $factor && $ratio <= $factor} {
         return ok
     }
-    return [format "%s of device %d is %s A, %.3g times its estimate of %.4e A\
-        (1/%g to %g allowed)" $what $k $value $ratio $estimate $factor $factor]
+    return [format "%s of device %d is %s A, %.3g times its estimate of %.4e A%s\
+        (1/%g to %g allowed)" $what $k $value $ratio $estimate $note $factor $factor]
 }
 
 # {device value ac} of a printed current, {} for any other line
@@ -919,6 +1042,20 @@ proc rp::screen::CurrentLine {line} {
     return [list $k $value $ac]
 }
 
+# {device model vth} of a printed threshold, {} for any other line
+proc rp::screen::VthLine {line} {
+    # the deck prints no other device parameter
+    if {[string index $line 0] ne "@"} {
+        return {}
+    }
+    set number {[0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?}
+    set pattern "^@m\\.xd(\\d+)\\.m(\[a-z0-9_\]+)\\\[vth\\\]\\s*=\\s*(\[+-\]?$number)\$"
+    if {![regexp -nocase $pattern $line -> k model value]} {
+        error "unparsed vth line: $line"
+    }
+    return [list [scan $k %d] [string tolower $model] $value]
+}
+
 # Currents a run printed: dict device -> A (AC magnitudes included)
 proc rp::screen::currents {log} {
     set out [dict create]
@@ -932,6 +1069,23 @@ proc rp::screen::currents {log} {
             error "rp::screen: current of vs$k printed twice"
         }
         dict set out $k $value
+    }
+    return $out
+}
+
+# Thresholds a run printed: dict device -> {model vth}
+proc rp::screen::thresholds {log} {
+    set out [dict create]
+    foreach line [split $log \n] {
+        set reading [VthLine [string trim $line]]
+        if {![llength $reading]} {
+            continue
+        }
+        lassign $reading k model value
+        if {[dict exists $out $k]} {
+            error "rp::screen: vth of device $k printed twice"
+        }
+        dict set out $k [list $model $value]
     }
     return $out
 }
@@ -984,8 +1138,10 @@ proc rp::screen::Launch {dir deck modcheck program} {
     set env(SPICE_USERINIT_DIR) [file join $dir init]
     # the run's side files land in its own folder
     cd $dir
+    # Warnings go to their own file: written unbuffered into the same pipe,
+    # they can land inside a printed line and change its number.
     try {
-        set chan [open |[list {*}$command << "" 2>@1] r]
+        set chan [open |[list {*}$command << "" 2> [file join $dir ngspice.err]] r]
     } finally {
         cd $here
         if {[llength $saved]} {
@@ -997,7 +1153,8 @@ proc rp::screen::Launch {dir deck modcheck program} {
     return [dict create chan $chan dir $dir]
 }
 
-# Waits for a job; returns {log status}
+# Waits for a job; returns {log status}, the log being the output and
+# then the warnings
 proc rp::screen::Collect {job} {
     set chan [dict get $job chan]
     set log [read $chan]
@@ -1011,6 +1168,16 @@ proc rp::screen::Collect {job} {
         set status "killed by [lindex [dict get $options -errorcode] 2]"
     } on error {message} {
         set status "failed: $message"
+    }
+    set errors [file join [dict get $job dir] ngspice.err]
+    if {![file isfile $errors]} {
+        error "rp::screen: $errors is missing after the run"
+    }
+    set in [open $errors r]
+    try {
+        append log \n [read $in]
+    } finally {
+        close $in
     }
     Write [file join [dict get $job dir] ngspice.log] $log
     return [list $log $status]
