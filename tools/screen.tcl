@@ -4,9 +4,11 @@
 #
 # Every kit device size the cells use is run at each corner: an .op for
 # transistors and res_high_po resistors, then one AC point for MIM
-# capacitors.  A corner's sizes share one deck; a deck that fails is run
-# again size by size, so the failing size is named.  A run that cannot be
-# judged (no ngspice, no current, an error line) never counts as a pass.
+# capacitors.  Each reading is judged against the size's own estimate, a
+# transistor's taken at the vth that ngspice prints for it in the same
+# run.  A corner's sizes share one deck; a deck that fails is run again
+# size by size, so the failing size is named.  A run that cannot be judged
+# (no ngspice, no current or vth, an error line) never counts as a pass.
 
 # options are checked by the package's rp::options
 set auto_path [linsert $auto_path 0 [file dirname [file dirname [file normalize [info script]]]]]
@@ -15,9 +17,14 @@ package require rajprim
 namespace eval rp::screen {
     # kit devices screened
     variable prefix       sky130_fd_pr__
-    variable kitDevice    {^sky130_fd_pr__[np]fet_}
-    variable kitResistor  {^sky130_fd_pr__res_high_po}
+    variable kitResistor  {^sky130_fd_pr__res_high_po(_[0-9]+p[0-9]+)?$}
     variable kitCapacitor {^sky130_fd_pr__cap_mim_m3_[12]$}
+    # Any other model named like the kit's, near misses included, is an
+    # error: a kit device the screen passed over would go unscreened.
+    variable kitName      {(?i)^sky130_?fd_?pr}
+    # Generators whose cells hold no device.  Their netlists are known by
+    # the first line rp::subckt writes, so new sizes need no entry here.
+    variable deviceless   {rp::guard_ring rp::shield_route}
     # The passives' terminals and parameters are read from this section of
     # the kit's library.  Every process section includes the same passive
     # models, and a mismatch at another corner still fails in ngspice.
@@ -30,15 +37,68 @@ namespace eval rp::screen {
     variable initMark screen-init
     # a hung run fails instead of stalling the suite
     variable limit 300
-    # Every screened device conducts: a transistor with VGS = VDS = vdd, a
-    # resistor with vdd across it and a capacitor driven by the AC source
-    # (6.3 uA for 1 pF).  A current of 0 (an open model) or beyond 1 A (a
-    # diverged solve) is not a solution.
-    variable currentMin 1e-9
-    variable currentMax 1.0
     # capacitor drive, run after the .op
     variable acAmplitude 1
     variable acFrequency 1e6
+
+    # Every reading must lie within this factor of its estimate, either way
+    variable factor 3.0
+
+    # Each .op sense source runs from vdd into its device, which carries
+    # the current on to ground.  ngspice prints a source's current as the
+    # current entering its + node, so every kind of .op line reads positive.
+    variable sign {nfet 1 pfet 1 res 1}
+
+    # First-bin constants of each model, .model NAME.1 in
+    # continuous/models_fet.spice (nshort_model, nlowvt_model,
+    # ntvnative_model, pshort_model, plowvt_model).  That bin is the long,
+    # wide one (L 8 to 20 um, W 7 um and up), where u0 describes a plain
+    # channel; the short bins' are fitting terms, a few with a negative u0.
+    # nfet_03v3_nvt stops at L 0.908 um, so its first bin is L 0.6 to
+    # 0.908 um.  Every bin has tnom 30 C.
+    #                                u0 (m2/Vs)    ua (m/V)        ub (m/V)2       toxe (m)   vsat (m/s)   ute        at (m/s)
+    variable fets {
+        sky130_fd_pr__nfet_01v8      { 0.0318614    -7.5866357e-10   1.674192e-18    4.148e-9   8e4          -1.8134    1.4e5}
+        sky130_fd_pr__nfet_01v8_lvt  { 0.03198837   -1.3015602e-9    2.67551e-18     4.148e-9   1.6114e5     -1.0777    3.3308e5}
+        sky130_fd_pr__nfet_03v3_nvt  { 0.0898544     4.203204e-9     2.98748e-18     1.16e-8    1.139932e5   -1.613     3.726e4}
+        sky130_fd_pr__pfet_01v8      { 0.0104766    -5.6585471e-10   9.3302446e-19   4.23e-9    1.603125e5   -0.33954   9.09e4}
+        sky130_fd_pr__pfet_01v8_lvt  { 2.5322839e-3 -3.0054e-9       3.0419e-18      4.23e-9    1.2376e5     -0.22271   2.856e5}
+    }
+    variable fetTnom 30.0
+    # ngspice prints vth in the device's own polarity, so an enhancement
+    # pfet's reads positive like an nfet's.  The native device's threshold
+    # lies near zero and goes negative when hot or short (about -0.3 V at
+    # L 0.5 um, ff_hot), which is its normal state and not a fault.
+    variable native {sky130_fd_pr__nfet_03v3_nvt}
+    # gate oxide permittivity, F/m
+    variable oxide [expr {3.9 * 8.854e-12}]
+
+    # res_high_po at tt (continuous/models_resistors.spice with
+    # continuous/parameters_res_nom.spice), lengths in um: a body of
+    # sheet x (l + length) / weff in series with one head of
+    # head / (weff + headWidth), where weff = w + width, less
+    # crowding x (crowdingBelow - w) below crowdingBelow.  tc1 and tc2 act
+    # on the body only, about tnom (C).
+    variable highPo {
+        sheet          325.0
+        length         0.247
+        width          -0.001
+        crowding       0.0672
+        crowdingBelow  0.69
+        head           345.8312
+        headWidth      0.1558
+        tc1            0.514e-3
+        tc2            0.122e-5
+        tnom           30.0
+    }
+
+    # cap_mim_m3_1 and _2 at tt (continuous/models_capacitors.spice with
+    # continuous/parameters_cap_nom.spice): F/um2 over a plate grown by
+    # grow um each way
+    variable mim {
+        area  2e-15
+        grow  0.15
+    }
 }
 
 # ---------------------------------------------------------------------------
@@ -62,6 +122,8 @@ proc rp::screen::sizes {files args} {
 }
 
 proc rp::screen::FileSizes {file lib} {
+    variable kitName
+    variable deviceless
     if {![file isfile $file]} {
         error "$file: no such netlist"
     }
@@ -89,40 +151,86 @@ proc rp::screen::FileSizes {file lib} {
                 lappend head $word
             }
         }
-        set model [string tolower [lindex $head end]]
         if {[llength $head] < 2} {
             continue
         }
+        set device [lindex $head 0]
+        set model [string tolower [lindex $head end]]
         # a stray word after the model would hide the device
         foreach word [lrange $head 1 end-1] next [lrange $head 2 end] {
-            if {[ModelKind [string tolower $word]] ne ""} {
-                error "$file:$lineNo: [lindex $head 0]: $word is followed by '$next',\
+            if {[ModelKind [string tolower $word]] ne "" || [regexp $kitName $word]} {
+                error "$file:$lineNo: $device: $word is followed by '$next',\
                     not by parameters"
             }
         }
         switch -- [ModelKind $model] {
             fet {
-                lappend sizes [Size $file $lineNo [lindex $head 0] $model $params]
+                lappend sizes [Size $file $lineNo $device $model $params]
             }
             res - cap {
                 lappend sizes [PassiveSize $file $lineNo $head $model $params $lib]
             }
+            default {
+                if {[regexp $kitName $model]} {
+                    error "$file:$lineNo: $device: the screen cannot judge\
+                        [lindex $head end] (it judges [Judged])"
+                }
+            }
         }
+    }
+
+    # only rings and routes may hold no device
+    set generator [Generator $file $text]
+    if {$generator in $deviceless} {
+        if {[llength $sizes]} {
+            set size [lindex $sizes 0]
+            error "[dict get $size from]: [dict get $size model] in a netlist\
+                of $generator, whose cells hold no device"
+        }
+    } elseif {![llength $sizes]} {
+        error "$file: holds no kit device, and is not a netlist that\
+            [join $deviceless { or }] wrote for its cell"
     }
     return $sizes
 }
 
-# fet, res, cap or "" for a device the screen does not run
+# The generator a netlist's first line names, when that line is the one
+# rp::subckt writes for this very file; "" otherwise
+proc rp::screen::Generator {file text} {
+    set first [lindex [split $text \n] 0]
+    set pattern {^\* (\S+)\.spice: generated by (\S+)(?: from \S+)? \(rajprim/netlist\.tcl\)$}
+    if {![regexp $pattern $first -> cell generator]
+            || $cell ne [file rootname [file tail $file]]} {
+        return ""
+    }
+    return $generator
+}
+
+# fet, res, cap or "" for a model the screen does not run
 proc rp::screen::ModelKind {model} {
-    variable kitDevice
+    variable fets
     variable kitResistor
     variable kitCapacitor
-    foreach {kind pattern} [list fet $kitDevice res $kitResistor cap $kitCapacitor] {
+    if {[dict exists $fets $model]} {
+        return fet
+    }
+    foreach {kind pattern} [list res $kitResistor cap $kitCapacitor] {
         if {[regexp $pattern $model]} {
             return $kind
         }
     }
     return ""
+}
+
+# Models the screen judges, for messages
+proc rp::screen::Judged {} {
+    variable fets
+    variable prefix
+    set out {}
+    foreach model [dict keys $fets] {
+        lappend out [string range $model [string length $prefix] end]
+    }
+    return "[join $out {, }], res_high_po of any kit width and cap_mim_m3_1 and _2"
 }
 
 # {lineNo statement ...}: + lines joined to the card above
@@ -309,6 +417,136 @@ proc rp::screen::forms {size} {
     set w [Number [expr {double([dict get $size w]) / [dict get $size nf]}]]
     set finger [dict merge $size [dict create w $w nf 1 form per-finger]]
     return [list $schematic $finger]
+}
+
+# ---------------------------------------------------------------------------
+# Estimates
+# ---------------------------------------------------------------------------
+
+# Deck line of a size: nfet, pfet, res or cap
+proc rp::screen::Line {size} {
+    set kind [Kind rp::screen::Line $size]
+    if {$kind ne "fet"} {
+        return $kind
+    }
+    return [expr {[string match *pfet* [dict get $size model]] ? "pfet" : "nfet"}]
+}
+
+# Expected reading of a size at a corner: {op A}, the .op current signed
+# as ngspice prints it, {ac A}, the magnitude at the AC point, or for a
+# transistor {fet MODEL W L VDD TEMP}, whose current rp::screen::estimate
+# gives from the threshold its run prints
+proc rp::screen::expect {corner size} {
+    variable sign
+    variable acAmplitude
+    variable acFrequency
+    foreach key {vdd temp} {
+        if {![dict exists $corner $key]} {
+            error "rp::screen::expect: corner has no $key: $corner"
+        }
+    }
+    CheckSize rp::screen::expect $size
+    set model [dict get $size model]
+    if {[ModelKind $model] ne [dict get $size kind]} {
+        error "rp::screen::expect: the screen cannot judge $model (it judges [Judged])"
+    }
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set line [Line $size]
+    switch -- $line {
+        nfet - pfet {
+            return [list fet $model [dict get $size w] [dict get $size l] $vdd $temp]
+        }
+        res {
+            set current [expr {$vdd / [Resistance $size $temp]}]
+        }
+        cap {
+            set capacitance [Capacitance [dict get $size w] [dict get $size l]]
+            return [list ac [expr {2 * acos(-1) * $acFrequency * $capacitance * $acAmplitude}]]
+        }
+    }
+    return [list op [expr {[dict get $sign $line] * $current}]]
+}
+
+# Signed estimate of an expectation, A.  A transistor's takes the vth
+# that its run printed.
+proc rp::screen::estimate {expectation {vth ""}} {
+    variable sign
+    if {![llength $expectation]} {
+        error "rp::screen::estimate: no expectation"
+    }
+    CheckExpectation "rp::screen::estimate: expectation" $expectation
+    if {[lindex $expectation 0] ne "fet"} {
+        return [lindex $expectation 1]
+    }
+    lassign $expectation - model w l vdd temp
+    if {![regexp {^[+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?$} $vth]} {
+        error "rp::screen::estimate: vth '$vth' of $model is not a number"
+    }
+    set line [Line [dict create kind fet model $model]]
+    return [expr {[dict get $sign $line] * [Drain $model $w $l $vdd $temp $vth]}]
+}
+
+# Saturation current at VGS = VDS = vdd, A:
+# 0.5 mu Cox (W/L) Vov^2 / (1 + Vov / (Esat L)).
+# vth is the model's own at the operating point, so the check holds the
+# current to the device's size and its own threshold.  A wrong threshold
+# moves the estimate with the current and is not caught by this alone.
+proc rp::screen::Drain {model w l vdd temp vth} {
+    variable fets
+    variable fetTnom
+    variable oxide
+    variable native
+    lassign [dict get $fets $model] u0 ua ub toxe vsat ute at
+    if {$vth <= 0 && $model ni $native} {
+        error "vth of $model is $vth V: ngspice prints an enhancement\
+            transistor's threshold positive, a pfet's too"
+    }
+    set overdrive [expr {$vdd - $vth}]
+    if {$overdrive <= 0} {
+        error "vth of $model is $vth V, at or above vdd $vdd V: the device is not on"
+    }
+
+    # mobility at the gate field (mobmod 0, Vbs 0) and temperature
+    set field [expr {($vdd + abs($vth)) / $toxe}]
+    set warmth [expr {($temp + 273.15) / ($fetTnom + 273.15)}]
+    set mobility [expr {$u0 / (1 + $ua * $field + $ub * $field ** 2) * $warmth ** $ute}]
+
+    # velocity saturation over L
+    set velocity [expr {$vsat - $at * ($warmth - 1)}]
+    if {$velocity <= 0} {
+        error "$model: vsat falls to $velocity m/s at $temp C"
+    }
+    set esat [expr {2 * $velocity / $mobility}]
+    set cox [expr {$oxide / $toxe}]
+    return [expr {0.5 * $mobility * $cox * $w / $l * $overdrive ** 2
+        / (1 + $overdrive / ($esat * $l * 1e-6))}]
+}
+
+# res_high_po at TEMP C, ohm; the width is W or the model name's
+proc rp::screen::Resistance {size temp} {
+    variable highPo
+    dict with highPo {}
+    set model [dict get $size model]
+    if {[dict exists $size w]} {
+        set w [dict get $size w]
+    } elseif {[regexp {_([0-9]+)p([0-9]+)$} $model -> units decimals]} {
+        set w [expr {double("$units.$decimals")}]
+    } else {
+        error "rp::screen: $model has no width, given or in its name"
+    }
+    set weff [expr {$w + $width - $crowding * max($crowdingBelow - $w, 0)}]
+    set delta [expr {$temp - $tnom}]
+    set body [expr {$sheet * ([dict get $size l] + $length) / $weff
+        * (1 + $tc1 * $delta + $tc2 * $delta ** 2)}]
+    return [expr {$head / ($weff + $headWidth) + $body}]
+}
+
+# MIM capacitance, F, of a W x L um plate
+proc rp::screen::Capacitance {w l} {
+    variable mim
+    dict with mim {}
+    return [expr {$area * ($w + $grow) * ($l + $grow)}]
 }
 
 # ---------------------------------------------------------------------------
@@ -542,6 +780,7 @@ proc rp::screen::deck {corner sizes args} {
     set devices ""
     set dc {}
     set ac {}
+    set thresholds [dict create]
     set k 0
     foreach size $sizes {
         incr k
@@ -556,18 +795,21 @@ proc rp::screen::deck {corner sizes args} {
         set geometry [join $geometry]
         set from [expr {[dict exists $size from] ? " from [dict get $size from]" : ""}]
         append devices "\n* [id $size]$from\n"
-        switch -- [dict get $size kind] {
-            fet {
-                if {[string match *pfet* $model]} {
-                    # pfet: d=g=0, s=b=vdd
-                    append devices "xd$k 0 0 s$k s$k $model $geometry\n"
-                    append devices "vs$k vdd s$k 0\n"
-                } else {
-                    # nfet: d=g=vdd, s=b=0
-                    append devices "xd$k d$k d$k 0 0 $model $geometry\n"
-                    append devices "vs$k vdd d$k 0\n"
-                }
+        # every .op sense source from vdd into its device
+        switch -- [Line $size] {
+            pfet {
+                # d=g=0, s=b=vdd
+                append devices "xd$k 0 0 s$k s$k $model $geometry\n"
+                append devices "vs$k vdd s$k 0\n"
                 lappend dc $k
+                dict set thresholds $k $model
+            }
+            nfet {
+                # d=g=vdd, s=b=0
+                append devices "xd$k d$k d$k 0 0 $model $geometry\n"
+                append devices "vs$k vdd d$k 0\n"
+                lappend dc $k
+                dict set thresholds $k $model
             }
             res {
                 # r0 on vdd, r1 and body on 0
@@ -592,6 +834,10 @@ proc rp::screen::deck {corner sizes args} {
     append text "op\n"
     foreach i $dc {
         append text "print i(vs$i)\n"
+        # the kit's subcircuit names its device m<model>
+        if {[dict exists $thresholds $i]} {
+            append text "print @m.xd$i.m[dict get $thresholds $i]\[vth\]\n"
+        }
     }
     if {[llength $ac]} {
         append text "ac lin 1 $acFrequency $acFrequency\n"
@@ -603,12 +849,18 @@ proc rp::screen::deck {corner sizes args} {
     return $text
 }
 
-# Per size, in order: ok or the reason it failed
-proc rp::screen::judge {log status count} {
+# Per size, in order: ok or the reason it failed.  EXPECTED holds one
+# expectation per size, as rp::screen::expect gives it, or {} for a size
+# the screen cannot judge.
+proc rp::screen::judge {log status expected} {
+    return [lindex [Verdicts $log $status $expected] 1]
+}
+
+# {general verdicts}: the failures of the whole run, then each size's
+# verdict
+proc rp::screen::Verdicts {log status expected} {
     variable failLines
     variable initMark
-    variable currentMin
-    variable currentMax
     set general {}
     if {$status eq "124"} {
         lappend general "ngspice ran past the screen's time limit"
@@ -618,6 +870,9 @@ proc rp::screen::judge {log status count} {
         lappend general "ngspice $status"
     }
     set currents [dict create]
+    set thresholds [dict create]
+    # device -> why its vth cannot be used
+    set faults [dict create]
     set init ""
     foreach line [split $log \n] {
         set line [string trim $line]
@@ -641,6 +896,25 @@ proc rp::screen::judge {log status count} {
                 continue
             }
             dict set currents $k [list $value $ac]
+            continue
+        }
+
+        # A garbled vth line that names its device fails that device only.
+        if {[catch {VthLine $line} reading]} {
+            if {[regexp -nocase {^@m\.xd(\d+)\.} $line -> k]} {
+                dict set faults [scan $k %d] $reading
+            } else {
+                lappend general $reading
+            }
+            continue
+        }
+        if {[llength $reading]} {
+            lassign $reading k model value
+            if {[dict exists $thresholds $k]} {
+                dict set faults $k "vth of device $k printed twice"
+                continue
+            }
+            dict set thresholds $k [list $model $value]
         }
     }
     # an aborted run never reaches the mark
@@ -648,26 +922,104 @@ proc rp::screen::judge {log status count} {
         lappend general "ngspice did not run on one thread from the screen's .spiceinit"
     }
     set results {}
-    for {set k 1} {$k <= $count} {incr k} {
+    set k 0
+    foreach expectation $expected {
+        incr k
+        CheckExpectation "rp::screen::judge: expectation of device $k" $expectation
         if {[llength $general]} {
             lappend results [join [lrange $general 0 5] "; "]
         } elseif {![dict exists $currents $k]} {
             lappend results "no current printed for device $k"
+        } elseif {[dict exists $faults $k]} {
+            lappend results [dict get $faults $k]
         } else {
-            lassign [dict get $currents $k] value ac
-            set current [expr {abs($value)}]
-            if {$current >= $currentMin && $current <= $currentMax} {
-                lappend results ok
-            } elseif {$ac} {
-                lappend results "AC current of device $k is $value A,\
-                    outside $currentMin to $currentMax A"
-            } else {
-                lappend results "current of device $k is $value A,\
-                    outside $currentMin to $currentMax A for a device that is on"
-            }
+            set threshold [expr {[dict exists $thresholds $k] ? [dict get $thresholds $k] : {}}]
+            lappend results [Reading $k $expectation {*}[dict get $currents $k] $threshold]
         }
     }
-    return $results
+    return [list $general $results]
+}
+
+proc rp::screen::CheckExpectation {who expectation} {
+    variable fets
+    if {![llength $expectation]} {
+        return
+    }
+    lassign $expectation analysis
+    if {$analysis eq "fet"} {
+        lassign $expectation - model w l vdd temp
+        set good [expr {[llength $expectation] == 6 && [dict exists $fets $model]}]
+        foreach value [list $w $l $vdd] {
+            if {![string is double -strict $value] || $value <= 0} {
+                set good 0
+            }
+        }
+        if {![string is double -strict $temp]} {
+            set good 0
+        }
+    } else {
+        set estimate [lindex $expectation 1]
+        set good [expr {[llength $expectation] == 2 && $analysis in {op ac}
+            && [string is double -strict $estimate] && $estimate != 0
+            && ($analysis eq "op" || $estimate > 0)}]
+    }
+    if {!$good} {
+        error "$who is not {op A} with A not 0, {ac A} with A above 0, or\
+            {fet MODEL W L VDD TEMP} of a transistor the screen judges: '$expectation'"
+    }
+}
+
+# {estimate note} of device K, or an error giving why it has none.
+# THRESHOLD is the {model vth} its run printed, {} for none.
+proc rp::screen::DeviceEstimate {k expectation threshold} {
+    if {[lindex $expectation 0] ne "fet"} {
+        if {[llength $threshold]} {
+            error "device $k printed a vth, but is not a transistor"
+        }
+        return [list [lindex $expectation 1] ""]
+    }
+    set model [lindex $expectation 1]
+    if {![llength $threshold]} {
+        error "no vth printed for device $k"
+    }
+    lassign $threshold printed vth
+    if {$printed ne $model} {
+        error "device $k printed the vth of $printed, not of its $model"
+    }
+    if {[catch {estimate $expectation $vth} current]} {
+        error "device $k: $current"
+    }
+    return [list $current " at vth $vth V"]
+}
+
+# ok, or why a printed current is not its estimate's
+proc rp::screen::Reading {k expectation value ac threshold} {
+    variable factor
+    if {![llength $expectation]} {
+        return "device $k has no estimate: the screen cannot judge its model"
+    }
+    set analysis [lindex $expectation 0]
+    if {$analysis in {op fet} && $ac} {
+        return "device $k printed an AC magnitude, not its .op current"
+    }
+    if {$analysis eq "ac" && !$ac} {
+        return "device $k printed an .op current, not its AC magnitude"
+    }
+    if {[catch {DeviceEstimate $k $expectation $threshold} found]} {
+        return $found
+    }
+    lassign $found estimate note
+    set what [expr {$ac ? "AC current" : "current"}]
+    set ratio [expr {$value / $estimate}]
+    if {$ratio < 0} {
+        return [format "current of device %d is %s A, the wrong sign for its deck line,\
+            which gives %+.4e A%s" $k $value $estimate $note]
+    }
+    if {$ratio >= 1.0 / $factor && $ratio <= $factor} {
+        return ok
+    }
+    return [format "%s of device %d is %s A, %.3g times its estimate of %.4e A%s\
+        (1/%g to %g allowed)" $what $k $value $ratio $estimate $note $factor $factor]
 }
 
 # {device value ac} of a printed current, {} for any other line
@@ -690,6 +1042,20 @@ proc rp::screen::CurrentLine {line} {
     return [list $k $value $ac]
 }
 
+# {device model vth} of a printed threshold, {} for any other line
+proc rp::screen::VthLine {line} {
+    # the deck prints no other device parameter
+    if {[string index $line 0] ne "@"} {
+        return {}
+    }
+    set number {[0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?}
+    set pattern "^@m\\.xd(\\d+)\\.m(\[a-z0-9_\]+)\\\[vth\\\]\\s*=\\s*(\[+-\]?$number)\$"
+    if {![regexp -nocase $pattern $line -> k model value]} {
+        error "unparsed vth line: $line"
+    }
+    return [list [scan $k %d] [string tolower $model] $value]
+}
+
 # Currents a run printed: dict device -> A (AC magnitudes included)
 proc rp::screen::currents {log} {
     set out [dict create]
@@ -703,6 +1069,23 @@ proc rp::screen::currents {log} {
             error "rp::screen: current of vs$k printed twice"
         }
         dict set out $k $value
+    }
+    return $out
+}
+
+# Thresholds a run printed: dict device -> {model vth}
+proc rp::screen::thresholds {log} {
+    set out [dict create]
+    foreach line [split $log \n] {
+        set reading [VthLine [string trim $line]]
+        if {![llength $reading]} {
+            continue
+        }
+        lassign $reading k model value
+        if {[dict exists $out $k]} {
+            error "rp::screen: vth of device $k printed twice"
+        }
+        dict set out $k [list $model $value]
     }
     return $out
 }
@@ -755,8 +1138,10 @@ proc rp::screen::Launch {dir deck modcheck program} {
     set env(SPICE_USERINIT_DIR) [file join $dir init]
     # the run's side files land in its own folder
     cd $dir
+    # Warnings go to their own file: written unbuffered into the same pipe,
+    # they can land inside a printed line and change its number.
     try {
-        set chan [open |[list {*}$command << "" 2>@1] r]
+        set chan [open |[list {*}$command << "" 2> [file join $dir ngspice.err]] r]
     } finally {
         cd $here
         if {[llength $saved]} {
@@ -768,7 +1153,8 @@ proc rp::screen::Launch {dir deck modcheck program} {
     return [dict create chan $chan dir $dir]
 }
 
-# Waits for a job; returns {log status}
+# Waits for a job; returns {log status}, the log being the output and
+# then the warnings
 proc rp::screen::Collect {job} {
     set chan [dict get $job chan]
     set log [read $chan]
@@ -783,6 +1169,16 @@ proc rp::screen::Collect {job} {
     } on error {message} {
         set status "failed: $message"
     }
+    set errors [file join [dict get $job dir] ngspice.err]
+    if {![file isfile $errors]} {
+        error "rp::screen: $errors is missing after the run"
+    }
+    set in [open $errors r]
+    try {
+        append log \n [read $in]
+    } finally {
+        close $in
+    }
     Write [file join [dict get $job dir] ngspice.log] $log
     return [list $log $status]
 }
@@ -796,7 +1192,8 @@ proc rp::screen::Write {file text} {
     }
 }
 
-# Runs tasks {dir deck count} at most WORKERS at once; results in order
+# Runs tasks {dir deck expected} at most WORKERS at once; {general
+# verdicts} of each, in order
 proc rp::screen::Pool {tasks workers modcheck program} {
     set results {}
     set running {}
@@ -804,14 +1201,14 @@ proc rp::screen::Pool {tasks workers modcheck program} {
     try {
         while {[llength $results] < [llength $tasks]} {
             while {[llength $running] < $workers && $next < [llength $tasks]} {
-                lassign [lindex $tasks $next] dir deck count
-                lappend running [list [Launch $dir $deck $modcheck $program] $count]
+                lassign [lindex $tasks $next] dir deck expected
+                lappend running [list [Launch $dir $deck $modcheck $program] $expected]
                 incr next
             }
-            lassign [lindex $running 0] job count
+            lassign [lindex $running 0] job expected
             set running [lrange $running 1 end]
             lassign [Collect $job] log status
-            lappend results [judge $log $status $count]
+            lappend results [Verdicts $log $status $expected]
         }
     } on error {message options} {
         # no run left behind
@@ -844,32 +1241,40 @@ proc rp::screen::Runs {places sizes o} {
     }
     set sizes [dict values $unique]
 
+    # A size the screen has no estimate for is still run, so that ngspice
+    # can name what is wrong with it, but it never passes.
     set tasks {}
     foreach place $places {
         lassign $place corner folder
-        lappend tasks [list $folder [deck $corner $sizes -lib $lib] [llength $sizes]]
+        set expected [lmap size $sizes {
+            expr {[ModelKind [dict get $size model]] eq [dict get $size kind]
+                ? [expect $corner $size] : {}}
+        }]
+        lappend tasks [list $folder [deck $corner $sizes -lib $lib] $expected]
     }
     set shared [Pool $tasks $workers $modcheck $program]
 
+    # only a run that failed as a whole is split
     set out [dict create]
     set alone {}
     set where {}
-    foreach place $places verdicts $shared {
+    foreach place $places task $tasks result $shared {
         lassign $place corner folder
+        lassign $result general verdicts
         set name [dict get $corner name]
         dict set out $name [dict create]
-        set failed [expr {[lsearch -exact -not $verdicts ok] >= 0}]
-        foreach size $sizes verdict $verdicts {
+        foreach size $sizes verdict $verdicts expectation [lindex $task 2] {
             set id [id $size]
             dict set out $name $id $verdict
-            if {$failed && [llength $sizes] > 1} {
-                lappend alone [list [file join $folder $id] [deck $corner [list $size] -lib $lib] 1]
+            if {[llength $general] && [llength $sizes] > 1} {
+                lappend alone [list [file join $folder $id] \
+                    [deck $corner [list $size] -lib $lib] [list $expectation]]
                 lappend where [list $name $id]
             }
         }
     }
-    foreach key $where verdicts [Pool $alone $workers $modcheck $program] {
-        dict set out {*}$key [lindex $verdicts 0]
+    foreach key $where result [Pool $alone $workers $modcheck $program] {
+        dict set out {*}$key [lindex $result 1 0]
     }
     return $out
 }
