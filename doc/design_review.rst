@@ -109,8 +109,8 @@ carries it.
    * - Model trap
      - nfet_01v8_lvt at L 0.15 um, w=4 with nf 2 or 4, reported to stop ngspice at ff 85 C. Not reproduced with ngspice 45: that size solves at all seven corners with and without the model's parameter checks.
      - high
-     - Every device size a signed-off cell uses is screened at all seven corners, with the parameter checks on, so that a negative Pclm stops the run. Resistors and MIM capacitors are screened too, a resistor by its DC current and a capacitor by its AC current at 1 MHz.
-     - The device screen (cases screen-MODEL-wW-lL-nfN, screen-res_high_po_*, screen-cap_mim_*) on every size in cells/, transistors in the schematic and the per-finger form; screen-self-pclm shows the check stopping pfet_01v8 W 0.54 L 7.9 at ff 85 C, screen-self-bad a size under the kit's bins; screen-hand-res and screen-hand-cap hold the passives' currents to a hand calculation from the model files.
+     - Every device size a signed-off cell uses is screened at all seven corners, with the parameter checks on, so that a negative Pclm stops the run. Resistors and MIM capacitors are screened too, a resistor by its DC current and a capacitor by its AC current at 1 MHz. Each reading must lie within a factor of 3 of its own estimate, with the sign the deck gives it: a square law with mobility degradation and velocity saturation at the threshold ngspice prints for the transistor, and the model formulas for the passives. A kit device that the screen cannot judge, and a netlist without devices that no ring or route generator wrote, is an error.
+     - The device screen (cases screen-MODEL-wW-lL-nfN, screen-res_high_po_*, screen-cap_mim_*) on every size in cells/ and cells/sizes/, transistors in the schematic and the per-finger form; screen-self-pclm shows the check stopping pfet_01v8 W 0.54 L 7.9 at ff 85 C, screen-self-bad a size under the kit's bins; screen-hand-res and screen-hand-cap hold the passives' currents to a hand calculation from the model files.
    * - S1
      - The pfet half of the quad never conducts. pfet_01v8 W 40 L 0.15 with its gate at -0.5 V and its well on VDDA carries 1.4 % of the nfet's conductance at tt 27 C and 0.03 % at ss -40 C (studies, section 2). The rows would still pass on an nfet-only mixer.
      - high
