@@ -330,6 +330,35 @@ test harness-counts-garbled {a counts file that holds no two counts} -body {
     countsRun $root
 } -result {1 {{no test counts, so the suite counts as failed: build/tests/counts holds "12 passed", not two counts}}}
 
+
+# ---------------------------------------------------------------------------
+# Documents
+# ---------------------------------------------------------------------------
+
+# Documents live in doc/ alone; a second folder or a path into one is a
+# stale reference.
+test harness-one-doc-folder {no docs/ folder, and no tracked file names one} -body {
+    set found [expr {[file exists [file join $top docs]] ? {docs/ exists} : {}}]
+    set here [pwd]
+    cd $top
+    try {
+        set tracked [split [exec git ls-files] \n]
+    } finally {
+        cd $here
+    }
+    foreach file $tracked {
+        if {$file eq "tests/harness.test" || ![regexp {\.(md|rst|sh|sp|tcl|test|toml)$|^Makefile$} $file]} {
+            continue
+        }
+        set in [open [file join $top $file]]
+        set text [read $in]
+        close $in
+        if {[regexp {(^|[^a-z])docs/} $text]} {
+            lappend found $file
+        }
+    }
+    set found
+} -result {}
 }
 
 cleanupTests
