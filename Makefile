@@ -33,22 +33,22 @@ all: layout
 
 layout: $(LAYOUTS)
 
-# One Magic run draws a cell and writes its .mag, GDS and netlist.
+# One Magic run draws a cell and writes its .mag, GDS and netlist under
+# the folder given.
+define draw
+@mkdir -p build/log
+@echo "layout $*"
+@RP_SCRIPT=$< $(MAGIC) tools/magic_run.tcl > build/log/$*.log 2>&1 \
+    || { grep -E '^error|rror' build/log/$*.log | tail -5; exit 1; }
+@test -f $@ -a -f $(1)/spice/$*.spice -a -f $(1)/gds/$*.gds \
+    || { echo "layout $*: a view is missing after the run"; exit 1; }
+endef
+
 build/mag/%.mag: layout/%.tcl $(PACKAGE) tools/magic_run.tcl
-	@mkdir -p build/log
-	@echo "layout $*"
-	@RP_SCRIPT=$< $(MAGIC) tools/magic_run.tcl > build/log/$*.log 2>&1 \
-	    || { grep -E '^error|rror' build/log/$*.log | tail -5; exit 1; }
-	@test -f $@ -a -f build/spice/$*.spice -a -f build/gds/$*.gds \
-	    || { echo "layout $*: a view is missing after the run"; exit 1; }
+	$(call draw,build)
 
 build/sizes/mag/%.mag: layout/sizes/%.tcl $(PACKAGE) tools/magic_run.tcl
-	@mkdir -p build/log
-	@echo "layout $*"
-	@RP_SCRIPT=$< $(MAGIC) tools/magic_run.tcl > build/log/$*.log 2>&1 \
-	    || { grep -E '^error|rror' build/log/$*.log | tail -5; exit 1; }
-	@test -f $@ -a -f build/sizes/spice/$*.spice -a -f build/sizes/gds/$*.gds \
-	    || { echo "layout $*: a view is missing after the run"; exit 1; }
+	$(call draw,build/sizes)
 
 # Copies the generated netlists into cells/ after a deliberate change.
 netlists: layout
