@@ -66,12 +66,14 @@ proc rp::ccmirror {cell args} {
         -nf [llength $pattern] -gate both -dummies [dict get $o dummies] -straps m2 \
         -span row -s S -b B -dummy B -pattern $pattern -drains $drains -gates $gates \
         -buses [list S D0 {*}$outputs]]
+    lappend mos -rungs [rungPlan rp::ccmirror [mosCheck rp::ccmirror $mos] [strapRoom both] S]
     mosCheck rp::ccmirror $mos
 
     generate rp::ccmirror $cell {
         set row [switchRow $mos]
         set ring [bodyRing rp::ccmirror [dict get $o type] [dict get $row extent] \
-            [list [dict get $row diff]] "[llength $pattern] fingers of -w [dict get $o w] um"]
+            [dict get $row diffs] "[llength $pattern] fingers of -w [dict get $o w] um" \
+            [dict get $row rungs]]
         lassign $ring rx0 ry0 rx1 ry1
         tieDummies $row $ring
 
@@ -86,6 +88,7 @@ proc rp::ccmirror {cell args} {
 
         mergeDevices
         dict create ports [ports $cell] bbox [bbox] devices [devices $cell] \
-            fingers [dict get $row fingers] dummygates [dict get $row dummygates]
+            fingers [dict get $row fingers] dummygates [dict get $row dummygates] \
+            rungs [dict get $row rungs] diffs [dict get $row diffs]
     }
 }

@@ -20,13 +20,15 @@ proc rp::dnw_nfet {cell args} {
     set mos [list -type [dict get $o type] -w [dict get $o w] -l [dict get $o l] \
         -nf [dict get $o nf] -gate [dict get $o gate] -straps m2 \
         -d D -g G -s S -b PW]
+    lappend mos -rungs [rungPlan rp::dnw_nfet [mosCheck rp::dnw_nfet $mos] \
+        [strapRoom [dict get $o gate]]]
     mosCheck rp::dnw_nfet $mos
 
     generate rp::dnw_nfet $cell {
         set row [switchRow $mos]
         set ring [bodyRing rp::dnw_nfet [dict get $o type] [dict get $row extent] \
-            [list [dict get $row diff]] "-nf [dict get $o nf] fingers of -w [dict get $o w] um\
-            and -l [dict get $o l] um"]
+            [dict get $row diffs] "-nf [dict get $o nf] fingers of -w [dict get $o w] um\
+            and -l [dict get $o l] um" [dict get $row rungs]]
         lassign $ring rx0 ry0 rx1 ry1
 
         # n-well ring over the deep n-well's edge, its n+ tap inside
@@ -59,6 +61,6 @@ proc rp::dnw_nfet {cell args} {
         port NW m1 $wx0 $wy0 $wx1 [expr {$wy0 + [tapWidth]}]
 
         dict create ports [ports $cell] bbox [bbox] devices [devices $cell] \
-            ring $ring well $well
+            ring $ring well $well rungs [dict get $row rungs] diffs [dict get $row diffs]
     }
 }

@@ -89,19 +89,37 @@ proc rp::mosPlan {o} {
         lappend kinds dummy
     }
 
-    # x of every column
+    # x of every column; a rung column ends one diffusion and starts the
+    # next on the far side of a body tap
+    set cuts [expr {[dict exists $o rungs] ? [dict get $o rungs] : {}}]
+    set rungGap [expr {2 * [tapClear [dict get $o type]] + [tapWidth]}]
     set columns {}
     set gateBoxes {}
+    set diffs {}
+    set rungs {}
     set cursor $x
+    set start $x
     set last [expr {[llength $nets] - 1}]
     for {set i 0} {$i <= $last} {incr i} {
-        set width [expr {($i == 0 || $i == $last) ? $end : $inner}]
-        if {$i == 0} {
+        set net [lindex $nets $i]
+        set kind [lindex $kinds $i]
+        if {$i in $cuts} {
+            set c0 [expr {$cursor + [r licon.gate.space]}]
+            lappend columns [list $net $kind $c0 [expr {$c0 + [r licon.size]}]]
+            set edge [expr {$cursor + $end}]
+            lappend diffs [list $start $y $edge [expr {$y + $w}]]
+            set rx0 [expr {$edge + [tapClear [dict get $o type]]}]
+            lappend rungs [list $rx0 $y [expr {$rx0 + [tapWidth]}] [expr {$y + $w}]]
+            set start [expr {$edge + $rungGap}]
+            set cursor $start
+        }
+        set width [expr {($i == 0 || $i == $last || $i in $cuts) ? $end : $inner}]
+        if {$i == 0 || $i in $cuts} {
             set c0 [expr {$cursor + $end - [r licon.gate.space] - [r licon.size]}]
         } else {
             set c0 [expr {$cursor + [r licon.gate.space]}]
         }
-        lappend columns [list [lindex $nets $i] [lindex $kinds $i] $c0 [expr {$c0 + [r licon.size]}]]
+        lappend columns [list $net $kind $c0 [expr {$c0 + [r licon.size]}]]
         set cursor [expr {$cursor + $width}]
         if {$i < $last} {
             set gate [lindex $gates $i]
@@ -109,7 +127,10 @@ proc rp::mosPlan {o} {
             set cursor [expr {$cursor + $l}]
         }
     }
+    lappend diffs [list $start $y $cursor [expr {$y + $w}]]
     dict set plan diff [list $x $y $cursor [expr {$y + $w}]]
+    dict set plan diffs $diffs
+    dict set plan rungs $rungs
     dict set plan columns $columns
     dict set plan gates $gateBoxes
     dict set plan w $w
@@ -238,7 +259,8 @@ proc rp::mosSpec {} {
         [list drains  any  {}] \
         [list gates   any  {}] \
         [list sides   any  {}] \
-        [list buses   any  {}]]
+        [list buses   any  {}] \
+        [list rungs   any  {}]]
 }
 
 # Checks the options of rp::mos; callers use it to validate before they
@@ -289,6 +311,15 @@ proc rp::mosCheck {who argv} {
             [fmt [expr {$least / 1000.0}]] um"
     }
     dict set o columns [mosColumns $who [dict get $o pattern] [dict get $o drains] [dict get $o s]]
+    set gateCount [expr {[llength [dict get $o pattern]] + ([dict get $o dummies] ? 2 : 0)}]
+    set previous 0
+    foreach cut [dict get $o rungs] {
+        if {![string is integer -strict $cut] || $cut <= $previous || $cut >= $gateCount} {
+            error "$who: -rungs '[dict get $o rungs]' must be rising column numbers\
+                from 1 to [expr {$gateCount - 1}]"
+        }
+        set previous $cut
+    }
     dict set o sidemap [mosSides $who $o]
 
     # met2 buses, bottom to top
@@ -379,7 +410,9 @@ proc rp::mos {args} {
     set gateNets [dict keys $sideMap]
 
     # diffusion and contacts
-    paint $diffLayer $dx0 $dy0 $dx1 $dy1
+    foreach box [dict get $plan diffs] {
+        paint $diffLayer {*}$box
+    }
     set cy0 [expr {$dy0 + [r diff.licon.encl1]}]
     set cy1 [expr {$dy1 - [r diff.licon.encl1]}]
     set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
@@ -397,6 +430,21 @@ proc rp::mos {args} {
         set m1 [expr {$c1 + $stripPast}]
         paint m1 $m0 $dy0 $m1 $dy1
         lappend strips [list $net $kind $m0 $dy0 $m1 $dy1]
+    }
+
+    # body tap rungs; the body ring's generator runs their li out to the ring
+    set rungs [dict get $plan rungs]
+    lassign [tapLayers [dict get $o type]] tapLayer tapContact
+    foreach rung $rungs {
+        lassign $rung rx0 ry0 rx1 ry1
+        set inset [r tap.licon.encl1]
+        paint $tapLayer {*}$rung
+        paint li {*}$rung
+        paint m1 {*}$rung
+        paint $tapContact [expr {$rx0 + $inset}] [expr {$ry0 + $inset}] \
+            [expr {$rx1 - $inset}] [expr {$ry1 - $inset}]
+        paint mcon [expr {$rx0 + $inset}] [expr {$ry0 + $inset}] \
+            [expr {$rx1 - $inset}] [expr {$ry1 - $inset}]
     }
 
     # A finger whose poly stops short of a bar of another net needs its
@@ -454,28 +502,41 @@ proc rp::mos {args} {
             if {$netSide ne $side && $netSide ne "both"} {
                 continue
             }
-            set xs {}
+            # fingers of each diffusion; a rung's li crosses under the bar
+            # between two of them, so the bar's li and contacts stop there
+            set pieces [dict create]
             foreach finger $fingers {
                 if {[llength $gateNets] > 1 || [dict get $o gates [lindex $finger 0]] eq $net} {
-                    lappend xs [lindex $finger 1] [lindex $finger 3]
+                    set piece [llength [lmap rung $rungs {
+                        expr {[lindex $rung 2] < [lindex $finger 1] ? 1 : [continue]}
+                    }]]
+                    dict lappend pieces $piece [lindex $finger 1] [lindex $finger 3]
                 }
             }
-            set ax0 [tcl::mathfunc::min {*}$xs]
-            set ax1 [tcl::mathfunc::max {*}$xs]
-            if {$ax1 - $ax0 < $barMin} {
-                set grow [snap [expr {($barMin - ($ax1 - $ax0)) / 2.0}]]
-                set ax0 [expr {$ax0 - $grow}]
-                set ax1 [expr {$ax1 + $grow}]
-            }
             lassign [dict get $barY $side] by0 by1
-            paint poly $ax0 $by0 $ax1 $by1
-            paint li $ax0 $by0 $ax1 $by1
-            set px0 [expr {$ax0 + [r poly.licon.encl]}]
-            set px1 [expr {$ax1 - [r poly.licon.encl]}]
             set py0 [expr {$by0 + [r poly.licon.encl1]}]
             set py1 [expr {$by1 - [r poly.licon.encl1]}]
-            paint pc $px0 $py0 $px1 $py1
-            paint mcon $px0 $py0 $px1 $py1
+            set spans {}
+            foreach xs [dict values $pieces] {
+                set ax0 [tcl::mathfunc::min {*}$xs]
+                set ax1 [tcl::mathfunc::max {*}$xs]
+                if {$ax1 - $ax0 < $barMin} {
+                    set grow [snap [expr {($barMin - ($ax1 - $ax0)) / 2.0}]]
+                    set ax0 [expr {$ax0 - $grow}]
+                    set ax1 [expr {$ax1 + $grow}]
+                }
+                paint li $ax0 $by0 $ax1 $by1
+                set px0 [expr {$ax0 + [r poly.licon.encl]}]
+                set px1 [expr {$ax1 - [r poly.licon.encl]}]
+                paint pc $px0 $py0 $px1 $py1
+                paint mcon $px0 $py0 $px1 $py1
+                lappend spans $ax0 $ax1
+            }
+            set ax0 [tcl::mathfunc::min {*}$spans]
+            set ax1 [tcl::mathfunc::max {*}$spans]
+            paint poly $ax0 $by0 $ax1 $by1
+            set px0 [expr {$ax0 + [r poly.licon.encl]}]
+            set px1 [expr {$ax1 - [r poly.licon.encl]}]
             set bar [list [expr {$px0 - [r m1.mcon.encl1]}] [expr {$py0 - [r m1.mcon.encl]}] \
                           [expr {$px1 + [r m1.mcon.encl1]}] [expr {$py1 + [r m1.mcon.encl]}]]
             # Over a single short gate the bar falls under met1's least area, and
@@ -595,7 +656,8 @@ proc rp::mos {args} {
     }
     set extent [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
                      [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
-    return [dict create diff [dict get $plan diff] extent $extent strips $strips \
+    return [dict create diff [dict get $plan diff] diffs [dict get $plan diffs] \
+        rungs $rungs extent $extent strips $strips \
         gatebars $gateBars bars $barsOf buses $buses model $model fingers $fingers \
         dummygates $dummyGates pads $pads]
 }
@@ -616,4 +678,146 @@ proc rp::fmt {value} {
     set text [format %.4f $value]
     set text [string trimright [string trimright $text 0] .]
     return $text
+}
+
+# ---------------------------------------------------------------------------
+# Body tap rungs
+# ---------------------------------------------------------------------------
+
+# Clearance from a row's extent to its body tap: the diffusion space, the
+# metal and li past the diffusion, and the poly end cap before the tap.
+proc rp::tapClear {type} {
+    set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
+    return [snap [expr {max([mosRule $type diff.tap.space], [r m1.space], \
+        [r li.space] + $liPast, [r poly.endcap] + [r poly.tap.space])}]]
+}
+
+# Body tap layer and its contact for a device type
+proc rp::tapLayers {type} {
+    variable oxides
+    lassign [dict get $oxides [mosOxide $type]] ptap pcontact ntap ncontact
+    if {[mosPolarity $type] eq "n"} {
+        return [list $ptap $pcontact]
+    }
+    return [list $ntap $ncontact]
+}
+
+proc rp::reachRule {type} {
+    return [expr {[mosPolarity $type] eq "n" ? "ptap.ndiff.reach" : "ntap.pdiff.reach"}]
+}
+
+# Columns at which a row breaks for body tap rungs, none where the ring
+# reaches the whole diffusion.  The cuts mirror about the row's centre, so
+# a common-centroid row stays symmetric, and fall on the columns of the
+# nets in prefer where one fits.  outer is what the generator draws beyond
+# the row's own extent at both ends before its ring, and optionally above
+# and below it.
+proc rp::rungPlan {who o {outer 0} {prefer {}}} {
+    dict set o rungs {}
+    set plan [mosPlan $o]
+    set type [dict get $o type]
+    set clear [tapClear $type]
+    set half [expr {[tapWidth] / 2}]
+    set reach [r [reachRule $type]]
+    lassign [dict get $plan diff] dx0 dy0 dx1 dy1
+    set columns [dict get $plan columns]
+    set gates [dict get $plan gates]
+    set count [llength $gates]
+
+    # the row's extent as rp::mos draws it
+    set used {}
+    dict for {net side} [dict get $o sidemap] {
+        lappend used {*}[expr {$side eq "both" ? {bottom top} : $side}]
+    }
+    if {[dict get $o dummies]} {
+        lappend used [expr {"bottom" ni $used ? "bottom" : ("top" ni $used ? "top" : "bottom")}]
+    }
+    set gap [barGap [llength [dict keys [dict get $o sidemap]]]]
+    if {[nm [dict get $o bargap]] > 0} {
+        set gap [nm [dict get $o bargap]]
+    }
+    set margin [expr {$gap + [barHeight]}]
+    lassign [viaInfo m1] above cut viaSize viaMargin
+    set stripPast [snap [expr {max([r m1.mcon.encl], ($viaSize - [r licon.size]) / 2.0)}]]
+    lassign [concat $outer 0] outerX outerY
+    set ex0 [expr {min($dx0, [lindex $columns 0 2] - $stripPast) - $outerX}]
+    set ex1 [expr {max($dx1, [lindex $columns end 3] + $stripPast) + $outerX}]
+    set ey0 [expr {("bottom" in $used ? $dy0 - $margin : $dy0) - $outerY}]
+    set ey1 [expr {("top" in $used ? $dy1 + $margin : $dy1) + $outerY}]
+    set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
+        [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
+    if {[tapDistance [dict get $plan diff] $inner] <= $reach} {
+        return {}
+    }
+
+    set farLeft [expr {$dx0 - $ex0 + $clear + $half}]
+    set near [expr {$clear + $half}]
+
+    # The fewest rungs that reach, then the same number spread as evenly as
+    # the columns allow: the least reach that still needs no more of them.
+    set cuts [rungCuts $plan $prefer $farLeft $near $reach]
+    if {$cuts eq ""} {
+        error "$who: no body tap rung can bring a finger of\
+            [fmt [expr {[dict get $plan l] / 1000.0}]] um within the kit's\
+            [fmt [expr {$reach / 1000.0}]] um of a tap ([ruleName [reachRule $type]])"
+    }
+    set low 0
+    set high $reach
+    while {$high - $low > [r grid]} {
+        set try [expr {($low + $high) / 2}]
+        set tighter [rungCuts $plan $prefer $farLeft $near $try]
+        if {$tighter ne "" && [llength $tighter] <= [llength $cuts]} {
+            set high $try
+        } else {
+            set low $try
+        }
+    }
+    return [rungCuts $plan $prefer $farLeft $near $high]
+}
+
+# Greedy rung columns of the left half of a row, mirrored to the right;
+# empty where a single finger is beyond reach.  A diffusion from gate i to
+# gate j - 1 is judged across its middle, between the taps on either side.
+proc rp::rungCuts {plan prefer farLeft near reach} {
+    set end [expr {max([r diff.ext.gate], \
+        [r licon.gate.space] + [r licon.size] + [r diff.licon.encl])}]
+    set gates [dict get $plan gates]
+    set columns [dict get $plan columns]
+    set count [llength $gates]
+    set fits {apply {{gates i j left right reach end} {
+        set length [expr {[lindex $gates [expr {$j - 1}] 2] - [lindex $gates $i 1] + 2 * $end}]
+        expr {($left + $length + $right) / 2.0 <= $reach}
+    }}}
+
+    set cuts {}
+    set start 0
+    while {2 * $start < $count} {
+        set left [expr {$start == 0 ? $farLeft : $near}]
+        if {$start > 0 && [{*}$fits $gates $start [expr {$count - $start}] $left $near $reach $end]} {
+            break
+        }
+        set best 0
+        set bestAny 0
+        for {set j [expr {$start + 1}]} {2 * $j <= $count} {incr j} {
+            if {![{*}$fits $gates $start $j $left $near $reach $end]} {
+                break
+            }
+            set bestAny $j
+            if {[lindex $columns $j 0] in $prefer} {
+                set best $j
+            }
+        }
+        if {!$best} {
+            set best $bestAny
+        }
+        if {!$best} {
+            return {}
+        }
+        lappend cuts $best
+        set start $best
+    }
+    foreach cut $cuts {
+        lappend cuts [expr {$count - $cut}]
+    }
+    return [lsort -integer -unique $cuts]
 }

@@ -64,6 +64,10 @@ proc rp::pair {cell args} {
         lappend rowOptions [concat $base [list -pattern [pairPattern $count B A] \
             -buses {DB S DA}]]
     }
+    # Both rows break for tap rungs at the same columns, where S lies in both.
+    set straps [expr {$rows == 2 && !$shared ? [strapRoom both] : 0}]
+    set cuts [rungPlan rp::pair [mosCheck rp::pair [lindex $rowOptions 0]] $straps S]
+    set rowOptions [lmap row $rowOptions {concat $row [list -rungs $cuts]}]
     foreach row $rowOptions {
         mosCheck rp::pair $row
     }
@@ -133,9 +137,10 @@ proc rp::pair {cell args} {
             set ex1 [expr {$right + $width}]
         }
 
-        set diffs [lmap result $drawn {dict get $result diff}]
+        set diffs [concat {*}[lmap result $drawn {dict get $result diffs}]]
+        set rungs [concat {*}[lmap result $drawn {dict get $result rungs}]]
         set ring [bodyRing rp::pair [dict get $o type] [list $ex0 $ey0 $ex1 $ey1] $diffs \
-            "-nf $nf fingers of -w [dict get $o w] um"]
+            "-nf $nf fingers of -w [dict get $o w] um" $rungs]
         lassign $ring rx0 ry0 rx1 ry1
         foreach result $drawn {
             tieDummies $result $ring
@@ -152,7 +157,7 @@ proc rp::pair {cell args} {
         }
         mergeDevices
         dict create ports [ports $cell] bbox [bbox] devices [devices $cell] \
-            fingers $fingers dummygates $dummyGates
+            fingers $fingers dummygates $dummyGates rungs $rungs diffs $diffs
     }
 }
 

@@ -39,6 +39,8 @@ proc rp::moscap {cell args} {
     set o [options rp::moscap $spec $args]
     set mos [list -type nfet_01v8 -w [dict get $o w] -l [dict get $o l] \
         -nf [dict get $o nf] -gate bottom -straps m1 -d BOT -g TOP -s BOT -b BOT]
+    lappend mos -rungs [rungPlan rp::moscap [mosCheck rp::moscap $mos] \
+        [lrepeat 2 [stackMin m1 m2]]]
     mosCheck rp::moscap $mos
     set rows [dict get $o rows]
 
@@ -57,21 +59,13 @@ proc rp::moscap {cell args} {
 
         # tap ladder clear of the diffusion, the poly ends and the li that
         # reach past the row on the side without a gate bar
-        set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
-        set clear [snap [expr {max([r diff.space], [r m1.space], [r li.space] + $liPast, \
-            [r poly.endcap] + [r poly.tap.space])}]]
+        set clear [tapClear nfet_01v8]
         set pitch [expr {$ey1 - $ey0 + 2 * $clear + [tapWidth]}]
         set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
             [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
 
-        set far [tapDistance [dict get $row diff] $inner]
-        if {$far > [r ptap.ndiff.reach]} {
-            error "rp::moscap: -nf [dict get $o nf] fingers of -w [dict get $o w] um\
-                and -l [dict get $o l] um put the middle of the diffusion\
-                [fmt [expr {$far / 1000.0}]] um from the nearest tap contact, over the\
-                kit's [fmt [expr {[r ptap.ndiff.reach] / 1000.0}]] um\
-                ([ruleName ptap.ndiff.reach])"
-        }
+        reachCheck rp::moscap nfet_01v8 [dict get $row diffs] [dict get $row rungs] $inner \
+            "-nf [dict get $o nf] fingers of -w [dict get $o w] um and -l [dict get $o l] um"
 
         for {set k 0} {$k < $rows} {incr k} {
             set dy [expr {$k * $pitch}]
@@ -80,6 +74,9 @@ proc rp::moscap {cell args} {
             }
             lassign $inner ix0 iy0 ix1 iy1
             set ring [tapRing p $ix0 [expr {$iy0 + $dy}] $ix1 [expr {$iy1 + $dy}]]
+            foreach rung [dict get $row rungs] {
+                paint li [lindex $rung 0] [expr {$iy0 + $dy}] [lindex $rung 2] [expr {$iy1 + $dy}]
+            }
             if {$k == 0} {
                 set bottom $ring
             }
@@ -109,7 +106,7 @@ proc rp::moscap {cell args} {
         port BOT m1 $rx0 $ry0 $rx1 [expr {$ry0 + [tapWidth]}]
 
         dict create ports [ports $cell] bbox [bbox] devices [devices $cell] \
-            gate [expr {[nm [dict get $o w]] * [nm [dict get $o l]] / 1.0e6 \
+            rungs [dict get $row rungs] diffs [dict get $row diffs] gate [expr {[nm [dict get $o w]] * [nm [dict get $o l]] / 1.0e6 \
                 * [dict get $o nf] * $rows}]
     }
 }

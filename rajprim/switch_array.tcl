@@ -78,37 +78,56 @@ proc rp::tapDistance {box inner} {
 # ---------------------------------------------------------------------------
 #
 # Places the body tap ring clear of the diffusion and of the poly ends and
-# li that reach past a row on a side without a gate bar, refuses a layout
-# whose diffusion lies beyond latch-up reach of the ring, and adds the
-# n-well of a pfet.  Returns the ring's outer box.
+# li that reach past a row on a side without a gate bar, runs the li of
+# the row's tap rungs out to it, refuses a layout whose diffusion lies
+# beyond latch-up reach of the ring and rungs, and adds the n-well of a
+# pfet.  Returns the ring's outer box.
 
-proc rp::bodyRing {who type extent diffs {what ""}} {
-    set polarity [mosPolarity $type]
-    set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
-    set clear [snap [expr {max([mosRule $type diff.tap.space], [r m1.space], \
-        [r li.space] + $liPast, [r poly.endcap] + [r poly.tap.space])}]]
+proc rp::bodyRing {who type extent diffs {what ""} {rungs {}}} {
+    set clear [tapClear $type]
     lassign $extent ex0 ey0 ex1 ey1
     set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
         [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
+    reachCheck $who $type $diffs $rungs $inner $what
 
-    set reach [expr {$polarity eq "n" ? "ptap.ndiff.reach" : "ntap.pdiff.reach"}]
+    set ring [tapRing [expr {[mosPolarity $type] eq "n" ? "p" : "n"}] {*}$inner {} [mosOxide $type]]
+    lassign $ring rx0 ry0 rx1 ry1
+    lassign $inner ix0 iy0 ix1 iy1
+    foreach rung $rungs {
+        paint li [lindex $rung 0] $iy0 [lindex $rung 2] $iy1
+    }
+    if {[mosPolarity $type] eq "p"} {
+        set e [r nwell.ntap.encl]
+        paint nwell [expr {$rx0 - $e}] [expr {$ry0 - $e}] [expr {$rx1 + $e}] [expr {$ry1 + $e}]
+    }
+    return $ring
+}
+
+# Refuses diffusion beyond latch-up reach of the ring's inside edge or of
+# the nearest tap rung on either side.
+proc rp::reachCheck {who type diffs rungs inner what} {
+    set reach [reachRule $type]
+    lassign $inner ix0 iy0 ix1 iy1
     set far 0
     foreach diff $diffs {
-        set far [expr {max($far, [tapDistance $diff $inner])}]
+        lassign $diff dx0 - dx1 -
+        set left $ix0
+        set right $ix1
+        foreach rung $rungs {
+            lassign $rung rx0 - rx1 -
+            if {$rx1 <= $dx0} {
+                set left [expr {max($left, $rx1)}]
+            } elseif {$rx0 >= $dx1} {
+                set right [expr {min($right, $rx0)}]
+            }
+        }
+        set far [expr {max($far, [tapDistance $diff [list $left $iy0 $right $iy1]])}]
     }
     if {$far > [r $reach]} {
         error "$who: $what put the middle of the diffusion\
             [fmt [expr {$far / 1000.0}]] um from the body ring's contacts, over the\
             kit's [fmt [expr {[r $reach] / 1000.0}]] um ([ruleName $reach])"
     }
-
-    set ring [tapRing [expr {$polarity eq "n" ? "p" : "n"}] {*}$inner {} [mosOxide $type]]
-    lassign $ring rx0 ry0 rx1 ry1
-    if {$polarity eq "p"} {
-        set e [r nwell.ntap.encl]
-        paint nwell [expr {$rx0 - $e}] [expr {$ry0 - $e}] [expr {$rx1 + $e}] [expr {$ry1 + $e}]
-    }
-    return $ring
 }
 
 # A row of switch fingers whose gate bars are joined by met1 straps at
@@ -134,6 +153,11 @@ proc rp::switchRow {mos} {
     }
     dict set row extent [list $ex0 $ey0 $ex1 $ey1]
     return $row
+}
+
+# What switchRow draws beyond a row's strips at each end
+proc rp::strapRoom {gate} {
+    return [expr {$gate eq "both" ? [r m1.space] + 2 * [r m1.width] : 0}]
 }
 
 # Ties each dummy pad to the body ring by li run straight out to it, so
@@ -175,6 +199,8 @@ proc rp::switch_array {cell args} {
     set mos [list -type [dict get $o type] -w [dict get $o w] -l [dict get $o l] \
         -nf [dict get $o nf] -gate [dict get $o gate] -straps m2 \
         -d D -g G -s S -b B]
+    lappend mos -rungs [rungPlan rp::switch_array [mosCheck rp::switch_array $mos] \
+        [strapRoom [dict get $o gate]]]
     mosCheck rp::switch_array $mos
 
     generate rp::switch_array $cell {
@@ -182,8 +208,8 @@ proc rp::switch_array {cell args} {
         set bars [dict get $row gatebars]
 
         set ring [bodyRing rp::switch_array [dict get $o type] [dict get $row extent] \
-            [list [dict get $row diff]] "-nf [dict get $o nf] fingers of -w [dict get $o w] um\
-            and -l [dict get $o l] um"]
+            [dict get $row diffs] "-nf [dict get $o nf] fingers of -w [dict get $o w] um\
+            and -l [dict get $o l] um" [dict get $row rungs]]
         lassign $ring rx0 ry0 rx1 ry1
 
         # ports
@@ -194,6 +220,7 @@ proc rp::switch_array {cell args} {
         port S m2 {*}[dict get $buses S]
         port B m1 $rx0 $ry0 $rx1 [expr {$ry0 + [tapWidth]}]
 
-        dict create ports [ports $cell] bbox [bbox] devices [devices $cell]
+        dict create ports [ports $cell] bbox [bbox] devices [devices $cell] \
+            rungs [dict get $row rungs] diffs [dict get $row diffs]
     }
 }
