@@ -17,13 +17,18 @@ proc rp::mirrorOrder {units outputs} {
     return [concat [lreverse $half] $centre $half]
 }
 
+# Met2 buses over each finger: S, the diode and every output, which is one
+# when the outputs are joined.
+proc rp::mirrorBuses {ratio outputs} {
+    return [expr {$outputs eq "joined" ? 3 : 2 + $ratio}]
+}
+
 proc rp::ccmirror {cell args} {
     variable mosTypes
     set lMin [expr {[r poly.width] / 1000.0}]
-    set wMin [expr {[busRoom 3] / 1000.0}]
     set spec [list \
         [list type    enum pfet_01v8 [dict keys $mosTypes]] \
-        [list w       um   2.0       [list $wMin 50 {}]] \
+        [list w       um   2.0       {{} 50 {}}] \
         [list l       um   1.0       [list $lMin 20 [ruleName poly.width]]] \
         [list units   int  2         {1 50}] \
         [list ratio   int  1         {1 16}] \
@@ -32,6 +37,27 @@ proc rp::ccmirror {cell args} {
     set o [options rp::ccmirror $spec $args]
     set units [dict get $o units]
     set ratio [dict get $o ratio]
+    set mode [dict get $o outputs]
+
+    # one row, two fingers a unit
+    set rowLimit [lindex [lsearch -inline -index 0 [mosSpec] nf] 3 1]
+    set total [expr {$units * (1 + $ratio)}]
+    if {2 * $total > $rowLimit} {
+        error "rp::ccmirror: -units $units and -ratio $ratio with -outputs $mode give\
+            $total units, [expr {2 * $total}] fingers in one row, above the limit of\
+            $rowLimit; -units x (1 + -ratio) must be at most [expr {$rowLimit / 2}]"
+    }
+
+    # least width, set by the bus count
+    set buses [mirrorBuses $ratio $mode]
+    set least [busRoom $buses]
+    if {[nm [dict get $o w]] < $least} {
+        set setBy [expr {$mode eq "joined" ? "-outputs joined"
+            : "-ratio $ratio with -outputs separate"}]
+        error "rp::ccmirror: -w [dict get $o w] um is below [fmt [expr {$least / 1000.0}]] um,\
+            the least width of $setBy, which needs $buses met2 buses, one for S and one\
+            for each device"
+    }
 
     # units of each device; a unit is two fingers about one drain column
     set counts [dict create D0 $units]

@@ -22,13 +22,25 @@ proc rp::pairPattern {count first second} {
     return $pattern
 }
 
+# Least finger width of a style in nm.  Every row carries the DA, S and DB
+# buses on met2, and the two rows of cc2 also land a via2 on each bus under
+# its met3 strap.
+proc rp::pairLeast {style} {
+    set least [busRoom 3]
+    if {$style eq "cc2"} {
+        while {[busHeight $least 3] < [stackMin m2 m3]} {
+            incr least [r grid]
+        }
+    }
+    return $least
+}
+
 proc rp::pair {cell args} {
     variable mosTypes
     set lMin [expr {[r poly.width] / 1000.0}]
-    set wMin [expr {[busRoom 3] / 1000.0}]
     set spec [list \
         [list type    enum nfet_01v8_lvt [dict keys $mosTypes]] \
-        [list w       um   2.0           [list $wMin 50 {}]] \
+        [list w       um   2.0           {{} 50 {}}] \
         [list l       um   0.5           [list $lMin 20 [ruleName poly.width]]] \
         [list nf      int  2             {1 100}] \
         [list style   enum abba          {abba cc2}] \
@@ -37,6 +49,16 @@ proc rp::pair {cell args} {
     set o [options rp::pair $spec $args]
     set nf [dict get $o nf]
     set style [dict get $o style]
+
+    # least width, set by the style
+    set least [pairLeast $style]
+    if {[nm [dict get $o w]] < $least} {
+        set why [expr {$style eq "cc2"
+            ? "whose three met2 buses must each hold a via2 to the met3 straps"
+            : "which holds three met2 buses (DA, S and DB)"}]
+        error "rp::pair: -w [dict get $o w] um is below [fmt [expr {$least / 1000.0}]] um,\
+            the least width of -style $style, $why"
+    }
 
     # Each row carries nf/2 ABBA groups, or nf/4 in each of two rows.
     set per [expr {$style eq "abba" ? 2 : 4}]
@@ -66,17 +88,6 @@ proc rp::pair {cell args} {
     }
     foreach row $rowOptions {
         mosCheck rp::pair $row
-    }
-
-    # A two-row pair joins its buses with met3 straps landing on via2.
-    if {$rows == 2} {
-        set height [busHeight [nm [dict get $o w]] 3]
-        if {$height < [stackMin m2 m3]} {
-            error "rp::pair: -w [dict get $o w] um leaves met2 buses of\
-                [fmt [expr {$height / 1000.0}]] um, below the\
-                [fmt [expr {[stackMin m2 m3] / 1000.0}]] um that a via2 to the met3\
-                straps of -style cc2 needs"
-        }
     }
 
     generate rp::pair $cell {

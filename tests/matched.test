@@ -22,6 +22,30 @@ proc ::matchtest::refused {cell script} {
     return $message
 }
 
+# Runs a generator that its option checks must refuse before a cell is
+# begun; returns the message.
+proc ::matchtest::validated {script} {
+    variable begun 0
+    trace add execution ::rp::begin enter ::matchtest::begun
+    try {
+        set failed [catch {uplevel 1 $script} message]
+    } finally {
+        trace remove execution ::rp::begin enter ::matchtest::begun
+    }
+    if {!$failed} {
+        error "the generator accepted it"
+    }
+    if {$begun} {
+        error "a cell was begun before the refusal: $message"
+    }
+    return $message
+}
+
+proc ::matchtest::begun {args} {
+    variable begun
+    set begun 1
+}
+
 # rp::mos in a cell of the test's own
 proc ::matchtest::row {cell args} {
     rp::generate test $cell {
@@ -149,7 +173,7 @@ test matched-pair-nokit {a device type the kit lacks} -body {
 
 test matched-pair-w-below {a finger just too narrow for three buses} -body {
     ::matchtest::refused mxtp3 {rp::pair mxtp3 -w 1.235}
-} -result {rp::pair: -w 1.235 um is below the minimum of 1.24 um}
+} -result {rp::pair: -w 1.235 um is below 1.24 um, the least width of -style abba, which holds three met2 buses (DA, S and DB)}
 
 test matched-pair-l-below {a gate just under the kit's least length} -body {
     ::matchtest::refused mxtp4 {rp::pair mxtp4 -type nfet_01v8 -l 0.145}
@@ -172,8 +196,34 @@ test matched-pair-nf-cc2 {two rows need a multiple of four} -body {
 } -result {rp::pair: -nf 6 is not a multiple of 4, the fingers of one device in a common-centroid -style cc2}
 
 test matched-pair-cc2-via {two rows need buses that hold a via2} -body {
-    ::matchtest::refused mxtp9 {rp::pair mxtp9 -w 1.385 -nf 4 -style cc2}
-} -result {rp::pair: -w 1.385 um leaves met2 buses of 0.365 um, below the 0.37 um that a via2 to the met3 straps of -style cc2 needs}
+    ::matchtest::validated {rp::pair mxtp9 -w 1.385 -nf 4 -style cc2}
+} -result {rp::pair: -w 1.385 um is below 1.39 um, the least width of -style cc2, whose three met2 buses must each hold a via2 to the met3 straps}
+
+test matched-pair-cc2-documented {the documented least width of 1.24 um under -style cc2} -body {
+    ::matchtest::validated {rp::pair mxtp30 -w 1.24 -nf 4 -style cc2}
+} -result {rp::pair: -w 1.24 um is below 1.39 um, the least width of -style cc2, whose three met2 buses must each hold a via2 to the met3 straps}
+
+test matched-pair-least-draws {the least width of each style draws} -body {
+    list [dict get [rp::pair mxtp31 -w 1.24 -nf 2] ports] \
+        [dict get [rp::pair mxtp32 -w 1.39 -nf 4 -style cc2] ports]
+} -result {{DA DB GA GB S B} {DA DB GA GB S B}}
+
+test matched-pair-least-by-style {the buses set the least of abba, the via2 that of cc2} -body {
+    list [rp::pairLeast abba] [rp::pairLeast cc2] [rp::busRoom 3] \
+        [rp::busHeight 1385 3] [rp::busHeight 1390 3] [rp::stackMin m2 m3]
+} -result {1240 1390 1240 365 370 370}
+
+test matched-pair-least-option-order {the least is the same with -style given first} -body {
+    ::matchtest::validated {rp::pair mxtp33 -style cc2 -nf 4 -w 1.385}
+} -result {rp::pair: -w 1.385 um is below 1.39 um, the least width of -style cc2, whose three met2 buses must each hold a via2 to the met3 straps}
+
+test matched-pair-w-garbled {a width written with a comma} -body {
+    ::matchtest::validated {rp::pair mxtp34 -w 1,39 -style cc2}
+} -result {rp::pair: -w '1,39' is not a length in um}
+
+test matched-pair-style-garbled {a style in capitals} -body {
+    ::matchtest::validated {rp::pair mxtp35 -w 1.39 -style CC2}
+} -result {rp::pair: -style 'CC2' is not one of: abba, cc2}
 
 # ---------------------------------------------------------------------------
 # rp::pair geometry
@@ -272,7 +322,7 @@ test matched-mirror-nokit {a device type the kit lacks} -body {
 
 test matched-mirror-w-below {a finger just too narrow for three buses} -body {
     ::matchtest::refused mxtc3 {rp::ccmirror mxtc3 -w 1.235}
-} -result {rp::ccmirror: -w 1.235 um is below the minimum of 1.24 um}
+} -result {rp::ccmirror: -w 1.235 um is below 1.24 um, the least width of -ratio 1 with -outputs separate, which needs 3 met2 buses, one for S and one for each device}
 
 test matched-mirror-l-below {a gate just under the kit's least length} -body {
     ::matchtest::refused mxtc4 {rp::ccmirror mxtc4 -l 0.145}
@@ -292,7 +342,61 @@ test matched-mirror-odd-units {an output of one unit cannot share the centroid} 
 
 test matched-mirror-buses {separate outputs need a bus each} -body {
     ::matchtest::refused mxtc8 {rp::ccmirror mxtc8 -w 2 -ratio 4}
-} -result {rp::ccmirror: -w 2 um is below 2.62 um, the least that holds 6 buses on met2 (-straps m2)}
+} -result {rp::ccmirror: -w 2 um is below 2.62 um, the least width of -ratio 4 with -outputs separate, which needs 6 met2 buses, one for S and one for each device}
+
+test matched-mirror-documented {the documented least width of 1.24 um at -ratio 2} -body {
+    ::matchtest::validated {rp::ccmirror mxtc30 -units 2 -ratio 2 -w 1.24}
+} -result {rp::ccmirror: -w 1.24 um is below 1.7 um, the least width of -ratio 2 with -outputs separate, which needs 4 met2 buses, one for S and one for each device}
+
+test matched-mirror-least-separate {separate outputs at their least width and 5 nm below} -body {
+    list [dict get [rp::ccmirror mxtc31 -units 2 -ratio 2 -w 1.7] ports] \
+        [::matchtest::validated {rp::ccmirror mxtc32 -units 2 -ratio 2 -w 1.695}]
+} -result {{D0 D1 D2 G S B} {rp::ccmirror: -w 1.695 um is below 1.7 um, the least width of -ratio 2 with -outputs separate, which needs 4 met2 buses, one for S and one for each device}}
+
+test matched-mirror-least-joined {a joined output at its least width and 5 nm below} -body {
+    list [dict get [rp::ccmirror mxtc33 -units 2 -ratio 2 -w 1.24 -outputs joined] ports] \
+        [::matchtest::validated {rp::ccmirror mxtc34 -units 2 -ratio 2 -w 1.235 -outputs joined}]
+} -result {{D0 DOUT G S B} {rp::ccmirror: -w 1.235 um is below 1.24 um, the least width of -outputs joined, which needs 3 met2 buses, one for S and one for each device}}
+
+test matched-mirror-least-ratio16 {the greatest ratio with separate outputs at its least width and 5 nm below} -body {
+    list [llength [dict get [rp::ccmirror mxtc35 -units 2 -ratio 16 -w 8.14] ports]] \
+        [::matchtest::validated {rp::ccmirror mxtc36 -units 2 -ratio 16 -w 8.135}]
+} -result {20 {rp::ccmirror: -w 8.135 um is below 8.14 um, the least width of -ratio 16 with -outputs separate, which needs 18 met2 buses, one for S and one for each device}}
+
+test matched-mirror-least-by-outputs {separate outputs need more width than joined, not less} -body {
+    lmap {ratio mode} {1 separate 1 joined 2 separate 2 joined 16 joined 16 separate} {
+        rp::busRoom [rp::mirrorBuses $ratio $mode]
+    }
+} -result {1240 1240 1700 1240 1240 8140}
+
+test matched-mirror-fingers-issue {a mirror past one row of fingers, named by its own options} -body {
+    ::matchtest::validated {rp::ccmirror mxtc37 -units 6 -ratio 16}
+} -result {rp::ccmirror: -units 6 and -ratio 16 with -outputs separate give 102 units, 204 fingers in one row, above the limit of 200; -units x (1 + -ratio) must be at most 100}
+
+test matched-mirror-fingers-separate {separate outputs at 100 units draw, at 102 are refused} -body {
+    set result [rp::ccmirror mxtc38 -units 50 -ratio 1 -w 1.24]
+    list [llength [dict get $result fingers]] \
+        [::matchtest::validated {rp::ccmirror mxtc39 -units 34 -ratio 2 -w 1.7}]
+} -result {200 {rp::ccmirror: -units 34 and -ratio 2 with -outputs separate give 102 units, 204 fingers in one row, above the limit of 200; -units x (1 + -ratio) must be at most 100}}
+
+test matched-mirror-fingers-joined {a joined output at 100 units draws, at 102 is refused} -body {
+    set result [rp::ccmirror mxtc40 -units 20 -ratio 4 -outputs joined -w 1.24]
+    list [llength [dict get $result fingers]] \
+        [::matchtest::validated {rp::ccmirror mxtc41 -units 6 -ratio 16 -outputs joined}]
+} -result {200 {rp::ccmirror: -units 6 and -ratio 16 with -outputs joined give 102 units, 204 fingers in one row, above the limit of 200; -units x (1 + -ratio) must be at most 100}}
+
+test matched-mirror-fingers-order {units and ratio swapped in size and in order} -body {
+    list [::matchtest::validated {rp::ccmirror mxtc42 -ratio 2 -units 34 -w 1.7}] \
+        [::matchtest::validated {rp::ccmirror mxtc43 -units 17 -ratio 5 -outputs joined}]
+} -result {{rp::ccmirror: -units 34 and -ratio 2 with -outputs separate give 102 units, 204 fingers in one row, above the limit of 200; -units x (1 + -ratio) must be at most 100} {rp::ccmirror: -units 17 and -ratio 5 with -outputs joined give 102 units, 204 fingers in one row, above the limit of 200; -units x (1 + -ratio) must be at most 100}}
+
+test matched-mirror-ratio-garbled {an empty ratio} -body {
+    ::matchtest::validated {rp::ccmirror mxtc44 -units 2 -ratio {}}
+} -result {rp::ccmirror: -ratio '' is not an integer}
+
+test matched-mirror-outputs-garbled {an output mode the generator lacks} -body {
+    ::matchtest::validated {rp::ccmirror mxtc45 -units 2 -outputs both}
+} -result {rp::ccmirror: -outputs 'both' is not one of: separate, joined}
 
 test matched-mirror-order {the diode in the centre, outputs split to both sides} -body {
     list [rp::mirrorOrder {D0 2 D1 2} D1] [rp::mirrorOrder {D0 1 DOUT 4} DOUT] \

@@ -76,6 +76,21 @@ bars span every finger, so A and B see the same wires. In the two-row pair GA re
 bar through met1 straps round both rows, so GA carries more wiring than GB there. Dummies at both row ends are tied to the body ring, and the written netlist merges
 each device's fingers into one instance with its total W and nf.
 
+A pair or mirror carries one met2 bus over its fingers for S and one for each device, so its
+least finger width depends on the number of buses. The least -w of each case is given below.
+
+| generator | options | met2 buses | least -w |
+|---|---|---|---|
+| rp::pair | -style abba | DA, S, DB | 1.24 um |
+| rp::pair | -style cc2 | DA, S, DB, each holding a via2 to its met3 strap | 1.39 um |
+| rp::ccmirror | -outputs joined, any -ratio | S, D0, DOUT | 1.24 um |
+| rp::ccmirror | -outputs separate, -ratio N | S, D0 and D1 to DN | 0.78 + 0.46 N um (1.24 um at N = 1, 1.7 um at N = 2, 8.14 um at N = 16) |
+
+A mirror is drawn as one row of at most 200 fingers, two for each unit, and it holds
+-units x (1 + -ratio) units with either value of -outputs. That product must therefore be at most 100
+(for example -units 50 -ratio 1, or -units 20 -ratio 4). A narrower finger or a larger mirror is
+refused before anything is drawn, with a message that names the options setting the limit.
+
 The deep-n-well nfet sits in a p-well closed by a p+ tap ring (PW). An n-well ring with its own
 n+ tap ring (NW) lies over the deep n-well's edge, reaching 1.03 um inside it and 0.4 um outside
 (nwell.6, nwell.5).
@@ -165,7 +180,7 @@ committed netlist. The table lists each family with what its sizes reach.
 | rp::guard_ring | 6 | the narrowest ring (1.6 um), two least met2 gaps at least spacing, gaps at and on both sides of a corner on met3 and met5, one gap through met2 to met5 |
 | rp::dnw_nfet | 4 | the least lvt finger gated from one side, 10 um and 50 um fingers, the longest row within latch-up reach |
 | rp::pair | 7 | the least width of each style (1.24 and 1.39 um), 50 um fingers, nfet_01v8, pfet_01v8 and nfet_03v3_nvt pairs, a shared gate, no dummies |
-| rp::ccmirror | 3 | separate outputs, the least width, the greatest ratio (1:16) |
+| rp::ccmirror | 4 | separate outputs, the least width, the greatest ratio (1:16), the longest row (200 fingers of the least width) |
 | rp::moscap | 4 | one least gate, one 50 um finger, the widest fingers within reach in a long row, two rows of three gates |
 | rp::polyres | 5 | the shortest and the longest segment, the greatest width, an odd and an even segment count |
 | rp::mimcap | 4 | the least and the greatest plate, 2 x 30 um, 5 x 7 um |
