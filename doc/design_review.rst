@@ -109,7 +109,7 @@ carries it.
    * - Model trap
      - nfet_01v8_lvt at L 0.15 um, w=4 with nf 2 or 4, reported to stop ngspice at ff 85 C. Not reproduced with ngspice 45: that size solves at all seven corners with and without the model's parameter checks.
      - high
-     - Every device size a signed-off cell uses is screened at all seven corners, with the parameter checks on, so that a negative Pclm stops the run. Resistors and MIM capacitors are screened too, a resistor by its DC current and a capacitor by its AC current at 1 MHz. Each reading must lie within a factor of 3 of its own estimate, with the sign the deck gives it: a square law with mobility degradation and velocity saturation at the threshold ngspice prints for the transistor, and the model formulas for the passives. A kit device that the screen cannot judge, and a netlist without devices that no ring or route generator wrote, is an error.
+     - Every device size a signed-off cell uses is screened at all seven corners, with the parameter checks on, so that a negative Pclm stops the run. Resistors and MIM capacitors are screened too, a resistor by its DC current and a capacitor by its AC current at 1 MHz. Each reading must lie within a factor of 3 of its own estimate, with the sign the deck gives it: a square law with mobility degradation and velocity saturation at the threshold ngspice prints for the transistor, its overdrive carried smoothly into weak inversion (slope factor 1.3) so that a long gate a few tens of mV over threshold is judged fairly (screen-estimate-weak), and the model formulas for the passives. A kit device that the screen cannot judge, and a netlist without devices that no ring or route generator wrote, is an error.
      - The device screen (cases screen-MODEL-wW-lL-nfN, screen-res_high_po_*, screen-cap_mim_*) on every size in cells/ and cells/sizes/, transistors in the schematic and the per-finger form; screen-self-pclm shows the check stopping pfet_01v8 W 0.54 L 7.9 at ff 85 C, screen-self-bad a size under the kit's bins; screen-hand-res and screen-hand-cap hold the passives' currents to a hand calculation from the model files.
    * - S1
      - The pfet half of the quad never conducts. pfet_01v8 W 40 L 0.15 with its gate at -0.5 V and its well on VDDA carries 1.4 % of the nfet's conductance at tt 27 C and 0.03 % at ss -40 C (studies, section 2). The rows would still pass on an nfet-only mixer.
@@ -131,3 +131,8 @@ carries it.
      - medium
      - No fix within the project: the corners and samples are the specification's. The lead decides between the reviewer's split (extracted tran at tt and two extremes in CI, the rest before release) and shorter benches; KLU is to be set once benches exist.
      - still open: listed on rajprim:spec:cg.
+   * - Latch-up reach
+     - Rows of wide fingers were refused for LU.2 or LU.3 wherever the middle of the diffusion lay more than 15 um from the body ring, for example 42 nfet fingers of 33.57 x 4.635 um (17.52 um), although every generator documents fingers up to 50 um.
+     - medium
+     - rp::mos breaks such a row into diffusions with a body tap rung between each two, tied to the ring by li under the gate bars. rp::rungPlan places the fewest rungs that reach, evenly and symmetrically, at S columns in a pair or mirror where whole units fit. Every generator of transistors uses it, rp::moscap included.
+     - rungs.test (rungs-issue-example failed before the fix; rungs-ring-alone and rungs-first on either side of the ring's own reach; rungs-tied, rungs-pair-symmetric, rungs-mirror-drains, rungs-reach-limit). Signed off by ``make test`` in drc, lvs and pex: the eleven rp_*_rungs* sizes, one or more of each transistor generator.

@@ -36,6 +36,7 @@ namespace eval ::suite {
         switch_array.test
         matched.test
         dnw_nfet.test
+        rungs.test
         passives.test
         noise_hand.test
         shield_route.test

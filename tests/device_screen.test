@@ -318,7 +318,7 @@ test screen-self-program-word {a program name with a space is refused} -body {
 
 # Expectations at tt of nfet_01v8 W 1 L 0.15, res_high_po_0p69 L 9.5 and
 # cap_mim_m3_1 22.2 x 22.2 um.  The nfet's vth is the one its tt run
-# prints (screen-self-good), which gives an estimate of 1.0412e-04 A.
+# prints (screen-self-good), which gives an estimate of 1.0417e-04 A.
 variable fet [rp::screen::expect [::screentest::corner tt] \
     [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]]
 variable fetVth 7.715726e-01
@@ -378,11 +378,11 @@ test screen-judge-nan {a non-finite current fails} -body {
 
 test screen-judge-zero {a zero current is no solution} -body {
     rp::screen::judge [::screentest::log "i(vs1) = 0.000000e+00" [::screentest::vth 1 $fetVth]] 0 [list $fet]
-} -result {{current of device 1 is 0.000000e+00 A, 0 times its estimate of 1.0412e-04 A at vth 7.715726e-01 V (1/3 to 3 allowed)}}
+} -result {{current of device 1 is 0.000000e+00 A, 0 times its estimate of 1.0417e-04 A at vth 7.715726e-01 V (1/3 to 3 allowed)}}
 
 test screen-judge-absurd {a current of -1e30 A is no solution} -body {
     rp::screen::judge [::screentest::log "i(vs1) = -1e30" [::screentest::vth 1 $fetVth]] 0 [list $fet]
-} -result {{current of device 1 is -1e30 A, the wrong sign for its deck line, which gives +1.0412e-04 A at vth 7.715726e-01 V}}
+} -result {{current of device 1 is -1e30 A, the wrong sign for its deck line, which gives +1.0417e-04 A at vth 7.715726e-01 V}}
 
 test screen-judge-bounds {a transistor just inside and just past each end of its window} -body {
     ::screentest::passes "i(vs1) = %s" $fet \
@@ -408,7 +408,7 @@ test screen-judge-wrong-sign {a transistor and a resistor current of the wrong s
 
 test screen-judge-fet-2na {an on transistor at 2 nA} -body {
     rp::screen::judge [::screentest::log "i(vs1) = 2e-09" [::screentest::vth 1 $fetVth]] 0 [list $fet]
-} -result {{current of device 1 is 2e-09 A, 1.92e-05 times its estimate of 1.0412e-04 A at vth 7.715726e-01 V (1/3 to 3 allowed)}}
+} -result {{current of device 1 is 2e-09 A, 1.92e-05 times its estimate of 1.0417e-04 A at vth 7.715726e-01 V (1/3 to 3 allowed)}}
 
 test screen-judge-mim-low {a 1 pF MIM read 1000 times low} -body {
     rp::screen::judge [::screentest::log "mag(i(vs1)) = 6.277185e-09"] 0 [list $cap]
@@ -428,7 +428,7 @@ test screen-judge-order {a device past its window beside one inside, in both ord
     set vth [list [::screentest::vth 1 $fetVth] [::screentest::vth 2 $fetVth]]
     list [rp::screen::judge [::screentest::log "i(vs1) = $out" "i(vs2) = $in" {*}$vth] 0 [list $fet $fet]] \
         [rp::screen::judge [::screentest::log "i(vs1) = $in" "i(vs2) = $out" {*}$vth] 0 [list $fet $fet]]
-} -match glob -result {{{current of device 1 is 3.154* A, 3.03 times *} ok} {ok {current of device 2 is 3.154* A, 3.03 times *}}}
+} -match glob -result {{{current of device 1 is 3.156* A, 3.03 times *} ok} {ok {current of device 2 is 3.156* A, 3.03 times *}}}
 
 test screen-judge-analysis {a reading of the other analysis fails} -body {
     list [rp::screen::judge [::screentest::log "mag(i(vs1)) = 1.0e-04" [::screentest::vth 1 $fetVth]] 0 [list $fet]] \
@@ -512,10 +512,11 @@ test screen-vth-garbled-device {a vth line whose device cannot be read fails the
         {@m.xd.msky130_fd_pr__nfet_01v8[vth] = 7.7e-01}] 0 [list $fet]
 } -result {{unparsed vth line: @m.xd.msky130_fd_pr__nfet_01v8[vth] = 7.7e-01}}
 
-# 1 mV below vdd the estimate is 0.80 nA, so 1 nA is still judged and passes
+# 1 mV below vdd the estimate is 1.69 uA, carried into weak inversion, so
+# 2 uA is still judged and passes
 test screen-vth-vdd {a vth at or above vdd leaves the transistor off, a failure} -body {
     lmap vth {1.199e+00 1.200000e+00 1.25e+00} {
-        rp::screen::judge [::screentest::log "i(vs1) = 1.0e-09" [::screentest::vth 1 $vth]] 0 [list $fet]
+        rp::screen::judge [::screentest::log "i(vs1) = 2.0e-06" [::screentest::vth 1 $vth]] 0 [list $fet]
     }
 } -result {ok {{device 1: vth of sky130_fd_pr__nfet_01v8 is 1.200000e+00 V, at or above vdd 1.2 V: the device is not on}} {{device 1: vth of sky130_fd_pr__nfet_01v8 is 1.25e+00 V, at or above vdd 1.2 V: the device is not on}}}
 
@@ -580,13 +581,14 @@ test screen-vth-passive {a vth line for a resistor fails it} -body {
 #   vsat     8e4 - 1.4e5 x (0.990104 - 1)                  = 81385 m/s
 #   Esat L   2 x 81385 / 0.031879 x 0.15e-6                = 0.76588 V
 #   Vov      1.2 - 0.77157                                 = 0.42843 V
-#   I        0.5 x 265.38 uA/V2 x (1 / 0.15) x 0.42843^2
-#            / (1 + 0.42843 / 0.76588) = 162.37 uA / 1.55939 = 104.12 uA
+#   Veff     0.42843 + 2 x 1.3 x 25.865 mV x ln(1 + e^-6.371) = 0.42854 V
+#   I        0.5 x 265.38 uA/V2 x (1 / 0.15) x 0.42854^2
+#            / (1 + 0.42854 / 0.76588) = 162.46 uA / 1.55954 = 104.17 uA
 test screen-estimate-fet {nfet_01v8 W 1 L 0.15 at tt against its hand figure} -body {
     set expectation [rp::screen::expect [::screentest::corner tt] \
         [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]]
     list $expectation [format %.5g [rp::screen::estimate $expectation 0.7715726]]
-} -result {{fet sky130_fd_pr__nfet_01v8 1 0.15 1.2 27} 0.00010412}
+} -result {{fet sky130_fd_pr__nfet_01v8 1 0.15 1.2 27} 0.00010417}
 
 # pfet_01v8 W 2.5 L 0.15 at tt, vth 0.6349513 V from its tt run.
 #   Cox      3.9 x 8.854e-12 / 4.23e-9                     = 8.1633e-3 F/m2
@@ -597,14 +599,30 @@ test screen-estimate-fet {nfet_01v8 W 1 L 0.15 at tt against its hand figure} -b
 #   vsat     1.603125e5 - 9.09e4 x (0.990104 - 1)          = 1.6121e5 m/s
 #   Esat L   2 x 1.6121e5 / 0.011302 x 0.15e-6             = 4.27923 V
 #   Vov      1.2 - 0.63495                                 = 0.56505 V
-#   I        0.5 x 92.261 uA/V2 x (2.5 / 0.15) x 0.56505^2
-#            / (1 + 0.56505 / 4.27923) = 245.47 uA / 1.13204 = 216.84 uA,
+#   Veff     0.56505 + 67.25 mV x ln(1 + e^-8.403)         = 0.56507 V
+#   I        0.5 x 92.261 uA/V2 x (2.5 / 0.15) x 0.56507^2
+#            / (1 + 0.56507 / 4.27923) = 245.49 uA / 1.13205 = 216.85 uA,
 #            positive from the deck's sense source
 test screen-estimate-pfet {pfet_01v8 W 2.5 L 0.15 at tt against its hand figure, positive} -body {
     set expectation [rp::screen::expect [::screentest::corner tt] \
         [::screentest::size sky130_fd_pr__pfet_01v8 2.5 0.15 1]]
     format %.5g [rp::screen::estimate $expectation 0.6349513]
-} -result 0.00021684
+} -result 0.00021685
+
+# The same pfet 36 mV over a vth of 1.164 V, at the edge of weak inversion.
+#   field    (1.2 + 1.164) / 4.23e-9                       = 5.5887e8 V/m
+#   ua, ub   1 - 0.31624 + 0.29142                         = 0.97518
+#   mu       0.0104766 / 0.97518 x 1.00338                 = 0.010780 m2/Vs
+#   Esat L   2 x 1.6121e5 / 0.010780 x 0.15e-6             = 4.4865 V
+#   Veff     0.036 + 67.246 mV x ln(1 + e^-0.53535)        = 0.066992 V
+#   I        0.5 x 88.000 uA/V2 x (2.5 / 0.15) x 0.066992^2
+#            / (1 + 0.066992 / 4.4865) = 3.2911 uA / 1.01493 = 3.2427 uA,
+#            where the square law alone gives 0.943 uA
+test screen-estimate-weak {a pfet 36 mV over its threshold against its hand figure} -body {
+    set expectation [rp::screen::expect [::screentest::corner tt] \
+        [::screentest::size sky130_fd_pr__pfet_01v8 2.5 0.15 1]]
+    format %.4g [rp::screen::estimate $expectation 1.164]
+} -result 3.243e-06
 
 # The hand case's 4999.97 ohm at 27 C; res_high_po_0p35 has its width
 # cut by 0.0672 x (0.69 - 0.35) for crowding, weff 0.32615 um, so L 20 at

@@ -66,9 +66,11 @@ test dnw-nf-below {no fingers} -body {
     ::dnwtest::refused dw6 {rp::dnw_nfet dw6 -nf 0}
 } -result {rp::dnw_nfet: -nf 0 is below the minimum of 1}
 
-test dnw-latchup {a row beyond the p-well ring's reach} -body {
-    ::dnwtest::refused dw7 {rp::dnw_nfet dw7 -w 50 -l 13.7 -nf 2}
-} -result {rp::dnw_nfet: -nf 2 fingers of -w 50 um and -l 13.7 um put the middle of the diffusion 15.005 um from the body ring's contacts, over the kit's 15 um (LU.2)}
+test dnw-latchup {a row beyond the p-well ring's reach takes a tap rung} -body {
+    set result [rp::dnw_nfet dw7 -w 50 -l 13.7 -nf 2]
+    list [llength [dict get $result rungs]] \
+        [::dnwtest::holes dw7 [dict get $result ring] {TAP LI MET1}]
+} -result {1 {TAP {} LI {} MET1 {}}}
 
 # ---------------------------------------------------------------------------
 # Geometry
@@ -110,7 +112,7 @@ test dnw-wells {the deep n-well lies under the n-well ring's edge by the kit's m
 test dnw-after-refusals {refusals with background DRC on leave no cell and keep DRC on} -body {
     drc on
     for {set i 0} {$i < 40} {incr i} {
-        catch {rp::dnw_nfet dwr$i -w 50 -nf 2 -l 13.7}
+        catch {rp::dnw_nfet dwr$i -w 0.775 -nf 2}
         catch {rp::generate test dwq$i {rp::mos -w 2 -nf 4; error refused}}
     }
     set left [lsearch -all -inline -regexp [cellname list allcells] {^dw[rq][0-9]+$}]

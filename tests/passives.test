@@ -142,13 +142,14 @@ test passives-moscap-pairs {an option without its value} -body {
 # rp::moscap latch-up reach
 # ---------------------------------------------------------------------------
 
-test passives-moscap-latchup {a long row of wide fingers leaves its middle out of reach} -body {
-    ::passivetest::refused tpc10 {rp::moscap tpc10 -w 28.495 -l 4 -nf 8 -rows 1}
-} -result {rp::moscap: -nf 8 fingers of -w 28.495 um and -l 4 um put the middle of the diffusion 15.002 um from the nearest tap contact, over the kit's 15 um (LU.2)}
+test passives-moscap-latchup {the widest fingers the ladder reaches alone draw no rung} -body {
+    llength [dict get [rp::moscap tpc10 -w 27.89 -l 4 -nf 8 -rows 1] rungs]
+} -result 0
 
-test passives-moscap-latchup-long-row {the same fingers in a long row are refused} -body {
-    ::passivetest::refused tpc13 {rp::moscap tpc13 -w 50 -l 4 -nf 8 -rows 1}
-} -result {rp::moscap: -nf 8 fingers of -w 50 um and -l 4 um put the middle of the diffusion 17.785 um from the nearest tap contact, over the kit's 15 um (LU.2)}
+test passives-moscap-latchup-long-row {wider fingers in a long row take a tap rung} -body {
+    list [llength [dict get [rp::moscap tpc13 -w 27.895 -l 4 -nf 8 -rows 1] rungs]] \
+        [llength [dict get [rp::moscap tpc15 -w 50 -l 4 -nf 8 -rows 1] rungs]]
+} -result {1 1}
 
 # ---------------------------------------------------------------------------
 # rp::moscap drawing

@@ -85,13 +85,14 @@ test switch-nf-at-limit {200 fingers draw as one device} -body {
 # Latch-up reach of the body ring
 # ---------------------------------------------------------------------------
 
-test switch-latchup-refused {wide fingers in a long row leave the middle out of reach} -body {
-    ::switchtest::refused tsw22 {rp::switch_array tsw22 -w 50 -l 13.7 -nf 2}
-} -result {rp::switch_array: -nf 2 fingers of -w 50 um and -l 13.7 um put the middle of the diffusion 15.005 um from the body ring's contacts, over the kit's 15 um (LU.2)}
+test switch-latchup-refused {wide fingers in a long row take a tap rung to reach their middle} -body {
+    llength [dict get [rp::switch_array tsw22 -w 50 -l 13.7 -nf 2] rungs]
+} -result 1
 
 test switch-latchup-pfet {the pfet's n-tap ring has the same reach} -body {
-    ::switchtest::refused tsw23 {rp::switch_array tsw23 -type pfet_01v8 -w 50 -nf 66}
-} -result {rp::switch_array: -nf 66 fingers of -w 50 um and -l 0.15 um put the middle of the diffusion 15.215 um from the body ring's contacts, over the kit's 15 um (LU.3)}
+    list [llength [dict get [rp::switch_array tsw23 -type pfet_01v8 -w 50 -nf 64] rungs]] \
+        [llength [dict get [rp::switch_array tsw24 -type pfet_01v8 -w 50 -nf 66] rungs]]
+} -result {0 1}
 
 # ---------------------------------------------------------------------------
 # Native 3.3 V nfet
@@ -111,7 +112,7 @@ test switch-nvt-l-above {a gate just over the longest the models cover} -body {
 } -result {rp::switch_array: -l 0.905 um is above the kit's limit of 0.9 um for nfet_03v3_nvt (nfet_03v3_nvt model bins)}
 
 test switch-latchup-nvt {the thick-oxide p-tap ring has the same reach} -body {
-    ::switchtest::refused tsw33 {rp::switch_array tsw33 -type nfet_03v3_nvt -w 50 -l 0.9 -nf 24}
-} -result {rp::switch_array: -nf 24 fingers of -w 50 um and -l 0.9 um put the middle of the diffusion 15.285 um from the body ring's contacts, over the kit's 15 um (LU.2)}
+    llength [dict get [rp::switch_array tsw33 -type nfet_03v3_nvt -w 50 -l 0.9 -nf 24] rungs]
+} -result 1
 
 cleanupTests

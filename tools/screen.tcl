@@ -488,7 +488,11 @@ proc rp::screen::estimate {expectation {vth ""}} {
 }
 
 # Saturation current at VGS = VDS = vdd, A:
-# 0.5 mu Cox (W/L) Vov^2 / (1 + Vov / (Esat L)).
+# 0.5 mu Cox (W/L) Veff^2 / (1 + Veff / (Esat L)), where
+# Veff = 2 n Ut ln(1 + exp(Vov / (2 n Ut))) is the overdrive carried
+# smoothly into weak inversion.  It adds under 0.1 % at 0.4 V of overdrive,
+# and keeps a gate a few tens of mV over its threshold (a long pfet at
+# ss -40 C) from reading several times its square-law figure.
 # vth is the model's own at the operating point, so the check holds the
 # current to the device's size and its own threshold.  A wrong threshold
 # moves the estimate with the current and is not caught by this alone.
@@ -519,6 +523,10 @@ proc rp::screen::Drain {model w l vdd temp vth} {
     }
     set esat [expr {2 * $velocity / $mobility}]
     set cox [expr {$oxide / $toxe}]
+
+    # weak-inversion smoothing, slope factor 1.3
+    set knee [expr {2 * 1.3 * 8.617333e-5 * ($temp + 273.15)}]
+    set overdrive [expr {$overdrive + $knee * log(1 + exp(-$overdrive / $knee))}]
     return [expr {0.5 * $mobility * $cox * $w / $l * $overdrive ** 2
         / (1 + $overdrive / ($esat * $l * 1e-6))}]
 }

@@ -60,8 +60,19 @@ fingers, gates on the met1 gate bars and bodies on the met1 of the tap rings.
 
 Every transistor is drawn by `rp::mos`, a row of fingers with shared diffusion and a body tap
 ring round the cell. Switch fingers are drawn from 0.78 um, the least width that holds both met2
-buses, to 50 um. A row whose diffusion would lie more than 15 um from the ring's contacts (LU.2,
-LU.3) is refused.
+buses, to 50 um.
+
+Where the body ring alone would leave part of a diffusion more than 15 um from a tap contact
+(LU.2, LU.3), the row is broken into several diffusions with a body tap rung between each two. A
+rung is a tap column as high as the fingers, with its own contacts, li and met1, and its li runs
+on under the gate bars to the ring at both ends. The poly and met1 of a bar pass over the rung,
+while the bar's li and contacts stop short of it. The fewest rungs that reach are spread as evenly
+as the fingers allow and placed symmetrically about the row's centre. A pair or mirror is broken
+at S columns where whole units fit between two rungs, so every device keeps the diode's or its
+partner's centroid. Gates longer than about 14 um need breaks at drain columns too, and a pair's
+dummies then stand on diffusions of their own. A break repeats its column on both sides, so the
+device whose drain column is repeated carries that column's junction capacitance twice. The
+written netlist is the same with or without rungs.
 
 A row may hold fingers of several devices that share S. Neighbouring fingers share a contact
 column, so the two fingers about a drain column must belong to one device, and a row holds at
@@ -127,8 +138,8 @@ have a gate at its image turned about that point.
 
 The MOS capacitor has its gate on TOP (met2 straps at both ends of the rows) and its drain,
 source and body on BOT (the met1 of the p+ tap ladder round and between the rows). Every row has
-a tap rung above and below it, so a finger may be as wide as the latch-up reach allows (LU.2,
-28.49 um for a long row). The poly resistor is drawn as straight segments joined at alternate
+a tap rung above and below it. A long row of fingers wider than 27.89 um is also broken by
+vertical rungs as in section 1.1. The poly resistor is drawn as straight segments joined at alternate
 ends on met1, between R1 and R2, inside a p+ tap ring that carries B, the model's body terminal.
 Its width must be one of the kit's res_high_po widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), and
 each segment is at least 0.51 um long, because Magic extracts the body 0.16 um longer than it is
@@ -176,12 +187,13 @@ committed netlist. The table lists each family with what its sizes reach.
 
 | family | cells | what the sizes reach |
 |---|---|---|
-| rp::switch_array | 22 | the least (0.78 um) and widest (50 um) finger of each of the five device types, nf 1, 2, 3, 4, 8, 23 and 64, gates on one side or both, the first finger past the bus spacing (6.15 um) and the first with wider buses (6.29 um), the longest rows within latch-up reach (nfet L 13.695 um, pfet 64 fingers, nvt 23 fingers) |
+| rp::switch_array | 22 | the least (0.78 um) and widest (50 um) finger of each of the five device types, nf 1, 2, 3, 4, 8, 23 and 64, gates on one side or both, the first finger past the bus spacing (6.15 um) and the first with wider buses (6.29 um), the longest rows the body ring reaches without rungs (nfet L 13.695 um, pfet 64 fingers, nvt 23 fingers) |
 | rp::guard_ring | 6 | the narrowest ring (1.6 um), two least met2 gaps at least spacing, gaps at and on both sides of a corner on met3 and met5, one gap through met2 to met5 |
-| rp::dnw_nfet | 4 | the least lvt finger gated from one side, 10 um and 50 um fingers, the longest row within latch-up reach |
+| rp::dnw_nfet | 4 | the least lvt finger gated from one side, 10 um and 50 um fingers, the longest row the ring reaches without rungs |
 | rp::pair | 7 | the least width of each style (1.24 and 1.39 um), 50 um fingers, nfet_01v8, pfet_01v8 and nfet_03v3_nvt pairs, a shared gate, no dummies |
 | rp::ccmirror | 4 | separate outputs, the least width, the greatest ratio (1:16), the longest row (200 fingers of the least width) |
-| rp::moscap | 4 | one least gate, one 50 um finger, the widest fingers within reach in a long row, two rows of three gates |
+| rp::moscap | 4 | one least gate, one 50 um finger, the widest fingers in a long row without rungs (27.89 um), two rows of three gates |
+| wide rows | 11 | body tap rungs in every transistor generator: 42 nfet fingers of 33.57 x 4.635 um, 100 lvt pfet fingers on n+ rungs, a thick-oxide row gated from the top, 20 um gates with a rung between every two fingers, a deep-n-well row, an ABBA pair and a two-row pfet pair broken at S, a pair of 20 um gates with its dummies apart, a mirror broken at S, a mirror of 20 um gates broken at its drains, a MOS capacitor of 40 um fingers |
 | rp::polyres | 5 | the shortest and the longest segment, the greatest width, an odd and an even segment count |
 | rp::mimcap | 4 | the least and the greatest plate, 2 x 30 um, 5 x 7 um |
 | rp::shield_route | 8 | the narrowest net and shields, a net and shields just over 3 um, an open route, the tightest U-turn, the shortest route, a route passing closest to its capped end, a route doubling back twice |
