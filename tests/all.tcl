@@ -38,6 +38,8 @@ namespace eval ::suite {
         dnw_nfet.test
         passives.test
         noise_hand.test
+        settle.test
+        biasgen_hand.test
         shield_route.test
         sizes.test
         corners.test

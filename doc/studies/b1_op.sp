@@ -3,6 +3,9 @@
 * ----------------------------------------------------------------------------
 * Run: doc/studies/run.sh b1 (seven corners).  Headroom is VDS minus vdsat
 * of each current source, in mV; a negative figure is a source in triode.
+* The sink's headroom is also found by a sweep: a copy of the sink at the
+* sink's VGS has its drain swept down from V(VCM), and hr_sink_sweep_mv is
+* how far VDS falls before the current is 10 % below its value at V(VCM).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -20,6 +23,11 @@ xdut vdda_dut 0 iref vn vp vcm rp_biasgen
 * quad switch probes, bodies on VCM
 xsn vcm vn vcm vcm sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=8
 xsp vcm vp vcm vcm sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=16
+
+* copy of the sink (XNS) for the headroom sweep
+xsinkcopy dcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
+vgcopy gcopy 0 0
+vdcopy dcopy 0 0
 
 .control
 op
@@ -57,5 +65,27 @@ let vth_sw_v   = @m.xsn.msky130_fd_pr__nfet_01v8[vth]
 let vov_psw_mv = 1e3 * (v(vcm) - v(vp) - abs(@m.xsp.msky130_fd_pr__pfet_01v8_lvt[vth]))
 let vth_psw_v  = abs(@m.xsp.msky130_fd_pr__pfet_01v8_lvt[vth])
 print vov_sw_mv vth_sw_v vov_psw_mv vth_psw_v
+* follower loop small-signal parameters, uS
+let gm_follow_us  = 1e6 * @m.xdut.xf.msky130_fd_pr__nfet_03v3_nvt[gm]
+let gmb_follow_us = 1e6 * @m.xdut.xf.msky130_fd_pr__nfet_03v3_nvt[gmbs]
+let gds_follow_us = 1e6 * @m.xdut.xf.msky130_fd_pr__nfet_03v3_nvt[gds]
+let gds_copy_us   = 1e6 * @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[gds]
+let gm_sink_us    = 1e6 * @m.xdut.xns.msky130_fd_pr__nfet_01v8[gm]
+let gds_sink_us   = 1e6 * @m.xdut.xns.msky130_fd_pr__nfet_01v8[gds]
+print gm_follow_us gmb_follow_us gds_follow_us gds_copy_us gm_sink_us gds_sink_us
+
+* sink headroom by sweep
+let vg_sink = v(xdut.d1)
+let vd_sink = v(vcm)
+let id_sink = @m.xdut.xns.msky130_fd_pr__nfet_01v8[id]
+alter vgcopy dc = vg_sink
+dc vdcopy 0 $&vd_sink 0.2m
+let id_copy = -i(vdcopy)
+let id_top = id_copy[length(id_copy) - 1]
+let sink_copy_ratio = id_top / op1.id_sink
+let id_knee = 0.9 * id_top
+meas dc vds_knee when id_copy = $&id_knee
+let hr_sink_sweep_mv = 1e3 * (op1.vd_sink - vds_knee)
+print sink_copy_ratio hr_sink_sweep_mv
 .endc
 .end

@@ -1,9 +1,13 @@
 * ----------------------------------------------------------------------------
 * b4_step.sp: VCM follower loop, 1 uA load step
 * ----------------------------------------------------------------------------
-* Run: doc/studies/run.sh b4 (ss_cold, tt, ff_hot).  A 1 uA step is drawn
-* from VCM at 200 ns with 0.05, 2, 10 and 50 pF on VCM.  dip is the largest
-* excursion, ring the overshoot beyond the settled value; both in mV.
+* Run: doc/studies/run.sh b4 (seven corners).  A 1 uA step is drawn
+* from VCM at 200 ns with 0.05, 2, 10 and 50 pF on VCM.  Each run writes
+* V(VCM) to vcm_K.dat, and the settle: line has run.sh read it with
+* tools/settle.tcl, which gives the dip, the ring past the settled value, the
+* settled step (all in mV) and the settling time after the step.  The loop
+* rings for about 2 us at 50 pF, so every run lasts 6 us and the reader needs
+* VCM to stay settled for the last 2 us of it.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -19,28 +23,16 @@ iload vcm 0 pulse(0 1u 200n 1n 1n 1 2)
 cload vcm 0 0.05p
 
 .control
-let loads = vector(4)
-let loads[0] = 0.05e-12
-let loads[1] = 2e-12
-let loads[2] = 10e-12
-let loads[3] = 50e-12
+compose loads values 0.05e-12 2e-12 10e-12 50e-12
 let k = 0
-while k < 4
+while k < length(loads)
   let c = loads[k]
   alter cload = c
-  tran 0.2n 1.2u
-  meas tran vbefore find v(vcm) at=190n
-  meas tran vafter find v(vcm) at=1.19u
-  meas tran vlow min v(vcm) from=200n to=1.2u
-  meas tran vhigh max v(vcm) from=210n to=1.2u
+  tran 1n 6u 0 1n
+  wrdata vcm_{$&k}.dat v(vcm)
   let cpf = c * 1e12
-  let dip = 1e3 * (vbefore - vlow)
-  let ring = 1e3 * (vhigh - vafter)
-  let settled = 1e3 * (vbefore - vafter)
   echo "load_pf = $&cpf"
-  echo "dip_mv = $&dip"
-  echo "ring_mv = $&ring"
-  echo "step_mv = $&settled"
+  echo "settle: vcm_{$&k}.dat -at 200e-9 -window 2e-6"
   let k = k + 1
 end
 .endc

@@ -2,18 +2,21 @@
 # ----------------------------------------------------------------------------
 # run.sh: runs the review studies at their corners
 # ----------------------------------------------------------------------------
-# usage: doc/studies/run.sh s1..s4|b1..b6 [corner ...]
-# Each run goes to build/studies/CASE/CORNER/ with its own .spiceinit.
+# usage: doc/studies/run.sh s1..s4|b1..b7 [corner ...]
+# Each run goes to build/studies/CASE/CORNER/ with its own .spiceinit, or
+# under RP_STUDY_OUT in place of build/studies.
 # The deck's .lib line becomes the corner's model section, with the
 # resistor and capacitor corner of ss (high) and ff (low) swapped in as
-# signoff does, and its .temp line the corner's temperature.
+# signoff does, and its .temp line the corner's temperature.  A line
+# "settle: FILE OPTIONS" in the log has tools/settle.tcl read the waveform
+# FILE, and its figures take that line's place.
 
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-case_=${1:?usage: run.sh s1..s4|b1..b6 [corner ...]}
+case_=${1:?usage: run.sh s1..s4|b1..b7 [corner ...]}
 shift
 deck=$(ls "$here/${case_}"_*.sp)
 
@@ -31,17 +34,19 @@ if [ $# -eq 0 ]; then
     case $case_ in
         s1) set -- tt ss_cold ;;
         s4) set -- tt ;;
-        b3|b4) set -- ss_cold tt ff_hot ;;
+        b3) set -- ss_cold tt ff_hot ;;
         *)  set -- tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ;;
     esac
 fi
 
-mkdir -p "$root/build/studies/$case_"
-sum=$root/build/studies/$case_/summary.txt
+out=${RP_STUDY_OUT:-$root/build/studies}
+mkdir -p "$out/$case_"
+out=$(cd "$out" && pwd)
+sum=$out/$case_/summary.txt
 : > "$sum"
 
 for c in "$@"; do
-    dir=$root/build/studies/$case_/$c
+    dir=$out/$case_/$c
     mkdir -p "$dir"
     printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' \
         > "$dir/.spiceinit"
@@ -67,8 +72,17 @@ for c in "$@"; do
     if grep -qE '^Error|^ERROR|not available' "$dir/run.log"; then
         echo "$case_ $c: errors in $dir/run.log"; exit 1
     fi
+    # waveform readings in place of their settle: lines
+    while IFS= read -r line; do
+        case $line in
+            "settle: "*)
+                ( cd "$dir" && tclsh "$root/tools/settle.tcl" ${line#settle: } ) \
+                    || { echo "$case_ $c: reading '${line#settle: }' failed" >&2; exit 1; } ;;
+            *)  printf '%s\n' "$line" ;;
+        esac
+    done < "$dir/run.log" > "$dir/figures.log"
     # figures: name = value
     grep -E '^[a-z_0-9]+ = [-+0-9.e]+$|^(Total analysis|Total elapsed|Transient (analysis|load|factor|solve)) time|^Circuit (Equations|total non-zeroes)|^Transient (iterations|timepoints) =' \
-        "$dir/run.log" | sed -e "s/^/$c  /" -e 's/ *$//' \
+        "$dir/figures.log" | sed -e "s/^/$c  /" -e 's/ *$//' \
         | tee -a "$sum"
 done

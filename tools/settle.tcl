@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------------------
+# settle.tcl: settled step of a waveform written by wrdata
+# ---------------------------------------------------------------------------
+#
+# The settled value is the last sample of the run.  The waveform has
+# settled at the first time after which it stays within a band (a tenth
+# by default) of the step, settled minus before, about that value.  That
+# time must lie at least one window before the run's end, or the reading
+# fails.
+
+namespace eval rp::settle {
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# Samples of a wrdata file holding one vector: a flat list t v t v ...
+proc rp::settle::samples {file} {
+    variable number
+    if {![file isfile $file]} {
+        error "$file: no such file"
+    }
+    set in [open $file r]
+    try {
+        set text [read $in]
+    } finally {
+        close $in
+    }
+    set samples {}
+    set lineNo 0
+    set last {}
+    foreach line [split $text \n] {
+        incr lineNo
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp "^\\s*($number)\\s+($number)\\s*\$" $line -> time value]} {
+            error "$file:$lineNo: not a time and a value: '[string trim $line]'"
+        }
+        if {$last ne "" && $time < $last} {
+            error "$file:$lineNo: time $time comes before $last"
+        }
+        set last $time
+        lappend samples [expr {double($time)}] [expr {double($value)}]
+    }
+    if {![llength $samples]} {
+        error "$file: no samples"
+    }
+    return $samples
+}
+
+# Figures of a step at -at, in seconds and volts:
+#   before    value at the last sample at or before the step
+#   settled   value at the end of the run
+#   step      abs(settled - before)
+#   settle    settling time after the step
+#   dip       greatest excursion from before in the step's direction
+#   ring      greatest excursion past the settled value against the
+#             step's direction, after the dip
+proc rp::settle::step {file args} {
+    set options [dict create -at {} -window {} -band 0.1]
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "unknown option $option: must be -at, -window or -band"
+        }
+        if {![string is double -strict $value] || $value < 0} {
+            error "$option must be a number of at least 0, not '$value'"
+        }
+        dict set options $option $value
+    }
+    foreach option {-at -window} {
+        if {[dict get $options $option] eq ""} {
+            error "$option is required"
+        }
+    }
+    set at     [dict get $options -at]
+    set window [dict get $options -window]
+    set band   [dict get $options -band]
+
+    set samples [samples $file]
+    set count [expr {[llength $samples] / 2}]
+    set end [lindex $samples end-1]
+    set settled [lindex $samples end]
+
+    # value before the step
+    set first -1
+    for {set i 0} {$i < $count} {incr i} {
+        if {[lindex $samples [expr {2 * $i}]] > $at} {
+            break
+        }
+        set first $i
+    }
+    if {$first < 0} {
+        error "$file: no sample at or before the step at $at s"
+    }
+    set before [lindex $samples [expr {2 * $first + 1}]]
+    set change [expr {$settled - $before}]
+    if {$change == 0} {
+        error "$file: the waveform ends where it started, so there is no step to settle"
+    }
+    set direction [expr {$change > 0 ? 1.0 : -1.0}]
+    set limit [expr {$band * abs($change)}]
+
+    # last sample outside the band
+    set outside $first
+    for {set i $first} {$i < $count} {incr i} {
+        set value [lindex $samples [expr {2 * $i + 1}]]
+        if {abs($value - $settled) > $limit} {
+            set outside $i
+        }
+    }
+
+    # where it enters the band for good, between that sample and the next
+    lassign [lrange $samples [expr {2 * $outside}] [expr {2 * $outside + 3}]] \
+        time0 value0 time1 value1
+    set edge [expr {$settled + ($value0 > $settled ? $limit : -$limit)}]
+    set entry [expr {$value1 == $value0 ? $time1
+        : $time0 + ($edge - $value0) / ($value1 - $value0) * ($time1 - $time0)}]
+    if {$end - $entry < $window} {
+        error [format "%s: does not settle inside the run: it stays within %g\
+            of the step (%.4g V) of its final value only from %.4g s, less than\
+            the window of %.4g s before the run's end at %.4g s" \
+            $file $band $change $entry $window $end]
+    }
+
+    # dip, then the ring after it
+    set dip 0.0
+    set deepest $first
+    for {set i $first} {$i < $count} {incr i} {
+        set excursion [expr {$direction * ([lindex $samples [expr {2 * $i + 1}]] - $before)}]
+        if {$excursion > $dip} {
+            set dip $excursion
+            set deepest $i
+        }
+    }
+    set ring 0.0
+    for {set i $deepest} {$i < $count} {incr i} {
+        set excursion [expr {$direction * ($settled - [lindex $samples [expr {2 * $i + 1}]])}]
+        if {$excursion > $ring} {
+            set ring $excursion
+        }
+    }
+
+    return [dict create before $before settled $settled step [expr {abs($change)}] \
+        settle [expr {$entry - $at}] dip $dip ring $ring]
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+# tclsh tools/settle.tcl FILE -at T -window W prints the figures in mV and us
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {rp::settle::step {*}$::argv} figures]} {
+        puts stderr "settle: $figures"
+        exit 1
+    }
+    foreach {name key scale} {dip_mv dip 1e3 ring_mv ring 1e3 step_mv step 1e3 settle_us settle 1e6} {
+        puts [format "%s = %.4f" $name [expr {$scale * [dict get $figures $key]}]]
+    }
+}
