@@ -131,3 +131,8 @@ carries it.
      - medium
      - No fix within the project: the corners and samples are the specification's. The lead decides between the reviewer's split (extracted tran at tt and two extremes in CI, the rest before release) and shorter benches; KLU is to be set once benches exist.
      - still open: listed on rajprim:spec:cg.
+   * - Load step
+     - The VCM load-step study read the settled value at 1.19 us, before the loop had settled. At 50 pF and ss -40 C it gave a step of 0.394 mV and an overshoot of 0.86 mV, where the settled run gives 0.190 mV and 0.66 mV.
+     - low
+     - Each load runs for 6 us, and tools/settle.tcl reads the step at the end of the run and the settling time where VCM stays within a tenth of the step. A reading whose VCM is not settled for the last 2 us of the run fails. The settled step is compared with a hand value of the flipped follower's output resistance from the operating point's conductances.
+     - ``doc/studies/run.sh b4`` and ``doc/studies/run.sh b1`` at 78e89cb ("Bias generator study", section 7): settled steps of 0.190 to 0.423 mV over seven corners, overshoot at most 0.70 mV, settled within 2.08 us. biasgen-hand-rout holds every load's settled step at ss -40 C within 20 % of the hand value (ratio 1.044). The reader is tested on synthetic waveforms (settle-ringing, settle-band-past, settle-band-inside, settle-window-past, settle-window-inside, settle-never, settle-ramp, settle-missing, settle-empty, settle-garbled and the other settle-* cases).

@@ -122,7 +122,8 @@ plate, and takes the sizes the kit's generator allows (2 to 30 um a side). The v
 table come from the kit's models at tt and 27 C, and `benches/moscap_c.sp` and
 `benches/polyres_r.sp` compare them with a hand calculation. Note that the MOS capacitor's
 value falls as VGS approaches threshold: the 50 gates hold 13.3 pF of oxide capacitance, of which
-10.4 pF is seen at 0.6 V.
+10.4 pF is seen at 0.6 V and 12.2 pF at the bias generator's VN of about 1 V (run H of the bias
+generator study, `doc/studies/run.sh b7` at commit 78e89cb).
 
 ### 1.4 Bias generator
 
@@ -137,7 +138,7 @@ two topologies it replaced and every figure with its run are in the bias generat
 |---|---|
 | VDDA, VSSA | 1.2 V supply and ground |
 | IREF | 10 uA reference input |
-| VN | nfet gate bias, filtered through about 104 kohm into 10 pF |
+| VN | nfet gate bias, filtered through 104 kohm into 12.2 pF (at tt, the decoupling at VN's level), time constant 1.37 us |
 | VP | pfet gate bias, within 8.3 mV of VSSA |
 | VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C |
 

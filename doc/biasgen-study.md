@@ -13,19 +13,25 @@ schematic. The layout follows in its own issue.
 
 ## 1. Runs
 
-All figures come from commit fec8eab, run from the repository root with
-ngspice 45, the combined sky130 models and `ngbehavior=hsa`, one thread per
-run. The study decks are in doc/studies/ and take the corner's resistor and
-capacitor models (high at ss, low at ff) as signoff does.
+Every figure comes from one of the runs below, made from the repository root
+at the commit given, with ngspice 45, the combined sky130 models and
+`ngbehavior=hsa`, one thread per run. The study decks are in doc/studies/ and
+take the corner's resistor and capacitor models (high at ss, low at ff) as
+signoff does.
 
-| run | command |
-|---|---|
-| A | `make presim` (signoff sim of biasop and noise, seven corners) |
-| B | `signoff sim signoff/rajprim.toml biasop --schematic --samples 40 --corner tt --out build/study/mc40` |
-| C | `doc/studies/run.sh b1` (branch currents, levels, headroom, seven corners) |
-| D | `doc/studies/run.sh b2` (VN noise by source, seven corners) |
-| E | `doc/studies/run.sh b3` and `doc/studies/run.sh b4` (start-up, VCM load step) |
-| F | `doc/studies/run.sh b5` and `doc/studies/run.sh b6` (the two rejected topologies) |
+| run | command | commit |
+|---|---|---|
+| A | `make presim` (signoff sim of biasop and noise, seven corners) | fec8eab |
+| B | `signoff sim signoff/rajprim.toml biasop --schematic --samples 40 --corner tt --out build/study/mc40` | fec8eab |
+| C | `doc/studies/run.sh b1` (branch currents, levels, headroom, loop conductances, sink sweep, seven corners) | 78e89cb |
+| D | `doc/studies/run.sh b2` (VN noise by source, seven corners) | fec8eab |
+| E | `doc/studies/run.sh b3` (start-up) | fec8eab |
+| F | `doc/studies/run.sh b5` and `doc/studies/run.sh b6` (the two rejected topologies) | fec8eab |
+| G | `doc/studies/run.sh b4` (VCM load step, seven corners) | 78e89cb |
+| H | `doc/studies/run.sh b7` (VN decoupling and time constant, seven corners) | 78e89cb |
+
+Run C gave the same figures at fec8eab, before the loop conductances and the
+sink sweep were added to its deck.
 
 In every run IREF comes from the fixture's pfet_01v8 mirror (W 32 um, L 1 um)
 with an ideal 10 uA on its diode side. The mirror delivers 9.46 to 9.58 uA
@@ -40,8 +46,9 @@ from a divider R1:R2 between X and VCM. This VGS multiplier sets
 V(X) - V(VCM) = VGS x (1 + R1/R2). R1 and R2 are 4 and 11 units of one
 res_high_po_0p35 resistor (L 20 um), so the lift of 36 % of VGS does not move
 with the resistor corner. The device's isolated p-well is tied to VCM, as the
-quad's nfets are. VN is X through a 104 kohm res_high_po filter into 10 pF of
-MOS decoupling to VSSA, which carries no DC current.
+quad's nfets are. VN is X through a res_high_po filter, which carries no DC
+current, into MOS decoupling to VSSA. At tt the filter is 104.3 kohm and the
+decoupling 12.2 pF at VN's level (section 6).
 
 VCM is held by a flipped voltage follower. The nvt follower (W 10 um, L 0.9 um)
 takes its gate from CMR and runs at the current of a pfet_01v8_lvt copy. Its
@@ -153,18 +160,73 @@ The worst corner meets the 45 uV aim with 4.4 uV to spare and the 60 uV row
 with 19.4 uV. The filter's own share is its kT/C. With the decoupling cut the
 filter no longer acts, which is what the vn_decap_open fault relies on.
 
-The filter and decoupling give VN a time constant of about 1 us. A step of
-charge on VN from the coupling capacitors decays with it, which the block's
-settle check will see.
+The filter and the decoupling were measured at VN's own level (run H). An AC
+current into VN at 10 kHz gives the decoupling's capacitance and the
+resistance it discharges through, which is the filter plus the multiplier's
+output at X. The time constant is measured directly, as the time a charge
+step on VN takes to fall to 1/e. It agrees with the product of resistance and
+capacitance within 0.2 % at every corner. The figures are listed below.
+
+| figure | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|---|---|---|
+| VN (V) | 0.995 | 0.962 | 1.024 | 0.953 | 1.017 | 0.969 | 1.026 |
+| decoupling at VN (pF) | 12.19 | 12.26 | 12.14 | 12.22 | 12.10 | 12.30 | 12.17 |
+| filter (kohm) | 104.3 | 101.4 | 107.7 | 111.7 | 118.6 | 89.5 | 95.0 |
+| drive at X (kohm) | 8.3 | 7.4 | 9.2 | 7.3 | 9.1 | 7.5 | 9.3 |
+| time constant (us) | 1.37 | 1.34 | 1.42 | 1.46 | 1.55 | 1.20 | 1.27 |
+
+The MOS capacitor gives 10.4 pF at 0.6 V (README, section 1.3). At VN's 0.95
+to 1.03 V its channel is in stronger inversion and it gives 12.1 to 12.3 pF.
+The filter alone with the decoupling would give 1.27 us at tt, and the drive
+at X adds 8 %. The filter row of the noise table fits this capacitance.
+kT/C of 12.19 pF is 18.4 uV at 27 C, and the filter is 104.3 kohm of the
+112.6 kohm that VN discharges through, so its share is 18.4 uV x sqrt(0.926),
+or 17.7 uV.
+A step of charge on VN from the coupling capacitors decays with this time
+constant, which the block's settle check will see.
 
 ## 7. Stability and start-up
 
-Both supplies were ramped from 0 in 1 us (run E, b3). After 20 us VCM and VN
+Both supplies were ramped from 0 in 1 us (run E). After 20 us VCM and VN
 agree with the operating point within 0.001 mV at ss -40 C, tt and ff 85 C, so
-the generator starts by itself and has no second state. A 1 uA step drawn from
-VCM (b4) dips VCM by 1.6 to 5.3 mV with 0.05 to 50 pF on VCM and settles to
-0.19 to 0.42 mV. The overshoot beyond the settled value is at most 0.86 mV
-(ss -40 C, 50 pF), so the loop rings little with any load the quad presents.
+the generator starts by itself and has no second state.
+
+A 1 uA step is drawn from VCM at 200 ns with 0.05, 2, 10 and 50 pF on VCM, and
+each run lasts 6 us (run G). tools/settle.tcl reads VCM's waveform. The
+settled value is VCM at the end of the run, and VCM has settled at the first
+time after which it stays within a tenth of the step of that value. The
+reading fails unless VCM stays there for the last 2 us of the run. The
+settled step depends on the corner alone, as listed below.
+
+| corner | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|---|---|---|
+| settled step (mV) | 0.286 | 0.206 | 0.378 | 0.190 | 0.347 | 0.223 | 0.423 |
+
+The transient depends mostly on the load. Each entry below is the range, or
+the worst value, over the seven corners.
+
+| load on VCM (pF) | 0.05 | 2 | 10 | 50 |
+|---|---|---|---|---|
+| dip (mV) | 4.34 to 5.62 | 3.36 to 4.58 | 2.28 to 3.26 | 1.31 to 1.96 |
+| overshoot past the settled value, worst (mV) | 0.001 | 0.18 | 0.68 | 0.70 |
+| settling time after the step, worst (us) | 0.25 | 0.19 | 0.60 | 2.08 |
+
+The largest overshoot is 0.70 mV (ss 85 C, 50 pF) and the longest settling
+time 2.08 us (ss -40 C, 50 pF), so the loop rings little with any load the
+quad presents.
+
+The settled step is VCM's output resistance times 1 uA. The follower's gate
+is held and the pfet copy fixes its drain current, so D1 moves
+(gm_f + gmb_f + gds_f) / (gds_f + gds_copy) times as far as VCM, and the sink
+turns that into current. The output resistance is then
+
+    Rout = (gds_f + gds_copy) / (gm_sink x (gm_f + gmb_f + gds_f))
+
+At ss -40 C the operating point gives gm_f 20.43 uS, gmb_f 3.55 uS,
+gds_f 0.932 uS, gds_copy 0.044 uS and gm_sink 215.6 uS (run C), so Rout is
+181.6 ohm. The simulated 0.190 mV per uA is 1.044 times that, and the ratio
+is 1.043 to 1.045 at all seven corners. The case biasgen-hand-rout holds the
+settled step of every load at ss -40 C within 20 % of the hand value.
 
 ## 8. VP and the pfets
 
@@ -202,3 +264,11 @@ The overdrive and IREF headroom no longer bind at the same corner (design
 review T3). At ss -40 C the overdrive is -31.0 mV and the IREF pin has
 247.0 mV, because VCM falls to 0.174 V there. The sink, at 107.6 mV, is then
 the closest source to its edge.
+
+The sink's figure is checked by a second simulation in run C (figure
+hr_sink_sweep_mv). A copy of the sink at the sink's VGS has its drain swept
+down from V(VCM), and its headroom is how far VDS falls before the current is
+10 % below its value at V(VCM). The copy carries the sink's current within
+0.005 %. The sweep gives 97.3 mV at ss -40 C, 0.90 times VDS minus vdsat, and
+0.90 to 0.94 times it over the seven corners. The case biasgen-hand-headroom
+holds the two within 20 % at ss -40 C.
