@@ -39,6 +39,8 @@ namespace eval ::suite {
         rungs.test
         passives.test
         noise_hand.test
+        settle.test
+        biasgen_hand.test
         shield_route.test
         sizes.test
         corners.test
