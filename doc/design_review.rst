@@ -140,4 +140,4 @@ carries it.
      - Rows of wide fingers were refused for LU.2 or LU.3 wherever the middle of the diffusion lay more than 15 um from the body ring, for example 42 nfet fingers of 33.57 x 4.635 um (17.52 um), although every generator documents fingers up to 50 um.
      - medium
      - rp::mos breaks such a row into diffusions with a body tap rung between each two, tied to the ring by li under the gate bars. rp::rungPlan places the fewest rungs that reach, evenly and symmetrically, at S columns in a pair or mirror where whole units fit. Every generator of transistors uses it, rp::moscap included.
-     - rungs.test (rungs-issue-example failed before the fix; rungs-ring-alone and rungs-first on either side of the ring's own reach; rungs-tied, rungs-pair-symmetric, rungs-mirror-drains, rungs-reach-limit). Signed off by ``make test`` in drc, lvs and pex: the eleven rp_*_rungs* sizes, one or more of each transistor generator.
+     - rungs.test (rungs-issue-example failed before the fix; rungs-ring-alone and rungs-first on either side of the ring's own reach; rungs-tied, rungs-pair-symmetric, rungs-mirror-drains, rungs-reach-limit). Signed off by ``make test`` in drc, lvs and pex: the twelve rp_*_rungs* sizes, one or more of each transistor generator. rungs-pair-cc2-rows holds a two-row pair whose rows reach the ring only through each other, found refused by a sweep of 60 random sizes.

@@ -710,8 +710,8 @@ proc rp::reachRule {type} {
 # reaches the whole diffusion.  The cuts mirror about the row's centre, so
 # a common-centroid row stays symmetric, and fall on the columns of the
 # nets in prefer where one fits.  outer is what the generator draws beyond
-# the row's own extent at both ends before its ring, and optionally above
-# and below it.
+# the row's own extent before its ring: at both ends, then optionally
+# below and above it (one value for both).
 proc rp::rungPlan {who o {outer 0} {prefer {}}} {
     dict set o rungs {}
     set plan [mosPlan $o]
@@ -739,11 +739,14 @@ proc rp::rungPlan {who o {outer 0} {prefer {}}} {
     set margin [expr {$gap + [barHeight]}]
     lassign [viaInfo m1] above cut viaSize viaMargin
     set stripPast [snap [expr {max([r m1.mcon.encl], ($viaSize - [r licon.size]) / 2.0)}]]
-    lassign [concat $outer 0] outerX outerY
+    lassign [concat $outer 0 0] outerX outerBottom outerTop
+    if {[llength $outer] == 2} {
+        set outerTop $outerBottom
+    }
     set ex0 [expr {min($dx0, [lindex $columns 0 2] - $stripPast) - $outerX}]
     set ex1 [expr {max($dx1, [lindex $columns end 3] + $stripPast) + $outerX}]
-    set ey0 [expr {("bottom" in $used ? $dy0 - $margin : $dy0) - $outerY}]
-    set ey1 [expr {("top" in $used ? $dy1 + $margin : $dy1) + $outerY}]
+    set ey0 [expr {("bottom" in $used ? $dy0 - $margin : $dy0) - $outerBottom}]
+    set ey1 [expr {("top" in $used ? $dy1 + $margin : $dy1) + $outerTop}]
     set inner [list [expr {$ex0 - $clear}] [expr {$ey0 - $clear}] \
         [expr {$ex1 + $clear}] [expr {$ey1 + $clear}]]
     if {[tapDistance [dict get $plan diff] $inner] <= $reach} {

@@ -86,9 +86,12 @@ proc rp::pair {cell args} {
         lappend rowOptions [concat $base [list -pattern [pairPattern $count B A] \
             -buses {DB S DA}]]
     }
-    # Both rows break for tap rungs at the same columns, where S lies in both.
+    # Both rows break for tap rungs at the same columns, where S lies in
+    # both.  Above the first row lies the second, not the ring.
     set straps [expr {$rows == 2 && !$shared ? [strapRoom both] : 0}]
-    set cuts [rungPlan rp::pair [mosCheck rp::pair [lindex $rowOptions 0]] $straps S]
+    set above [expr {$rows == 2 ? [nm [dict get $o w]] + 2 * $gap + [barHeight] : 0}]
+    set cuts [rungPlan rp::pair [mosCheck rp::pair [lindex $rowOptions 0]] \
+        [list $straps 0 $above] S]
     set rowOptions [lmap row $rowOptions {concat $row [list -rungs $cuts]}]
     foreach row $rowOptions {
         mosCheck rp::pair $row

@@ -98,6 +98,19 @@ test rungs-mirror-drains {a mirror of 20 um gates must break at drain columns to
     lsort -unique [::rungtest::cutNets [::rungtest::mirrorRow 2 20] S]
 } -result {D0 D1 S}
 
+# Found by a sweep of random sizes: in a two-row pair the ring lies beyond
+# the other row, so the far edge of each row is a whole finger from it.
+test rungs-pair-cc2-rows {two-row pairs of 22.82 and 20.355 um fingers take rungs at the same columns in both rows} -body {
+    lmap {cell call} {
+        trg13 {rp::pair trg13 -type nfet_01v8_lvt -w 22.82 -l 5.925 -nf 28 -style cc2}
+        trg14 {rp::pair trg14 -type nfet_03v3_nvt -w 20.355 -l 0.8 -nf 28 -style cc2}
+    } {
+        set xs [lmap rung [dict get [eval $call] rungs] {lindex $rung 0}]
+        set unique [lsort -unique -integer $xs]
+        list [expr {[llength $unique] > 0}] [expr {[llength $xs] == 2 * [llength $unique]}]
+    }
+} -result {{1 1} {1 1}}
+
 test rungs-pair-symmetric {the drawn pair keeps its centroids and its rungs mirror about them} -body {
     set result [rp::pair trg6 -type nfet_01v8_lvt -w 50 -l 0.5 -nf 40 -style abba]
     set xs [lmap finger [dict get $result fingers] {

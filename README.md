@@ -194,7 +194,7 @@ committed netlist. The table lists each family with what its sizes reach.
 | rp::pair | 7 | the least width of each style (1.24 and 1.39 um), 50 um fingers, nfet_01v8, pfet_01v8 and nfet_03v3_nvt pairs, a shared gate, no dummies |
 | rp::ccmirror | 4 | separate outputs, the least width, the greatest ratio (1:16), the longest row (200 fingers of the least width) |
 | rp::moscap | 4 | one least gate, one 50 um finger, the widest fingers in a long row without rungs (27.89 um), two rows of three gates |
-| wide rows | 11 | body tap rungs in every transistor generator: 42 nfet fingers of 33.57 x 4.635 um, 100 lvt pfet fingers on n+ rungs, a thick-oxide row gated from the top, 20 um gates with a rung between every two fingers, a deep-n-well row, an ABBA pair and a two-row pfet pair broken at S, a pair of 20 um gates with its dummies apart, a mirror broken at S, a mirror of 20 um gates broken at its drains, a MOS capacitor of 40 um fingers |
+| wide rows | 12 | body tap rungs in every transistor generator: 42 nfet fingers of 33.57 x 4.635 um, 100 lvt pfet fingers on n+ rungs, a thick-oxide row gated from the top, 20 um gates with a rung between every two fingers, a deep-n-well row, an ABBA pair and two two-row pairs broken at S (the narrower, 22.82 um, needs rungs only because its rows are stacked), a pair of 20 um gates with its dummies apart, a mirror broken at S, a mirror of 20 um gates broken at its drains, a MOS capacitor of 40 um fingers |
 | rp::polyres | 5 | the shortest and the longest segment, the greatest width, an odd and an even segment count |
 | rp::mimcap | 4 | the least and the greatest plate, 2 x 30 um, 5 x 7 um |
 | rp::shield_route | 8 | the narrowest net and shields, a net and shields just over 3 um, an open route, the tightest U-turn, the shortest route, a route passing closest to its capped end, a route doubling back twice |
