@@ -25,30 +25,95 @@ PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
 SIZES := $(sort $(basename $(notdir $(wildcard layout/sizes/*.tcl))))
 
 PACKAGE := $(wildcard rajprim/*.tcl)
+DRAW    := tools/draw_batch.tcl
+QUEUE   := build/queue
 LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag) $(SIZES:%=build/sizes/mag/%.mag)
 
-.PHONY: all layout test tests signoff presim netlists clean
+# the three views of each .mag given, and the list of a cell drawn alone
+VIEWS    = $(1) $(subst /mag/,/gds/,$(1:.mag=.gds)) $(subst /mag/,/spice/,$(1:.mag=.spice))
+ALONE    = $(subst /,_,$(basename $@))
+
+# batches of make -jN, one per core for a bare -j
+JOBFLAG := $(lastword $(filter -j%,$(MAKEFLAGS)))
+JOBS    := $(if $(JOBFLAG),$(or $(patsubst -j%,%,$(JOBFLAG)),$(shell nproc)),1)
+
+.PHONY: all layout test tests signoff presim netlists clean FORCE
 
 all: layout
 
-layout: $(LAYOUTS)
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
 
-# One Magic run draws a cell and writes its .mag, GDS and netlist under
-# the folder given.
+# Every cell out of date is listed by a second make, in which the cells'
+# recipes only write their scripts to the list.  The list is shared out
+# among JOBS batches, and a third make draws each batch in one Magic, so
+# that the batches take jobs from make.  Each cell keeps its own rule, and
+# a cell asked for by name is drawn alone.
+layout:
+	@mkdir -p $(QUEUE) build/log
+	@rm -f $(QUEUE)/stale $(QUEUE)/batch-*
+	@touch $(QUEUE)/stale
+	@$(MAKE) --no-print-directory -s RP_STALE=$(QUEUE)/stale $(LAYOUTS)
+	@sort $(QUEUE)/stale | awk -v jobs=$(JOBS) -v queue=$(QUEUE) \
+	    '{ cell = $$1; sub(/.*\//, "", cell); sub(/\.tcl$$/, "", cell); print "layout " cell; \
+	       print > (queue "/batch-" ((NR - 1) % jobs + 1)) }'
+	@batches=$$(cd $(QUEUE) && ls batch-* 2> /dev/null | sed 's|$$|.drawn|; s|^|$(QUEUE)/|'); \
+	if [ -n "$$batches" ]; then $(MAKE) --no-print-directory $$batches; fi
+	@status=0; \
+	for view in $(call VIEWS,$(LAYOUTS)); do \
+	    test -f $$view || { echo "layout: $$view is missing after the run"; status=1; }; \
+	done; \
+	exit $$status
+
+# One Magic draws the scripts listed in $(1), with its log in $(2).
+# draw_batch.tcl names each failing cell and ends with a line "finished:".
+# A run that stops early, whatever its status, fails, and the views of the
+# cell it was drawing are removed because they may be half written.
+define batch
+RP_LIST=$(1) $(MAGIC) $(DRAW) < /dev/null > $(2) 2>&1; \
+status=$$?; \
+grep '^layout ' $(2); \
+if ! grep -q '^finished:' $(2); then \
+    set -- $$(sed -n 's/^drawing //p' $(2) | tail -1); \
+    if [ $$# = 2 ]; then rm -f $$2/mag/$$1.mag $$2/gds/$$1.gds $$2/spice/$$1.spice; fi; \
+    echo "layout: Magic stopped with status $$status $${1:+while drawing $$1 }(log in $(2))"; \
+    exit 1; \
+fi; \
+test $$status = 0
+endef
+
+$(QUEUE)/%.drawn: $(QUEUE)/%
+	@$(call batch,$<,build/log/layout-$*.log)
+
+# A cell whose .mag is older than its script, the package or draw_batch.tcl
+# is drawn again, and so is one with a view missing.
+ifdef RP_STALE
 define draw
-@mkdir -p build/log
+$(file >>$(RP_STALE),$< $(1))
+endef
+else
+define draw
+@mkdir -p $(QUEUE) build/log
 @echo "layout $*"
-@RP_SCRIPT=$< $(MAGIC) tools/magic_run.tcl > build/log/$*.log 2>&1 \
-    || { grep -E '^error|rror' build/log/$*.log | tail -5; exit 1; }
+@echo "$< $(1)" > $(QUEUE)/$(ALONE)
+@$(call batch,$(QUEUE)/$(ALONE),build/log/$(ALONE).log)
 @test -f $@ -a -f $(1)/spice/$*.spice -a -f $(1)/gds/$*.gds \
     || { echo "layout $*: a view is missing after the run"; exit 1; }
 endef
+endif
 
-build/mag/%.mag: layout/%.tcl $(PACKAGE) tools/magic_run.tcl
+$(foreach mag,$(LAYOUTS),$(if $(filter-out $(wildcard $(call VIEWS,$(mag))),$(call VIEWS,$(mag))),$(eval $(mag): FORCE)))
+
+build/mag/%.mag: layout/%.tcl $(PACKAGE) $(DRAW)
 	$(call draw,build)
 
-build/sizes/mag/%.mag: layout/sizes/%.tcl $(PACKAGE) tools/magic_run.tcl
+build/sizes/mag/%.mag: layout/sizes/%.tcl $(PACKAGE) $(DRAW)
 	$(call draw,build/sizes)
+
+# ---------------------------------------------------------------------------
+# Netlists, tests and sign-off
+# ---------------------------------------------------------------------------
 
 # Copies the generated netlists into cells/ after a deliberate change.
 netlists: layout

@@ -30,6 +30,7 @@ namespace eval ::suite {
     # listed, fails the run rather than being passed over.
     variable files {
         harness.test
+        layout.test
         options.test
         netlist.test
         geometry.test

@@ -178,6 +178,12 @@ committed netlist. The table lists each family with what its sizes reach.
     make test       # tcltest suite, layout and signoff run; the last line is 'N passed, N failed'
     make presim     # the benches of PRESIM_BENCHES on the schematics at all seven corners
 
+`make layout` draws only the cells whose script, package file or `tools/draw_batch.tcl` is newer
+than their .mag, or that lack a view. They are drawn in one Magic, or shared among N Magic runs
+with `make -jN`, and every cell starts with no cell loaded and the package sourced again. A cell
+that fails is named with its message and left without views, the other cells are still drawn, and
+the build fails.
+
 A generator runs inside Magic with the kit's `sky130A.magicrc` (`magic -dnull -noconsole`):
 
     package require rajprim
