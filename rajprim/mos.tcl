@@ -63,8 +63,7 @@ proc rp::mosPlan {o} {
     set y  [nm [dict get $o y]]
 
     set inner [expr {2 * [r licon.gate.space] + [r licon.size]}]
-    set end [expr {max([r diff.ext.gate], \
-        [r licon.gate.space] + [r licon.size] + [r diff.licon.encl])}]
+    set end [endWidth]
 
     # nets of the contact columns and keys of the gates, left to right
     set nets {}
@@ -398,6 +397,36 @@ proc rp::barHeight {} {
     return [expr {[r licon.size] + 2 * [r poly.licon.encl1]}]
 }
 
+# Gap to the gate bars, the sides that carry one, and the side of the
+# dummies' pads: the free side, else the bottom.
+proc rp::barSides {o} {
+    set sideMap [dict get $o sidemap]
+    set gap [barGap [dict size $sideMap]]
+    if {[nm [dict get $o bargap]] > 0} {
+        set gap [nm [dict get $o bargap]]
+    }
+    set used {}
+    dict for {net side} $sideMap {
+        lappend used {*}[expr {$side eq "both" ? {bottom top} : $side}]
+    }
+    set padSide [expr {"bottom" ni $used ? "bottom" : ("top" ni $used ? "top" : "bottom")}]
+    return [list $gap $used $padSide]
+}
+
+# Width of an end column, from the last gate to the diffusion's edge
+proc rp::endWidth {} {
+    return [expr {max([r diff.ext.gate], \
+        [r licon.gate.space] + [r licon.size] + [r diff.licon.encl])}]
+}
+
+# How far a met1 strip reaches past its contact column: as wide as a via1
+# area, so a via to a bus sits flush in the strip with met1 beyond it
+# above and below.
+proc rp::stripPast {} {
+    lassign [viaInfo m1] above cut viaSize margin
+    return [snap [expr {max([r m1.mcon.encl], ($viaSize - [r licon.size]) / 2.0)}]]
+}
+
 proc rp::mos {args} {
     set o [mosCheck rp::mos $args]
     current
@@ -416,10 +445,7 @@ proc rp::mos {args} {
     set cy0 [expr {$dy0 + [r diff.licon.encl1]}]
     set cy1 [expr {$dy1 - [r diff.licon.encl1]}]
     set liPast [expr {[r li.licon.encl1] - [r diff.licon.encl1]}]
-    # met1 strips as wide as a via1 area, so a via to a bus sits flush in
-    # the strip with met1 beyond it above and below
-    lassign [viaInfo m1] above cut viaSize margin
-    set stripPast [snap [expr {max([r m1.mcon.encl], ($viaSize - [r licon.size]) / 2.0)}]]
+    set stripPast [stripPast]
     set strips {}
     foreach column [dict get $plan columns] {
         lassign $column net kind c0 c1
@@ -449,17 +475,8 @@ proc rp::mos {args} {
 
     # A finger whose poly stops short of a bar of another net needs its
     # end cap and the poly space before that bar.
-    set gap [barGap [llength $gateNets]]
-    set asked [nm [dict get $o bargap]]
-    if {$asked > 0} {
-        set gap $asked
-    }
+    lassign [barSides $o] gap used padSide
     set barH [barHeight]
-    set used {}
-    dict for {net side} $sideMap {
-        lappend used {*}[expr {$side eq "both" ? {bottom top} : $side}]
-    }
-    set padSide [expr {"bottom" ni $used ? "bottom" : ("top" ni $used ? "top" : "bottom")}]
     set barY [dict create \
         bottom [list [expr {$dy0 - $gap - $barH}] [expr {$dy0 - $gap}]] \
         top    [list [expr {$dy1 + $gap}] [expr {$dy1 + $gap + $barH}]]]
@@ -725,20 +742,12 @@ proc rp::rungPlan {who o {outer 0} {prefer {}}} {
     set count [llength $gates]
 
     # the row's extent as rp::mos draws it
-    set used {}
-    dict for {net side} [dict get $o sidemap] {
-        lappend used {*}[expr {$side eq "both" ? {bottom top} : $side}]
-    }
+    lassign [barSides $o] gap used padSide
     if {[dict get $o dummies]} {
-        lappend used [expr {"bottom" ni $used ? "bottom" : ("top" ni $used ? "top" : "bottom")}]
-    }
-    set gap [barGap [llength [dict keys [dict get $o sidemap]]]]
-    if {[nm [dict get $o bargap]] > 0} {
-        set gap [nm [dict get $o bargap]]
+        lappend used $padSide
     }
     set margin [expr {$gap + [barHeight]}]
-    lassign [viaInfo m1] above cut viaSize viaMargin
-    set stripPast [snap [expr {max([r m1.mcon.encl], ($viaSize - [r licon.size]) / 2.0)}]]
+    set stripPast [stripPast]
     lassign [concat $outer 0 0] outerX outerBottom outerTop
     if {[llength $outer] == 2} {
         set outerTop $outerBottom
@@ -782,8 +791,7 @@ proc rp::rungPlan {who o {outer 0} {prefer {}}} {
 # empty where a single finger is beyond reach.  A diffusion from gate i to
 # gate j - 1 is judged across its middle, between the taps on either side.
 proc rp::rungCuts {plan prefer farLeft near reach} {
-    set end [expr {max([r diff.ext.gate], \
-        [r licon.gate.space] + [r licon.size] + [r diff.licon.encl])}]
+    set end [endWidth]
     set gates [dict get $plan gates]
     set columns [dict get $plan columns]
     set count [llength $gates]
