@@ -138,10 +138,10 @@ proc rp::switchRow {mos} {
     set bars [dict get $row gatebars]
     if {[llength $bars] == 2} {
         set strips [dict get $row strips]
-        set sx1 [expr {[lindex $strips 0 2] - [r m1.space]}]
-        set sx0 [expr {$sx1 - 2 * [r m1.width]}]
-        set tx0 [expr {[lindex $strips end 4] + [r m1.space]}]
-        set tx1 [expr {$tx0 + 2 * [r m1.width]}]
+        set sx0 [expr {[lindex $strips 0 2] - [strapRoom both]}]
+        set sx1 [expr {$sx0 + 2 * [r m1.width]}]
+        set tx1 [expr {[lindex $strips end 4] + [strapRoom both]}]
+        set tx0 [expr {$tx1 - 2 * [r m1.width]}]
         lassign [lindex $bars 0] bx0 by0 bx1 by1
         lassign [lindex $bars 1] ux0 uy0 ux1 uy1
         paint m1 $sx0 $by0 $tx1 $by1
