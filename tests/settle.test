@@ -47,6 +47,11 @@ proc ::settletest::bump {t from to height} {
     return $value
 }
 
+# Flat at 0, then the given level from 1 us until to, then back at 0
+proc ::settletest::away {t to level} {
+    expr {$t >= 1e-6 && $t <= $to ? $level : 0.0}
+}
+
 proc ::settletest::figures {file args} {
     set figures [rp::settle::step $file -at 0.2e-6 -window 2e-6 {*}$args]
     dict set figures settle [expr {1e6 * [dict get $figures settle]}]
@@ -121,6 +126,66 @@ test settle-no-step {a waveform that ends where it started has no step} -body {
     set file [::settletest::wave flat 6e-6 {expr {0.25}}]
     string map [list $file FILE] [::settletest::message {::settletest::figures $file}]
 } -result {FILE: the waveform ends where it started, so there is no step to settle}
+
+# ---------------------------------------------------------------------------
+# Absolute band, -tol
+# ---------------------------------------------------------------------------
+
+# Without the bump the step is within 1 mV 20 ns x ln 1000 (0.138 us) after
+# it.  The bump ends at 3.0 us and the band is entered 5 ps later.
+test settle-tol-past {a bump just past -tol at 3 us moves the settling time there} -body {
+    set file [::settletest::wave tol_past 6e-6 {::settletest::bump $t 2.8975e-6 3.0025e-6 1.001e-3}]
+    ::settletest::figures $file -tol 1e-3
+} -result {1 2.8 1 0.001001}
+
+test settle-tol-inside {the same bump just inside -tol leaves the settling time early} -body {
+    set file [::settletest::wave tol_inside 6e-6 {::settletest::bump $t 2.8975e-6 3.0025e-6 0.999e-3}]
+    ::settletest::figures $file -tol 1e-3
+} -result {1 0.1383 1 0.000999}
+
+test settle-tol-return-past {an excursion just past -tol that ends where it started settles as it returns} -body {
+    set file [::settletest::wave return_past 6e-6 {::settletest::away $t 3.0025e-6 -1.001e-3}]
+    ::settletest::figures $file -tol 1e-3
+} -result {0 2.8 0.001001 0}
+
+test settle-tol-return-inside {the same excursion just inside -tol never leaves, so it settles at once} -body {
+    set file [::settletest::wave return_inside 6e-6 {::settletest::away $t 3.0025e-6 -0.999e-3}]
+    ::settletest::figures $file -tol 1e-3
+} -result {0 0 0.000999 0}
+
+test settle-tol-flat {a flat waveform read with -tol has a step and a settling time of 0} -body {
+    set file [::settletest::wave tol_flat 6e-6 {expr {0.25}}]
+    ::settletest::figures $file -tol 1e-3
+} -result {0 0 0 0}
+
+# A waveform that ends where it started takes the direction of its
+# greatest excursion, whichever comes first.  The last excursion ends at
+# 2 us and is interpolated back into the band at 1.9975 us (from +2 mV)
+# and 1.99833 us (from -3 mV).
+test settle-tol-return-larger-first {the larger of two excursions of a returning waveform is the dip when it comes first} -body {
+    set file [::settletest::wave return_first 6e-6 {
+        expr {$t < 1e-6 ? 0.0 : ($t < 1.5e-6 ? -3e-3 : ($t < 2e-6 ? 2e-3 : 0.0))}
+    }]
+    ::settletest::figures $file -tol 1e-3
+} -result {0 1.797 0.003 0.002}
+
+test settle-tol-return-larger-last {the larger of two excursions of a returning waveform is the dip when it comes last} -body {
+    set file [::settletest::wave return_last 6e-6 {
+        expr {$t < 1e-6 ? 0.0 : ($t < 1.5e-6 ? 2e-3 : ($t < 2e-6 ? -3e-3 : 0.0))}
+    }]
+    ::settletest::figures $file -tol 1e-3
+} -result {0 1.798 0.003 0}
+
+# The window ends at 3.01 us; entries at 3.010005 and 3.005005 us
+test settle-tol-window-past {with -tol, settling just under one window before the end fails} -body {
+    set file [::settletest::wave tol_window_past 5.01e-6 {::settletest::bump $t 2.8975e-6 3.0125e-6 1.001e-3}]
+    string map [list $file FILE] [::settletest::message {::settletest::figures $file -tol 1e-3}]
+} -result {FILE: does not settle inside the run: it stays within 0.001 V of its final value only from 3.01e-06 s, less than the window of 2e-06 s before the run's end at 5.01e-06 s}
+
+test settle-tol-window-inside {with -tol, settling just over one window before the end is read} -body {
+    set file [::settletest::wave tol_window_inside 5.01e-6 {::settletest::bump $t 2.8975e-6 3.0075e-6 1.001e-3}]
+    ::settletest::figures $file -tol 1e-3
+} -result {1 2.805 1 0.001001}
 
 # ---------------------------------------------------------------------------
 # Greatest excursions, in both orders and both directions
@@ -199,7 +264,37 @@ test settle-option-negative {a window below 0 fails} -body {
 
 test settle-option-unknown {an unknown option fails} -body {
     ::settletest::message {rp::settle::step none.dat -at 0.2e-6 -tail 2e-6}
-} -result {unknown option -tail: must be -at, -window or -band}
+} -result {unknown option -tail: must be -at, -window, -band or -tol}
+
+test settle-tol-zero {a tolerance of 0 fails} -body {
+    ::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol 0}
+} -result {-tol must be a finite number above 0 (volts), not '0'}
+
+test settle-tol-negative {a tolerance below 0 fails} -body {
+    ::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol -1e-3}
+} -result {-tol must be a finite number above 0 (volts), not '-1e-3'}
+
+test settle-tol-bad {a tolerance that is not a number fails} -body {
+    ::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol 1mV}
+} -result {-tol must be a finite number above 0 (volts), not '1mV'}
+
+test settle-tol-nan {a tolerance of NaN or Inf fails} -body {
+    list [::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol NaN}] \
+        [::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol Inf}]
+} -result {{-tol must be a finite number above 0 (volts), not 'NaN'} {-tol must be a finite number above 0 (volts), not 'Inf'}}
+
+test settle-tol-empty {a tolerance given as an empty string fails} -body {
+    ::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol {}}
+} -result {-tol must be a finite number above 0 (volts), not ''}
+
+test settle-tol-no-value {a -tol without its value fails} -body {
+    ::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol}
+} -result {option -tol has no value}
+
+test settle-tol-with-band {-tol with -band fails, in either order} -body {
+    list [::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -tol 1e-3 -band 0.1}] \
+        [::settletest::message {rp::settle::step none.dat -at 0.2e-6 -window 2e-6 -band 0.1 -tol 1e-3}]
+} -result [lrepeat 2 {-band and -tol cannot both be given: -band is a fraction of the step, -tol a band in volts}]
 
 # ---------------------------------------------------------------------------
 # Command line, as run.sh calls it
@@ -209,6 +304,11 @@ test settle-command-line {the command prints the figures in mV and us} -body {
     set file [::settletest::wave command 6e-6 {::settletest::bump $t 2.8975e-6 3.0025e-6 0.1001}]
     exec tclsh [file join tools settle.tcl] $file -at 0.2e-6 -window 2e-6
 } -result "dip_mv = 1000.0000\nring_mv = 100.1000\nstep_mv = 1000.0000\nsettle_us = 2.8000"
+
+test settle-command-line-tol {the command reads -tol and prints a step of 0 for a waveform that returns} -body {
+    set file [::settletest::wave command_tol 6e-6 {::settletest::away $t 3.0025e-6 -1.001e-3}]
+    exec tclsh [file join tools settle.tcl] $file -at 0.2e-6 -window 2e-6 -tol 1e-3
+} -result "dip_mv = 1.0010\nring_mv = 0.0000\nstep_mv = 0.0000\nsettle_us = 2.8000"
 
 test settle-command-line-fails {the command fails with the reader's message and no figure} -body {
     list [catch {exec tclsh [file join tools settle.tcl] none.dat -at 0.2e-6 -window 2e-6} message] $message

@@ -4,9 +4,13 @@
 #
 # The settled value is the last sample of the run.  The waveform has
 # settled at the first time after which it stays within a band (a tenth
-# by default) of the step, settled minus before, about that value.  That
-# time must lie at least one window before the run's end, or the reading
-# fails.
+# by default) of the step, settled minus before, about that value, or
+# within -tol volts of it when -tol is given.  That time must lie at least
+# one window before the run's end, or the reading fails.
+#
+# With -tol a waveform may end where it started, as a node can after an
+# enable edge.  It is read with a step of 0, and its dip is taken in the
+# direction of its greatest excursion.
 
 namespace eval rp::settle {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -56,27 +60,37 @@ proc rp::settle::samples {file} {
 #   ring      greatest excursion past the settled value against the
 #             step's direction, after the dip
 proc rp::settle::step {file args} {
-    set options [dict create -at {} -window {} -band 0.1]
+    set options [dict create -at {} -window {} -band 0.1 -tol {}]
     if {[llength $args] % 2} {
         error "option [lindex $args end] has no value"
     }
+    set given {}
     foreach {option value} $args {
         if {![dict exists $options $option]} {
-            error "unknown option $option: must be -at, -window or -band"
+            error "unknown option $option: must be -at, -window, -band or -tol"
         }
-        if {![string is double -strict $value] || $value < 0} {
+        if {$option eq "-tol"} {
+            if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+                error "-tol must be a finite number above 0 (volts), not '$value'"
+            }
+        } elseif {![string is double -strict $value] || $value < 0} {
             error "$option must be a number of at least 0, not '$value'"
         }
         dict set options $option $value
+        lappend given $option
     }
     foreach option {-at -window} {
         if {[dict get $options $option] eq ""} {
             error "$option is required"
         }
     }
+    if {"-band" in $given && "-tol" in $given} {
+        error "-band and -tol cannot both be given: -band is a fraction of the step, -tol a band in volts"
+    }
     set at     [dict get $options -at]
     set window [dict get $options -window]
     set band   [dict get $options -band]
+    set tol    [dict get $options -tol]
 
     set samples [samples $file]
     set count [expr {[llength $samples] / 2}]
@@ -96,14 +110,25 @@ proc rp::settle::step {file args} {
     }
     set before [lindex $samples [expr {2 * $first + 1}]]
     set change [expr {$settled - $before}]
-    if {$change == 0} {
+    if {$change == 0 && $tol eq ""} {
         error "$file: the waveform ends where it started, so there is no step to settle"
     }
-    set direction [expr {$change > 0 ? 1.0 : -1.0}]
-    set limit [expr {$band * abs($change)}]
+    if {$change != 0} {
+        set direction [expr {$change > 0 ? 1.0 : -1.0}]
+    } else {
+        set high 0.0
+        set low 0.0
+        for {set i $first} {$i < $count} {incr i} {
+            set value [lindex $samples [expr {2 * $i + 1}]]
+            set high [expr {max($high, $value - $before)}]
+            set low  [expr {max($low, $before - $value)}]
+        }
+        set direction [expr {$low > $high ? -1.0 : 1.0}]
+    }
+    set limit [expr {$tol ne "" ? $tol : $band * abs($change)}]
 
     # last sample outside the band
-    set outside $first
+    set outside -1
     for {set i $first} {$i < $count} {incr i} {
         set value [lindex $samples [expr {2 * $i + 1}]]
         if {abs($value - $settled) > $limit} {
@@ -112,16 +137,25 @@ proc rp::settle::step {file args} {
     }
 
     # where it enters the band for good, between that sample and the next
-    lassign [lrange $samples [expr {2 * $outside}] [expr {2 * $outside + 3}]] \
-        time0 value0 time1 value1
-    set edge [expr {$settled + ($value0 > $settled ? $limit : -$limit)}]
-    set entry [expr {$value1 == $value0 ? $time1
-        : $time0 + ($edge - $value0) / ($value1 - $value0) * ($time1 - $time0)}]
+    if {$outside < 0 && $tol ne ""} {
+        set entry $at
+    } else {
+        set outside [expr {max($outside, $first)}]
+        lassign [lrange $samples [expr {2 * $outside}] [expr {2 * $outside + 3}]] \
+            time0 value0 time1 value1
+        set edge [expr {$settled + ($value0 > $settled ? $limit : -$limit)}]
+        set entry [expr {$value1 == $value0 ? $time1
+            : $time0 + ($edge - $value0) / ($value1 - $value0) * ($time1 - $time0)}]
+    }
     if {$end - $entry < $window} {
-        error [format "%s: does not settle inside the run: it stays within %g\
-            of the step (%.4g V) of its final value only from %.4g s, less than\
-            the window of %.4g s before the run's end at %.4g s" \
-            $file $band $change $entry $window $end]
+        if {$tol ne ""} {
+            set within [format "%g V of its final value" $tol]
+        } else {
+            set within [format "%g of the step (%.4g V) of its final value" $band $change]
+        }
+        error [format "%s: does not settle inside the run: it stays within %s\
+            only from %.4g s, less than the window of %.4g s before the run's\
+            end at %.4g s" $file $within $entry $window $end]
     }
 
     # dip, then the ring after it
@@ -150,7 +184,8 @@ proc rp::settle::step {file args} {
 # Command line
 # ---------------------------------------------------------------------------
 
-# tclsh tools/settle.tcl FILE -at T -window W prints the figures in mV and us
+# tclsh tools/settle.tcl FILE -at T -window W ?-band B | -tol V? prints the
+# figures in mV and us
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[catch {rp::settle::step {*}$::argv} figures]} {
         puts stderr "settle: $figures"
