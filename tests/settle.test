@@ -176,6 +176,22 @@ test settle-tol-return-larger-last {the larger of two excursions of a returning 
     ::settletest::figures $file -tol 1e-3
 } -result {0 1.798 0.003 0}
 
+# A residue of 0.5 uV above the start would make the dip 0 in the step's
+# direction
+test settle-tol-small-step {a step within -tol takes the dip from the greatest excursion} -body {
+    set file [::settletest::wave small_step 6e-6 {
+        expr {$t < 1e-6 ? 0.0 : ($t < 2e-6 ? -44e-3 : 0.5e-6)}
+    }]
+    ::settletest::figures $file -tol 1e-3
+} -result {5e-07 1.8 0.044 0}
+
+test settle-tol-step-past {a step just past -tol keeps the step's direction} -body {
+    set file [::settletest::wave tol_step_past 6e-6 {
+        expr {$t < 1e-6 ? 0.0 : ($t < 2e-6 ? -44e-3 : 1.001e-3)}
+    }]
+    ::settletest::figures $file -tol 1e-3
+} -result {0.001001 1.8 0.001001 0}
+
 # The window ends at 3.01 us; entries at 3.010005 and 3.005005 us
 test settle-tol-window-past {with -tol, settling just under one window before the end fails} -body {
     set file [::settletest::wave tol_window_past 5.01e-6 {::settletest::bump $t 2.8975e-6 3.0125e-6 1.001e-3}]

@@ -9,8 +9,9 @@
 # one window before the run's end, or the reading fails.
 #
 # With -tol a waveform may end where it started, as a node can after an
-# enable edge.  It is read with a step of 0, and its dip is taken in the
-# direction of its greatest excursion.
+# enable edge, and it is then read with a step of 0.  A step no larger than
+# -tol has no direction worth the name, so its dip is taken in the
+# direction of the greatest excursion instead of the step's.
 
 namespace eval rp::settle {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -113,7 +114,7 @@ proc rp::settle::step {file args} {
     if {$change == 0 && $tol eq ""} {
         error "$file: the waveform ends where it started, so there is no step to settle"
     }
-    if {$change != 0} {
+    if {$tol eq "" || abs($change) > $tol} {
         set direction [expr {$change > 0 ? 1.0 : -1.0}]
     } else {
         set high 0.0
