@@ -24,9 +24,9 @@ XR2_9 R2_8 R2_9 VSSA sky130_fd_pr__res_high_po_0p35 L=20
 XR2_10 R2_9 R2_10 VSSA sky130_fd_pr__res_high_po_0p35 L=20
 XR2_11 R2_10 VCM VSSA sky130_fd_pr__res_high_po_0p35 L=20
 
-* follower bias: pfet_01v8_lvt diode into a divider, one copy (rp_ccmirror)
+* follower bias: pfet_01v8_lvt diode into a divider, a 1:5 copy (rp_ccmirror)
 XPA Y Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=4
-XPB D1 Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=4
+XPB D1 Y VDDA VDDA sky130_fd_pr__pfet_01v8_lvt L=4 W=40 nf=20
 
 * VCM reference, half of VDDA - VSG (rp_polyres)
 XRA_1 Y RA_1 VSSA sky130_fd_pr__res_high_po_0p35 L=20
@@ -60,15 +60,21 @@ XRB_13 RB_12 RB_13 VSSA sky130_fd_pr__res_high_po_0p35 L=20
 XRB_14 RB_13 RB_14 VSSA sky130_fd_pr__res_high_po_0p35 L=20
 XRB_15 RB_14 VSSA VSSA sky130_fd_pr__res_high_po_0p35 L=20
 
-* flipped voltage follower (rp_switch_array, rp_mimcap).  The loop sinks
-* IREF at VCM whatever its value, so no sink ratio has to be matched.
-XF D1 CMR VCM VSSA sky130_fd_pr__nfet_03v3_nvt L=0.9 W=10 nf=2
-XNS VCM D1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
-XCC D1 VCM sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+* flipped voltage follower (rp_switch_array).  The loop sinks IREF at VCM
+* whatever its value, so no sink ratio has to be matched.  It has no Miller
+* capacitor: the sink's gate is kept small, so that the loop settles an LO
+* restart within 35 ns, and the decoupling on VCM sets the output pole.
+XF D1 CMR VCM VSSA sky130_fd_pr__nfet_03v3_nvt L=0.9 W=40 nf=8
+XNS VCM D1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 
-* VP: pfet_01v8_lvt diode from VCM, n-well on VCM (rp_switch_array)
-XPP VCM VP VP VCM sky130_fd_pr__pfet_01v8_lvt L=8 W=2 nf=1
-XNP VP D1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1
+* local decoupling (rp_mimcap).  On VCM it takes the quad's LO-rate charge,
+* which the follower would otherwise rectify into a shift of VCM; on CMR it
+* keeps the follower's gate from following VCM's steps.
+XCV VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=44.4 L=44.4
+XCR CMR VSSA sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
+
+* VP: nfet_01v8 held on by VDDA, so VP stays at VSSA through about 130 ohm
+XNP VP VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 
 * VN filter (rp_polyres) and decoupling (rp_moscap)
 XRF_1 IREF RF_1 VSSA sky130_fd_pr__res_high_po_0p35 L=20

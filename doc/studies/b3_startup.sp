@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * b3_startup.sp: rp_biasgen start-up from a supply ramp
 * ----------------------------------------------------------------------------
-* Run: doc/studies/run.sh b3 (ss_cold, tt, ff_hot).  VDDA and the
+* Run: doc/studies/run.sh b3 (ss_cold, tt, ff_hot by default).  VDDA and the
 * reference ramp from 0 in 1 us; after 20 us VCM and VN are held against the
 * operating point (the sources' dc values).  They agree if the generator
 * starts.
@@ -20,12 +20,15 @@ xdut vdda 0 iref vn vp vcm rp_biasgen
 op
 let vcm_op = v(vcm)
 let vn_op = v(vn)
+let vp_op = v(vp)
 tran 5n 20u uic
 meas tran vcm_up find v(vcm) at=20u
 meas tran vn_up find v(vn) at=20u
+meas tran vp_up find v(vp) at=20u
 setplot op1
 let startup_vcm_mv = 1e3 * (tran1.vcm_up - vcm_op)
 let startup_vn_mv = 1e3 * (tran1.vn_up - vn_op)
-print vcm_op vn_op startup_vcm_mv startup_vn_mv
+let startup_vp_mv = 1e3 * (tran1.vp_up - vp_op)
+print vcm_op vn_op vp_op startup_vcm_mv startup_vn_mv startup_vp_mv
 .endc
 .end

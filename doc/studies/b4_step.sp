@@ -2,12 +2,14 @@
 * b4_step.sp: VCM follower loop, 1 uA load step
 * ----------------------------------------------------------------------------
 * Run: doc/studies/run.sh b4 (seven corners).  A 1 uA step is drawn
-* from VCM at 200 ns with 0.05, 2, 10 and 50 pF on VCM.  Each run writes
+* from VCM at 200 ns with 0.05, 2, 10 and 50 pF on VCM, and then with
+* 0.05 pF and the restart's load, the bench's 10 pF RF coupling in series
+* with the two 1 kohm IF loads in parallel.  Each run writes
 * V(VCM) to vcm_K.dat, and the settle: line has run.sh read it with
 * tools/settle.tcl, which gives the dip, the ring past the settled value, the
-* settled step (all in mV) and the settling time after the step.  The loop
-* rings for about 2 us at 50 pF, so every run lasts 6 us and the reader needs
-* VCM to stay settled for the last 2 us of it.
+* settled step (all in mV) and the settling time after the step.  Every run
+* lasts 6 us, and the reader needs VCM to stay settled for the last 2 us of
+* it.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
@@ -21,17 +23,24 @@ xout iref ref vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8
 xdut vdda 0 iref vn vp vcm rp_biasgen
 iload vcm 0 pulse(0 1u 200n 1n 1n 1 2)
 cload vcm 0 0.05p
+rrestart vcm restart 500
+crestart restart 0 1e-18
 
 .control
-compose loads values 0.05e-12 2e-12 10e-12 50e-12
+compose loads values 0.05e-12 2e-12 10e-12 50e-12 0.05e-12
+compose restart values 1e-18 1e-18 1e-18 1e-18 10e-12
 let k = 0
 while k < length(loads)
   let c = loads[k]
+  let cr = restart[k]
   alter cload = c
+  alter crestart = cr
   tran 1n 6u 0 1n
   wrdata vcm_{$&k}.dat v(vcm)
   let cpf = c * 1e12
+  let crpf = cr * 1e12
   echo "load_pf = $&cpf"
+  echo "restart_load_pf = $&crpf"
   echo "settle: vcm_{$&k}.dat -at 200e-9 -window 2e-6"
   let k = k + 1
 end

@@ -16,10 +16,15 @@
 * operating point; r_vp_restart_ohm is the largest excursion of VP over the
 * restart divided by the largest current the two pfet-gate resistors carry
 * into VP.
+* reltol is tightened because at the default 1e-3 the integration error on
+* the coupling and gate capacitances moves VN by 0.3 to 0.6 mV over 25 ns at
+* ff 85 C and 48 %, against 0.02 mV at 1e-5 (trapezoidal or gear alike).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../../cells/rp_biasgen.spice
+
+.options reltol=1e-5
 
 .param duty_pct=50 tr=20p tlo={1/2.4G}
 .param duty={duty_pct/100}
