@@ -137,7 +137,6 @@ let nz_sink_sq = 0
 let nz_sink_sq = nz_sink_sq + onoise_total.m.xdut.xns.msky130_fd_pr__nfet_01v8^2
 let nz_sink_uv = 1e6 * sqrt(nz_sink_sq)
 let nz_vpbranch_sq = 0
-let nz_vpbranch_sq = nz_vpbranch_sq + onoise_total.m.xdut.xpp.msky130_fd_pr__pfet_01v8_lvt^2
 let nz_vpbranch_sq = nz_vpbranch_sq + onoise_total.m.xdut.xnp.msky130_fd_pr__nfet_01v8^2
 let nz_vpbranch_uv = 1e6 * sqrt(nz_vpbranch_sq)
 let nz_filter_sq = 0

@@ -15,6 +15,10 @@
 .temp 27
 .include ../../cells/rp_biasgen.spice
 
+* At the default reltol of 1e-3 the follower's high-impedance drain is left
+* loose enough that one run of five ends 55 uV away from the others.
+.options reltol=1e-5
+
 * fixture IREF mirror, pfet_01v8 W 32 L 1, 1:1
 vsupply vdda 0 1.2
 iref_ideal ref 0 dc 10u ac 1
