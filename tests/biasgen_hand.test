@@ -113,7 +113,7 @@ test biasgen-row-missing {a table row that is not there fails and names the file
 # far as VCM, and the sink turns that into current:
 #     Rout = (gds_f + gds_copy) / (gm_sink (gm_f + gmb_f + gds_f))
 # A factor of 2 in either lies far outside 20 %.
-test biasgen-hand-rout {every load's settled step at ss -40 C is 1 uA times the hand Rout within 20 %} -body {
+test biasgen-hand-rout {every load's settled step at ss -40 C, the restart's load too, is 1 uA times the hand Rout within 20 %} -body {
     set op [::biasgentest::run b1 ss_cold]
     set g [dict create]
     foreach name {gm_follow gmb_follow gds_follow gds_copy gm_sink} {
@@ -125,16 +125,18 @@ test biasgen-hand-rout {every load's settled step at ss -40 C is 1 uA times the 
     }
     set step [::biasgentest::run b4 ss_cold]
     set loads [::biasgentest::values $step ss_cold load_pf]
+    set restarts [::biasgentest::values $step ss_cold restart_load_pf]
     set steps [::biasgentest::values $step ss_cold step_mv]
-    if {[llength $loads] != [llength $steps]} {
-        error "b4 printed [llength $loads] loads and [llength $steps] steps"
+    if {[llength $loads] != [llength $steps] || [llength $restarts] != [llength $steps]} {
+        error "b4 printed [llength $loads] loads, [llength $restarts] restart loads and [llength $steps] steps"
     }
     set result {}
-    foreach load $loads step_mv $steps {
-        lappend result $load [::biasgentest::within [expr {1e3 * $step_mv}] $rout_ohm 0.2]
+    foreach load $loads restart $restarts step_mv $steps {
+        set name [expr {$restart > 1e-3 ? "$load+restart" : $load}]
+        lappend result $name [::biasgentest::within [expr {1e3 * $step_mv}] $rout_ohm 0.2]
     }
     set result
-} -result {0.05 ok 2 ok 10 ok 50 ok}
+} -result {0.05 ok 2 ok 10 ok 50 ok 0.05+restart ok}
 
 # ---------------------------------------------------------------------------
 # Sink headroom against a sweep of its drain

@@ -25,7 +25,7 @@ xsn vcm vn vcm vcm sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=8
 xsp vcm vp vcm vcm sky130_fd_pr__pfet_01v8_lvt l=0.35 w=40 nf=16
 
 * copy of the sink (XNS) for the headroom sweep
-xsinkcopy dcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4
+xsinkcopy dcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 vgcopy gcopy 0 0
 vdcopy dcopy 0 0
 

@@ -15,10 +15,6 @@
 .temp 27
 .include ../../cells/rp_biasgen.spice
 
-* At the default reltol of 1e-3 the follower's high-impedance drain is left
-* loose enough that one run of five ends 55 uV away from the others.
-.options reltol=1e-5
-
 * fixture IREF mirror, pfet_01v8 W 32 L 1, 1:1
 vsupply vdda 0 1.2
 iref_ideal ref 0 dc 10u ac 1
@@ -27,16 +23,16 @@ xout iref ref vdda vdda sky130_fd_pr__pfet_01v8 l=1 w=32 nf=8
 xdut vdda 0 iref vn vp vcm rp_biasgen
 iload vcm 0 pulse(0 1u 200n 1n 1n 1 2)
 cload vcm 0 0.05p
-rrestart vcm restart 500
-crestart restart 0 1e-18
+rrestart vcm rcnode 500
+crestart rcnode 0 1e-18
 
 .control
 compose loads values 0.05e-12 2e-12 10e-12 50e-12 0.05e-12
-compose restart values 1e-18 1e-18 1e-18 1e-18 10e-12
+compose restarts values 1e-18 1e-18 1e-18 1e-18 10e-12
 let k = 0
 while k < length(loads)
   let c = loads[k]
-  let cr = restart[k]
+  let cr = restarts[k]
   alter cload = c
   alter crestart = cr
   tran 1n 6u 0 1n

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # run.sh: runs the review studies at their corners
 # ----------------------------------------------------------------------------
-# usage: doc/studies/run.sh s1..s4|b1..b9 [corner ...]
+# usage: doc/studies/run.sh s1..s4|b1..b10 [corner ...]
 # Each run goes to build/studies/CASE/CORNER/ with its own .spiceinit, or
 # under RP_STUDY_OUT in place of build/studies.
 # The deck's .lib line becomes the corner's model section, with the
@@ -16,7 +16,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-case_=${1:?usage: run.sh s1..s4|b1..b9 [corner ...]}
+case_=${1:?usage: run.sh s1..s4|b1..b10 [corner ...]}
 shift
 deck=$(ls "$here/${case_}"_*.sp)
 
