@@ -313,6 +313,235 @@ test settle-tol-with-band {-tol with -band fails, in either order} -body {
 } -result [lrepeat 2 {-band and -tol cannot both be given: -band is a fraction of the step, -tol a band in volts}]
 
 # ---------------------------------------------------------------------------
+# Drift over a window
+# ---------------------------------------------------------------------------
+
+# Writes a waveform given as a flat list t v t v ..., at full precision
+proc ::settletest::points {name samples} {
+    variable out
+    set file [file join $out $name.dat]
+    set lines {}
+    foreach {t v} $samples {
+        lappend lines [format " %.15e  %.15e " $t $v]
+    }
+    write $file [join $lines \n]\n
+    return $file
+}
+
+# 0.5 V plus 10 mV/us, sampled every step from start to stop
+proc ::settletest::ramp {name start stop step} {
+    set samples {}
+    set count [expr {int(round(($stop - $start) / $step))}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$start + $i * $step}]
+        lappend samples $t [expr {0.5 + 1e4 * $t}]
+    }
+    points $name $samples
+}
+
+# 0.6 V plus amplitude times exp(-t / 50 ns), in steps of 10 and 40 ps
+# taken in turn
+proc ::settletest::decay {name amplitude} {
+    set samples {}
+    set t 0.0
+    for {set i 0} {$t <= 140e-9} {incr i} {
+        lappend samples $t [expr {0.6 + $amplitude * exp(-$t / 50e-9)}]
+        set t [expr {$t + ($i % 2 ? 40e-12 : 10e-12)}]
+    }
+    points $name $samples
+}
+
+# A 2.4 GHz square wave from 0.2 to 1.0 V, high for 30 % of each period
+# with 20 ps edges.  Each period is sampled at its four corners, and also
+# every 2 ps along both edges in 35 to 45 ns and every 5 ps throughout in
+# 125 to 135 ns.
+proc ::settletest::square {name} {
+    set period [expr {1 / 2.4e9}]
+    set edge 20e-12
+    set fall [expr {0.3 * $period}]
+    set samples {}
+    for {set k 0} {$k * $period <= 140e-9} {incr k} {
+        set base [expr {$k * $period}]
+        set phases [list 0.0 $edge $fall [expr {$fall + $edge}]]
+        if {$base >= 35e-9 && $base < 45e-9} {
+            for {set j 1} {$j < 10} {incr j} {
+                lappend phases [expr {$j * 2e-12}] [expr {$fall + $j * 2e-12}]
+            }
+        } elseif {$base >= 125e-9 && $base < 135e-9} {
+            for {set phase 5e-12} {$phase < $period} {set phase [expr {$phase + 5e-12}]} {
+                lappend phases $phase
+            }
+        }
+        foreach phase [lsort -real $phases] {
+            lappend samples [expr {$base + $phase}] [squareAt $phase $edge $fall]
+        }
+    }
+    points $name $samples
+}
+
+proc ::settletest::squareAt {phase edge fall} {
+    if {$phase < $edge} {
+        return [expr {0.2 + 0.8 * $phase / $edge}]
+    } elseif {$phase < $fall} {
+        return 1.0
+    } elseif {$phase < $fall + $edge} {
+        return [expr {1.0 - 0.8 * ($phase - $fall) / $edge}]
+    }
+    return 0.2
+}
+
+# Unweighted mean of the samples from start to stop
+proc ::settletest::sampleMean {file start stop} {
+    set sum 0.0
+    set count 0
+    foreach {t v} [rp::settle::samples $file] {
+        if {$t >= $start && $t <= $stop} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    expr {$sum / $count}
+}
+
+# "ok" when a figure lies within tolerance of the value worked out by hand
+proc ::settletest::near {figures key expected tolerance} {
+    set value [dict get $figures $key]
+    expr {abs($value - $expected) <= $tolerance ? "ok" : $value}
+}
+
+# The mean of 0.6 + A exp(-t / 50 ns) over [a, a + 10 ns] is
+#     0.6 + 5 A (1 - e^-0.2) e^(-a / 50 ns) = 0.6 + 0.906346 A e^(-a / 50 ns)
+# so the first tenth (a = 35 ns) reads 0.6 + 0.450077 A, the last (a = 125 ns)
+# 0.6 + 0.074397 A, and the drift is -0.375681 A.  A = 2.6645 mV falls by
+# 1.00100 mV, and A = -2.6590 mV rises by 0.99894 mV.
+test settle-drift-decay-past {a decay just past 1 mV over the window reads as worked out by hand} -body {
+    set file [::settletest::decay decay_past 2.6645e-3]
+    set figures [rp::settle::drift $file -from 35e-9 -to 135e-9]
+    list [format %.4f [expr {1e3 * [dict get $figures drift]}]] \
+        [::settletest::near $figures drift -1.00100e-3 1e-8] \
+        [::settletest::near $figures first [expr {0.6 + 0.450077 * 2.6645e-3}] 1e-8] \
+        [::settletest::near $figures last [expr {0.6 + 0.074397 * 2.6645e-3}] 1e-8]
+} -result {-1.0010 ok ok ok}
+
+test settle-drift-decay-inside {a rise just inside 1 mV over the window reads as worked out by hand} -body {
+    set file [::settletest::decay decay_inside -2.6590e-3]
+    set figures [rp::settle::drift $file -from 35e-9 -to 135e-9]
+    list [format %.4f [expr {1e3 * [dict get $figures drift]}]] \
+        [::settletest::near $figures drift 0.99894e-3 1e-8] \
+        [::settletest::near $figures first [expr {0.6 - 0.450077 * 2.6590e-3}] 1e-8] \
+        [::settletest::near $figures last [expr {0.6 - 0.074397 * 2.6590e-3}] 1e-8]
+} -result {0.9989 ok ok ok}
+
+# Samples every 6.1 ns miss every edge of the parts, so each edge is
+# interpolated.  The tenths are centred on 40 and 130 ns and the quarters
+# on 47.5 and 122.5 ns, 90 and 75 ns apart at 10 mV/us.
+test settle-drift-ramp {a ramp drifts by its slope times the distance between the parts} -body {
+    set file [::settletest::ramp drift_ramp 0 140.3e-9 6.1e-9]
+    set tenths [rp::settle::drift $file -from 35e-9 -to 135e-9]
+    set quarters [rp::settle::drift $file -from 35e-9 -to 135e-9 -parts 4]
+    list [::settletest::near $tenths first 0.5004 1e-12] [::settletest::near $tenths last 0.5013 1e-12] \
+        [::settletest::near $tenths drift 0.9e-3 1e-12] [::settletest::near $quarters drift 0.75e-3 1e-12]
+} -result {ok ok ok ok}
+
+# Each tenth holds exactly 24 periods, so both time-weighted means are
+# 0.2 + 0.3 x 0.8 = 0.44 V.  The samples crowd on the edges in the first
+# tenth, which lifts its sample mean to 0.6 V, against 0.45 V in the last.
+test settle-drift-square {a square wave of whole periods in each tenth has no drift, though its sample means differ} -body {
+    set file [::settletest::square square]
+    set figures [rp::settle::drift $file -from 35e-9 -to 135e-9]
+    set sampled [expr {[::settletest::sampleMean $file 125e-9 135e-9] - [::settletest::sampleMean $file 35e-9 45e-9]}]
+    list [::settletest::near $figures first 0.44 1e-9] [::settletest::near $figures last 0.44 1e-9] \
+        [::settletest::near $figures drift 0.0 1e-9] [format %.3f $sampled]
+} -result {ok ok ok -0.151}
+
+test settle-drift-short {a window just above zero width is read} -body {
+    set file [::settletest::ramp short_window 0 140.3e-9 6.1e-9]
+    ::settletest::near [rp::settle::drift $file -from 35e-9 -to 35.001e-9] drift 9e-9 1e-15
+} -result ok
+
+# ---------------------------------------------------------------------------
+# Drift, bad input
+# ---------------------------------------------------------------------------
+
+test settle-drift-missing {a missing file fails and names it} -body {
+    ::settletest::message {rp::settle::drift [file join $::settletest::out none.dat] -from 35e-9 -to 135e-9}
+} -result {build/tests/settle/none.dat: no such file}
+
+test settle-drift-empty {an empty file fails} -body {
+    set file [file join $::settletest::out drift_empty.dat]
+    ::settletest::write $file ""
+    ::settletest::message {rp::settle::drift $file -from 35e-9 -to 135e-9}
+} -result {build/tests/settle/drift_empty.dat: no samples}
+
+test settle-drift-garbled {a garbled line fails and names its line} -body {
+    set file [file join $::settletest::out drift_garbled.dat]
+    ::settletest::write $file " 0.0e+00  6.0e-01 \n 1.0e-09  6.0e-0l \n 2.0e-07  6.0e-01 \n"
+    ::settletest::message {rp::settle::drift $file -from 35e-9 -to 135e-9}
+} -result {build/tests/settle/drift_garbled.dat:2: not a time and a value: '1.0e-09  6.0e-0l'}
+
+test settle-drift-from-missing {a reading without -from fails} -body {
+    ::settletest::message {rp::settle::drift none.dat -to 135e-9}
+} -result {-from is required}
+
+test settle-drift-to-missing {a reading without -to fails} -body {
+    ::settletest::message {rp::settle::drift none.dat -from 35e-9 -parts 10}
+} -result {-to is required}
+
+test settle-drift-from-bad {a -from that is not a number fails} -body {
+    list [::settletest::message {rp::settle::drift none.dat -from 35ns -to 135e-9}] \
+        [::settletest::message {rp::settle::drift none.dat -from NaN -to 135e-9}]
+} -result {{-from must be a finite number (seconds), not '35ns'} {-from must be a finite number (seconds), not 'NaN'}}
+
+test settle-drift-to-bad {a -to that is not a number fails} -body {
+    list [::settletest::message {rp::settle::drift none.dat -from 35e-9 -to {}}] \
+        [::settletest::message {rp::settle::drift none.dat -from 35e-9 -to Inf}]
+} -result {{-to must be a finite number (seconds), not ''} {-to must be a finite number (seconds), not 'Inf'}}
+
+test settle-drift-to-not-after {a -to equal to or before -from fails} -body {
+    list [::settletest::message {rp::settle::drift none.dat -from 35e-9 -to 35e-9}] \
+        [::settletest::message {rp::settle::drift none.dat -from 135e-9 -to 35e-9}]
+} -result {{-to (35e-9 s) must be greater than -from (35e-9 s)} {-to (35e-9 s) must be greater than -from (135e-9 s)}}
+
+test settle-drift-parts-bad {-parts below 2 or not a whole number fails} -body {
+    lmap parts {1 0 2.5 ten {}} {
+        ::settletest::message {rp::settle::drift none.dat -from 35e-9 -to 135e-9 -parts $parts}
+    }
+} -result {{-parts must be an integer of at least 2, not '1'} {-parts must be an integer of at least 2, not '0'} {-parts must be an integer of at least 2, not '2.5'} {-parts must be an integer of at least 2, not 'ten'} {-parts must be an integer of at least 2, not ''}}
+
+test settle-drift-parts-two {-parts 2 compares the two halves} -body {
+    set file [::settletest::ramp halves 0 140.3e-9 6.1e-9]
+    ::settletest::near [rp::settle::drift $file -from 35e-9 -to 135e-9 -parts 2] drift 0.5e-3 1e-12
+} -result ok
+
+test settle-drift-option-unknown {an unknown option fails} -body {
+    ::settletest::message {rp::settle::drift none.dat -from 35e-9 -to 135e-9 -name x}
+} -result {unknown option -name: must be -from, -to or -parts}
+
+test settle-drift-no-value {an option without its value fails} -body {
+    ::settletest::message {rp::settle::drift none.dat -from 35e-9 -to}
+} -result {option -to has no value}
+
+test settle-drift-starts-late {a waveform that starts just after -from fails} -body {
+    set file [::settletest::ramp starts_late 35.01e-9 140e-9 5e-12]
+    string map [list $file FILE] [::settletest::message {rp::settle::drift $file -from 35e-9 -to 135e-9}]
+} -result {FILE: the waveform starts at 3.501e-08 s, after -from 3.5e-08 s}
+
+test settle-drift-starts-at {a waveform that starts at -from is read} -body {
+    set file [::settletest::ramp starts_at 35e-9 140e-9 5e-12]
+    ::settletest::near [rp::settle::drift $file -from 35e-9 -to 135e-9] drift 0.9e-3 1e-12
+} -result ok
+
+test settle-drift-ends-early {a waveform that ends just before -to fails} -body {
+    set file [::settletest::ramp ends_early 0 134.99e-9 5e-12]
+    string map [list $file FILE] [::settletest::message {rp::settle::drift $file -from 35e-9 -to 135e-9}]
+} -result {FILE: the waveform ends at 1.3499e-07 s, before -to 1.35e-07 s}
+
+test settle-drift-ends-at {a waveform that ends at -to is read} -body {
+    set file [::settletest::ramp ends_at 0 135e-9 5e-12]
+    ::settletest::near [rp::settle::drift $file -from 35e-9 -to 135e-9] drift 0.9e-3 1e-12
+} -result ok
+
+# ---------------------------------------------------------------------------
 # Command line, as run.sh calls it
 # ---------------------------------------------------------------------------
 
@@ -329,5 +558,31 @@ test settle-command-line-tol {the command reads -tol and prints a step of 0 for 
 test settle-command-line-fails {the command fails with the reader's message and no figure} -body {
     list [catch {exec tclsh [file join tools settle.tcl] none.dat -at 0.2e-6 -window 2e-6} message] $message
 } -result {1 {settle: none.dat: no such file}}
+
+test settle-command-line-drift {the drift command prints the drift in mV} -body {
+    set file [::settletest::ramp command_drift 0 140.3e-9 6.1e-9]
+    exec tclsh [file join tools settle.tcl] drift $file -from 35e-9 -to 135e-9
+} -result "drift_mv = 0.9000"
+
+test settle-command-line-drift-name {the drift command prints under the name given, wherever -name stands} -body {
+    set file [::settletest::ramp command_name 0 140.3e-9 6.1e-9]
+    list [exec tclsh [file join tools settle.tcl] drift $file -from 35e-9 -to 135e-9 -name tcl_d_ifcm_mv] \
+        [exec tclsh [file join tools settle.tcl] drift $file -name tcl_d_vcm_mv -parts 4 -from 35e-9 -to 135e-9]
+} -result {{tcl_d_ifcm_mv = 0.9000} {tcl_d_vcm_mv = 0.7500}}
+
+# run.sh keeps only lower-case names
+test settle-command-line-drift-name-bad {a -name that run.sh would not keep fails} -body {
+    list [catch {exec tclsh [file join tools settle.tcl] drift none.dat -from 35e-9 -to 135e-9 -name D_ifcm} message] \
+        [lindex $::errorCode 2] $message
+} -result {1 1 {settle: -name must be lower-case letters, digits and underscores, starting with a letter, not 'D_ifcm'}}
+
+test settle-command-line-drift-fails {the drift command exits with 1 and the reader's message and no figure} -body {
+    list [catch {exec tclsh [file join tools settle.tcl] drift none.dat -from 35e-9 -to 135e-9} message] \
+        [lindex $::errorCode 2] $message
+} -result {1 1 {settle: none.dat: no such file}}
+
+test settle-command-line-drift-no-file {the drift command without a file fails} -body {
+    list [catch {exec tclsh [file join tools settle.tcl] drift} message] [lindex $::errorCode 2] $message
+} -result {1 1 {settle: drift needs a file: drift FILE -from T0 -to T1 ?-parts N? ?-name NAME?}}
 
 cleanupTests

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# settle.tcl: settled step of a waveform written by wrdata
+# settle.tcl: settled step and drift of a waveform written by wrdata
 # ---------------------------------------------------------------------------
 #
 # The settled value is the last sample of the run.  The waveform has
@@ -182,17 +182,120 @@ proc rp::settle::step {file args} {
 }
 
 # ---------------------------------------------------------------------------
+# Drift over a window
+# ---------------------------------------------------------------------------
+
+# Time-weighted mean of the waveform over [from, to], with the values at
+# both ends interpolated.  A plain mean of the samples would weight the
+# crowded time steps around each LO edge above the flat parts between them.
+proc rp::settle::mean {samples from to} {
+    set area 0.0
+    foreach {time0 value0} [lrange $samples 0 end-2] {time1 value1} [lrange $samples 2 end] {
+        if {$time1 <= $from || $time1 == $time0} {
+            continue
+        }
+        if {$time0 >= $to} {
+            break
+        }
+        set start [expr {max($time0, $from)}]
+        set stop  [expr {min($time1, $to)}]
+        set slope [expr {($value1 - $value0) / ($time1 - $time0)}]
+        set area [expr {$area + 0.5 * ($stop - $start)
+            * (2 * $value0 + $slope * ($start - $time0 + $stop - $time0))}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Figures of the window [-from, -to] cut into -parts equal parts, in volts:
+#   first   time-weighted mean over the first part
+#   last    time-weighted mean over the last part
+#   drift   last - first
+proc rp::settle::drift {file args} {
+    set options [dict create -parts 10]
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    foreach {option value} $args {
+        if {$option ni {-from -to -parts}} {
+            error "unknown option $option: must be -from, -to or -parts"
+        }
+        dict set options $option $value
+    }
+    foreach option {-from -to} {
+        if {![dict exists $options $option]} {
+            error "$option is required"
+        }
+        set value [dict get $options $option]
+        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+            error "$option must be a finite number (seconds), not '$value'"
+        }
+    }
+    set from  [expr {double([dict get $options -from])}]
+    set to    [expr {double([dict get $options -to])}]
+    set parts [dict get $options -parts]
+    if {!($to > $from)} {
+        error "-to ([dict get $options -to] s) must be greater than -from ([dict get $options -from] s)"
+    }
+    if {![regexp {^[1-9][0-9]*$} $parts] || $parts < 2} {
+        error "-parts must be an integer of at least 2, not '$parts'"
+    }
+
+    set samples [samples $file]
+    set start [lindex $samples 0]
+    set end   [lindex $samples end-1]
+    if {$start > $from} {
+        error [format "%s: the waveform starts at %.6g s, after -from %.6g s" $file $start $from]
+    }
+    if {$end < $to} {
+        error [format "%s: the waveform ends at %.6g s, before -to %.6g s" $file $end $to]
+    }
+
+    set part  [expr {($to - $from) / $parts}]
+    set first [mean $samples $from [expr {$from + $part}]]
+    set last  [mean $samples [expr {$to - $part}] $to]
+    return [dict create first $first last $last drift [expr {$last - $first}]]
+}
+
+# ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
 
+# Lines printed for the arguments of the command
+proc rp::settle::command {arguments} {
+    if {[lindex $arguments 0] ne "drift"} {
+        set figures [step {*}$arguments]
+        set lines {}
+        foreach {name key scale} {dip_mv dip 1e3 ring_mv ring 1e3 step_mv step 1e3 settle_us settle 1e6} {
+            lappend lines [format "%s = %.4f" $name [expr {$scale * [dict get $figures $key]}]]
+        }
+        return [join $lines \n]
+    }
+
+    set options [lassign $arguments -> file]
+    if {$file eq ""} {
+        error "drift needs a file: drift FILE -from T0 -to T1 ?-parts N? ?-name NAME?"
+    }
+
+    # run.sh keeps only lines of the form name = value with a lower-case name
+    set name drift_mv
+    if {[llength $options] % 2 == 0 && [dict exists $options -name]} {
+        set name [dict get $options -name]
+        dict unset options -name
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "-name must be lower-case letters, digits and underscores, starting with a letter, not '$name'"
+        }
+    }
+    set figures [drift $file {*}$options]
+    return [format "%s = %.4f" $name [expr {1e3 * [dict get $figures drift]}]]
+}
+
 # tclsh tools/settle.tcl FILE -at T -window W ?-band B | -tol V? prints the
-# figures in mV and us
+# step's figures in mV and us, and tclsh tools/settle.tcl drift FILE
+# -from T0 -to T1 ?-parts N? ?-name NAME? the drift in mV
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {rp::settle::step {*}$::argv} figures]} {
-        puts stderr "settle: $figures"
+    if {[catch {rp::settle::command $::argv} lines]} {
+        puts stderr "settle: $lines"
         exit 1
     }
-    foreach {name key scale} {dip_mv dip 1e3 ring_mv ring 1e3 step_mv step 1e3 settle_us settle 1e6} {
-        puts [format "%s = %.4f" $name [expr {$scale * [dict get $figures $key]}]]
-    }
+    puts $lines
 }
