@@ -175,4 +175,49 @@ test biasgen-vn-tau-documents {the study and the README give VN's decoupling and
         readme-tau [::biasgentest::within $readmeTau $tau 0.01]
 } -result {study-c ok study-tau ok readme-c ok readme-tau ok}
 
+# ---------------------------------------------------------------------------
+# Restart drift against a second reading
+# ---------------------------------------------------------------------------
+
+# tools/settle.tcl reads the drift of the IF common mode and VCM again from
+# the waveforms of the 50 % run.  The IF common mode, VN and the four gate
+# averages must each move by less than 1 mV at every duty, the settle limit
+# of the block's testbench.
+test biasgen-restart-drift {at ff 85 C the Tcl drift matches meas within 0.01 mV plus 2 %, and every settle figure is under 1 mV} -body {
+    set run [::biasgentest::run b8 ff_hot]
+    set duties [::biasgentest::values $run ff_hot duty_pct]
+    set limited {ifcm vn gp1 gp2 gn1 gn2}
+    foreach node [linsert $limited 1 vcm] {
+        set drift($node) [::biasgentest::values $run ff_hot d_${node}_mv]
+        if {[llength $drift($node)] != [llength $duties]} {
+            error "b8 printed [llength $duties] duties and [llength $drift($node)] figures d_${node}_mv"
+        }
+    }
+    set half [lsearch -exact $duties 50]
+    if {$half < 0} {
+        error "b8 printed no run at a duty of 50 %"
+    }
+
+    # second reading
+    set result {}
+    foreach node {ifcm vcm} {
+        set meas [lindex $drift($node) $half]
+        set tcl [::biasgentest::value $run ff_hot tcl_d_${node}_mv]
+        lappend result $node [expr {abs($tcl - $meas) <= 0.01 + 0.02 * abs($meas) ? "ok" : "$tcl against $meas"}]
+    }
+
+    # settle limit
+    for {set index 0} {$index < [llength $duties]} {incr index} {
+        set over {}
+        foreach node $limited {
+            set value [lindex $drift($node) $index]
+            if {!(abs($value) < 1.0)} {
+                lappend over d_${node}_mv $value
+            }
+        }
+        lappend result [lindex $duties $index] [expr {[llength $over] ? $over : "ok"}]
+    }
+    set result
+} -result {ifcm ok vcm ok 50 ok 48 ok 52 ok}
+
 cleanupTests

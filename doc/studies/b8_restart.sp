@@ -12,6 +12,13 @@
 * mean over its first tenth (35 to 45 ns), as the block's settle check reads
 * it.  Each tenth is 24 whole LO periods.  The run is repeated with both
 * phases at a shared duty of 48 % and 52 % (tag duty48, duty52).
+* At 50 % the IF common mode and V(VCM) are also written to ifcm_50.dat and
+* vcm_50.dat, and tools/settle.tcl reads their drift again from the
+* waveform as tcl_d_ifcm_mv and tcl_d_vcm_mv, each printed after the figure
+* it checks.  Its means are interpolated to the edges of each tenth, where
+* meas avg starts and ends at the samples inside it.  The LO breakpoint at
+* 125 ns falls a rounding error before 125n, so meas starts the last tenth
+* one time step (0.2 ps) late, which moves d_ifcm_mv by 0.4 uV at ff 85 C.
 * r_vp_ohm is VP's resistance at 1 kHz from an AC current into VP at the
 * operating point; r_vp_restart_ohm is the largest excursion of VP over the
 * restart divided by the largest current the two pfet-gate resistors carry
@@ -130,7 +137,17 @@ foreach d 50 48 52
   let vp_peak_mv = 1e3 * vp_swing
   let ivp_peak_ua = 1e6 * ivp_peak
   let r_vp_restart_ohm = vp_swing / ivp_peak
-  print d_ifcm_mv d_vcm_mv d_vp_mv d_vn_mv d_gp1_mv d_gp2_mv d_gn1_mv d_gn2_mv
+  print d_ifcm_mv
+  if $d = 50
+    wrdata ifcm_50.dat ifcm
+    echo "settle: drift ifcm_50.dat -from 35e-9 -to 135e-9 -name tcl_d_ifcm_mv"
+  end
+  print d_vcm_mv
+  if $d = 50
+    wrdata vcm_50.dat v(vcm)
+    echo "settle: drift vcm_50.dat -from 35e-9 -to 135e-9 -name tcl_d_vcm_mv"
+  end
+  print d_vp_mv d_vn_mv d_gp1_mv d_gp2_mv d_gn1_mv d_gn2_mv
   print vcm_peak_up_mv vcm_peak_down_mv vp_peak_mv ivp_peak_ua r_vp_restart_ohm
 end
 .endc
