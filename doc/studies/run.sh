@@ -9,7 +9,9 @@
 # resistor and capacitor corner of ss (high) and ff (low) swapped in as
 # signoff does, and its .temp line the corner's temperature.  A line
 # "settle: FILE OPTIONS" in the log has tools/settle.tcl read the waveform
-# FILE, and its figures take that line's place.
+# FILE, and its figures take that line's place.  RP_STUDY_OPTIONS, if set,
+# is added as an .options line before .control, after the deck's own, for a
+# second run of a deck at other simulator settings.
 
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
@@ -39,6 +41,12 @@ if [ $# -eq 0 ]; then
     esac
 fi
 
+options=${RP_STUDY_OPTIONS:-}
+if [[ -n $options && ! $options =~ ^[a-z0-9_=.+\ -]+$ ]]; then
+    echo "RP_STUDY_OPTIONS: '$options' is not a list of name=value options" >&2
+    exit 1
+fi
+
 out=${RP_STUDY_OUT:-$root/build/studies}
 mkdir -p "$out/$case_"
 out=$(cd "$out" && pwd)
@@ -66,6 +74,11 @@ for c in "$@"; do
         -e "s#\.\./\.\./build/extracted/#$root/build/extracted/#" \
         -e "s#\.\./\.\./cells/#$root/cells/#" \
         "$deck" > "$dir/$(basename "$deck")"
+    if [ -n "$options" ]; then
+        grep -q '^\.control' "$dir/$(basename "$deck")" \
+            || { echo "$case_: no .control line to put RP_STUDY_OPTIONS before" >&2; exit 1; }
+        sed -i "0,/^\.control/s//.options $options\n.control/" "$dir/$(basename "$deck")"
+    fi
     ( cd "$dir" && SPICE_USERINIT_DIR=$dir \
         ngspice -b "$(basename "$deck")" > run.log 2>&1 ) \
         || { echo "$case_ $c: ngspice failed, see $dir/run.log"; exit 1; }
