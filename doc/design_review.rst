@@ -14,7 +14,9 @@ R1 to R14 ("rajprim design review"); the plan was changed for each of them. The
 second review gave cases S1 to S4, which were found by reading; each was then
 run as the shortest simulation that shows it. The decks and their figures are
 in the studies ("Design-review studies: figures", sections 2 to 5), run with
-``doc/studies/run.sh CASE``.
+``doc/studies/run.sh CASE``. A later reading of the LO path against the bias
+generator's measured levels gave U1 to U6, answered on the bias generator's
+schematic where they fall to it ("Bias generator study", sections 8 to 10).
 
 Severity is *high* where a binding row or a check would fail, or would pass
 on a faulty design; *medium* where a budget or a margin is lost; *low* where
@@ -90,12 +92,12 @@ carries it.
      - The bias current as planned is 47 to 50 uA.
      - high
      - The reference is the VN diode current; small VP and VCM branches. VCM is held by a flipped voltage follower, so no mirrored sink is needed.
-     - met on the schematic: 10.95 to 12.14 uA over seven corners, worst at ff 85 C (``make presim`` at fec8eab; "Bias generator study", section 5). Open after extraction: rajprim:spec:bias_current.
+     - met on the schematic: 13.69 to 17.54 uA over seven corners, worst at ff 85 C, with the follower at 3.4 to 6.7 uA for the LO restart (U3) (``make presim`` at 1d9f02b; "Bias generator study", section 5). Open after extraction: rajprim:spec:bias_current.
    * - R12
      - VN noise left out the chain that VN rides on.
      - high
      - VN filtered to VSSA through res_high_po into the decoupling.
-     - met on the schematic with the whole chain and the fixture's mirror: 33.1 to 40.6 uV over seven corners, worst at ss 85 C; the follower's share is 11.5 to 14.4 uV (``make presim`` and ``doc/studies/run.sh b2`` at fec8eab; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Open after extraction: rajprim:spec:vn_noise.
+     - met on the schematic with the whole chain and the fixture's mirror: 30.4 to 37.0 uV over seven corners, worst at ss 85 C; the follower's share is 5.6 to 6.9 uV (``make presim`` and ``doc/studies/run.sh b2`` at 1d9f02b; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Open after extraction: rajprim:spec:vn_noise.
    * - R13
      - Area only fits with MOS decoupling.
      - medium
@@ -125,7 +127,7 @@ carries it.
      - The ideal IREF source hides lost headroom. At ss -40 C with VCM 0.45 V the IREF pin is 22 mV under VDDA, and a real 1:1 pfet_01v8 L 1 um mirror delivers 5.0 uA (W 8) or 6.3 uA (W 32) instead of 10 uA. The diode's VGS at 10 uA is 0.59 to 0.73 V, not the 0.45 V the plan assumes for VN (studies, section 4).
      - high
      - Rule for rp_biasgen and its benches: IREF from a pfet mirror on VDDA in every bench, only its output branch counted in bias_current; V(VDDA) - V(IREF) at least 0.15 V at all corners; the diode's body on its source (deep n-well) gains 70 mV.
-     - met on the schematic: every bench feeds IREF from the fixture's mirror; V(VDDA) - V(IREF) is 173.6 to 247.0 mV over seven corners, worst at ff 85 C (``make presim`` at fec8eab). Open after extraction: rajprim:spec:iref_headroom.
+     - met on the schematic: every bench feeds IREF from the fixture's mirror; V(VDDA) - V(IREF) is 180.9 to 251.9 mV over seven corners, worst at ff 85 C (``make presim`` at 1d9f02b). Open after extraction: rajprim:spec:iref_headroom.
    * - S4
      - CI time. The extracted quad (two nfet and two pfet arrays, 579 equations) takes 115 s of CPU for 125 ns at 2 ps on one thread; CPU time grows as N^1.43 with netlist size. A block about 4 times the quad gives 8,300 s (linear) to 15,000 s (measured growth) for a whole run on 2 cores; KLU (6,400 s) still misses 3,600 s (studies, section 5).
      - medium
@@ -135,9 +137,39 @@ carries it.
      - The VCM load-step study read the settled value at 1.19 us, before the loop had settled. At 50 pF and ss -40 C it gave a step of 0.394 mV and an overshoot of 0.86 mV, where the settled run gives 0.190 mV and 0.66 mV.
      - low
      - Each load runs for 6 us, and tools/settle.tcl reads the step at the end of the run and the settling time where VCM stays within a tenth of the step. A reading whose VCM is not settled for the last 2 us of the run fails. The settled step is compared with a hand value of the flipped follower's output resistance from the operating point's conductances.
-     - ``doc/studies/run.sh b4`` and ``doc/studies/run.sh b1`` at 78e89cb ("Bias generator study", section 7): settled steps of 0.190 to 0.423 mV over seven corners, overshoot at most 0.70 mV, settled within 2.08 us. biasgen-hand-rout holds every load's settled step at ss -40 C within 20 % of the hand value (ratio 1.044). The reader is tested on synthetic waveforms (settle-ringing, settle-band-past, settle-band-inside, settle-window-past, settle-window-inside, settle-never, settle-ramp, settle-missing, settle-empty, settle-garbled and the other settle-* cases).
+     - ``doc/studies/run.sh b4`` and ``doc/studies/run.sh b1`` at 1d9f02b ("Bias generator study", section 7): settled steps of 0.140 to 0.256 mV over seven corners, overshoot at most 0.31 mV, settled within 0.13 us, with 0.05 to 50 pF and with the restart's load. biasgen-hand-rout holds every load's settled step at ss -40 C within 20 % of the hand value (ratio 1.035). The reader is tested on synthetic waveforms (settle-ringing, settle-band-past, settle-band-inside, settle-window-past, settle-window-inside, settle-never, settle-ramp, settle-missing, settle-empty, settle-garbled and the other settle-* cases).
    * - Latch-up reach
      - Rows of wide fingers were refused for LU.2 or LU.3 wherever the middle of the diffusion lay more than 15 um from the body ring, for example 42 nfet fingers of 33.57 x 4.635 um (17.52 um), although every generator documents fingers up to 50 um.
      - medium
      - rp::mos breaks such a row into diffusions with a body tap rung between each two, tied to the ring by li under the gate bars. rp::rungPlan places the fewest rungs that reach, evenly and symmetrically, at S columns in a pair or mirror where whole units fit. Every generator of transistors uses it, rp::moscap included.
      - rungs.test (rungs-issue-example failed before the fix; rungs-ring-alone and rungs-first on either side of the ring's own reach; rungs-tied, rungs-pair-symmetric, rungs-mirror-drains, rungs-reach-limit). Signed off by ``make test`` in drc, lvs and pex: the twelve rp_*_rungs* sizes, one or more of each transistor generator. rungs-pair-cc2-rows holds a two-row pair whose rows reach the ring only through each other, found refused by a sweep of 60 random sizes.
+   * - U1
+     - pfet_vov_peak has almost no room at ss -40 C. With a resistive restore the pfet gate averages VP, so the row reads about 0.6 k - 0.372 V, and at k = 0.8 it is 108 mV, under 150 mV.
+     - high
+     - k = Cc / (Cc + Cg + Cpar) of 0.87 or more at the pfet gates, 0.90 at lo_duty's 47 %; VP as low as the rail allows, so it is held at VSSA.
+     - VP is held at VSSA through 96 to 166 ohm (``doc/studies/run.sh b8`` at 51ff04c, figure r_vp_ohm; "Bias generator study", section 10). With ideal drivers and Cc 1.5 pF the pfet gates' k is 0.93 to 0.96 (the shared lo_restart.sp deck of the review's fourth reading). The drivers and Cc belong to the LO driver issue: open on rajprim:spec:pfet_vov_peak.
+   * - U2
+     - The enable edge threw VP half a volt: VP, the undecoupled drain of a 0.12 uA diode, jumped 567 to 577 mV and took 2.55 to 2.89 us to settle within 1 mV; VN dips 44 mV and takes 4.9 to 6.2 us.
+     - high
+     - VP held at VSSA by an nfet switch in triode. The study gives the time from the edge until VN, VP, VCM and every gate average are within 1 mV.
+     - ``doc/studies/run.sh b9`` at 1d9f02b ("Bias generator study", section 9): VP peaks at 55 to 91 mV and settles in 13 to 16 ns, the pfet gates in 21 to 23 ns, VCM in 9 to 19 ns. VN and the nfet gates still take 4.9 to 6.2 us, set by VN's noise filter; opposite rest states of the nfet-gate drivers, which would cancel the charge, are a choice of the LO driver issue. The settle reader's -tol band is tested (settle-tol-* cases).
+   * - U3
+     - VCM could not absorb the restart's charge: the IF common mode moved -14.7 (tt), -28.9 (tt 85 C) and up to 29 mV elsewhere across the 35 to 135 ns window with the first follower, against the settle check's 1 mV.
+     - high
+     - Faster flipped follower without a Miller capacitor (3.4 to 6.7 uA), 4 pF MIM on VCM and 2 pF on the follower's gate reference CMR. Output resistance 140 to 256 ohm at DC, with the 4 pF lowering it at the restart's frequencies; an ideal VCM behind 200 ohm just meets the 1 mV, behind 400 ohm it fails.
+     - ``doc/studies/run.sh b8`` at 51ff04c ("Bias generator study", section 8): the IF common mode moves at most 0.69 mV (ff 85 C) at 48, 50 and 52 % duty and all seven corners; ``doc/studies/run.sh b10`` gives the impedance allowed. biasgen-restart-drift repeats the 1 mV rule at ff 85 C and holds the ngspice reading to a second reading by tools/settle.tcl (settle-drift-* cases). The block's own bench is open on rajprim:spec:cg.
+   * - U4
+     - The restart is not charge-neutral at VP: a shared duty error and the pfets' nonlinear gate capacitance moved the pfet gate averages by up to 9.5 mV across the window with VP on its diode.
+     - high
+     - VP a low-impedance node at the VSSA level, 0.5 kohm or less at DC and through the restart.
+     - ``doc/studies/run.sh b8`` at 51ff04c: VP is 96 to 166 ohm at 1 kHz and 93 to 174 ohm through the restart, and the pfet gate averages move at most 0.047 mV at 48, 50 and 52 % duty ("Bias generator study", sections 8 and 10).
+   * - U5
+     - The RF node's own shift outlasts a 25 ns settle: with an ideal VCM the IF common mode still moves about 1.3 mV at ff 85 C.
+     - medium
+     - Every window starts after 35 ns.
+     - The restart study reads its window from 35 ns: 0.34 mV remain with an ideal VCM at ff 85 C (``doc/studies/run.sh b10`` at 1d9f02b). The block's benches are open on rajprim:spec:cg, rajprim:spec:lo_duty and rajprim:spec:if_offset_mc.
+   * - U6
+     - With EN low the pfets rest 10 (tt), 210 (tt 85 C), 60 (ss 85 C) and 358 mV (ff 85 C) past threshold, so a disabled channel joins RF to both IF pins; cg_off cannot see it.
+     - medium
+     - None in the bias generator: VP at VSSA is the lowest level the rail allows. Isolation rests on the LO series switch and the next release's channel-select switch.
+     - Rest overdrives from ``make presim`` at 1d9f02b (figure biasop.vov_psw_mv; "Bias generator study", section 10). The series switch belongs to the LO driver issue: open on rajprim:spec:cg_off.

@@ -132,7 +132,7 @@ test biasgen-hand-rout {every load's settled step at ss -40 C, the restart's loa
     }
     set result {}
     foreach load $loads restart $restarts step_mv $steps {
-        set name [expr {$restart > 1e-3 ? "$load+restart" : $load}]
+        set name [expr {$restart > 0 ? "$load+restart" : $load}]
         lappend result $name [::biasgentest::within [expr {1e3 * $step_mv}] $rout_ohm 0.2]
     }
     set result

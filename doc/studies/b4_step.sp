@@ -38,7 +38,7 @@ while k < length(loads)
   tran 1n 6u 0 1n
   wrdata vcm_{$&k}.dat v(vcm)
   let cpf = c * 1e12
-  let crpf = cr * 1e12
+  let crpf = floor(cr * 1e12 + 0.5)
   echo "load_pf = $&cpf"
   echo "restart_load_pf = $&crpf"
   echo "settle: vcm_{$&k}.dat -at 200e-9 -window 2e-6"

@@ -156,26 +156,31 @@ generator study, `doc/studies/run.sh b7` at commit 78e89cb).
 rp_biasgen makes VN, VP and VCM for the switch quad from the 10 uA reference. It is hand-written
 (`cells/rp_biasgen.spice`) from devices the primitives draw and has no layout yet, so signoff holds
 its rows on the schematic. An nfet_01v8_lvt VGS multiplier with a 4:11 res_high_po divider sets VN
-one lifted VGS above VCM, and an nfet_03v3_nvt flipped voltage follower holds VCM. The design, the
-two topologies it replaced and every figure with its run are in the bias generator study
-(`doc/biasgen-study.md`). Its ports are listed below.
+one lifted VGS above VCM, and an nfet_03v3_nvt flipped voltage follower with local decoupling holds
+VCM. The follower settles the charge of an LO restart within the 35 ns settle time, and an nfet
+switch holds VP at VSSA. The design, the topologies it replaced and every figure with its run are
+in the bias generator study (`doc/biasgen-study.md`). Its ports are listed below.
 
 | port | meaning |
 |---|---|
 | VDDA, VSSA | 1.2 V supply and ground |
 | IREF | 10 uA reference input |
 | VN | nfet gate bias, filtered through 104 kohm into 12.2 pF (at tt, the decoupling at VN's level), time constant 1.37 us |
-| VP | pfet gate bias, within 8.3 mV of VSSA |
-| VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C |
+| VP | pfet gate bias, held at VSSA through 96 to 166 ohm |
+| VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C, output resistance 140 to 256 ohm, 4 pF to VSSA inside the cell |
 
 `make presim` runs its benches at the release's seven corners on the schematic. At commit
-fec8eab it gave the figures below.
+1d9f02b it gave the figures below.
 
 | row | bench figure | worst of seven corners | limit |
 |---|---|---|---|
-| bias_current | biasop.idd_ua | 12.14 uA at ff 85 C | at most 40 uA |
-| iref_headroom | biasop.iref_headroom_mv | 173.6 mV at ff 85 C | at least 150 mV |
-| vn_noise | noise.vn_uvrms | 40.6 uV at ss 85 C | at most 60 uV |
+| bias_current | biasop.idd_ua | 17.54 uA at ff 85 C | at most 40 uA |
+| iref_headroom | biasop.iref_headroom_mv | 180.9 mV at ff 85 C | at least 150 mV |
+| vn_noise | noise.vn_uvrms | 37.0 uV at ss 85 C | at most 60 uV |
+
+At an LO restart on the quad with ideal drivers (the study's run I), the IF common mode moves at
+most 0.69 mV (ff 85 C) between the first and last tenth of the 35 to 135 ns window, at 48, 50 and
+52 % duty and all seven corners, against 15 to 29 mV before the revision.
 
 ### 1.5 Sizes at the limits
 
