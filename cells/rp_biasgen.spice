@@ -73,7 +73,7 @@ XNS VCM D1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 XCV VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=44.4 L=44.4
 XCR CMR VSSA sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 
-* VP: nfet_01v8 held on by VDDA, so VP stays at VSSA through about 130 ohm
+* VP: nfet_01v8 held on by VDDA, so VP stays at VSSA through 96 to 166 ohm
 XNP VP VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2
 
 * VN filter (rp_polyres) and decoupling (rp_moscap)

@@ -149,17 +149,17 @@ carries it.
      - k = Cc / (Cc + Cg + Cpar) of 0.87 or more at the pfet gates, 0.90 at lo_duty's 47 %; VP as low as the rail allows, so it is held at VSSA.
      - VP is held at VSSA through 96 to 166 ohm (``doc/studies/run.sh b8`` at 51ff04c, figure r_vp_ohm; "Bias generator study", section 10). With ideal drivers and Cc 1.5 pF the pfet gates' k is 0.93 to 0.96 (the shared lo_restart.sp deck of the review's fourth reading). The drivers and Cc belong to the LO driver issue: open on rajprim:spec:pfet_vov_peak.
    * - U2
-     - The enable edge threw VP half a volt: VP, the undecoupled drain of a 0.12 uA diode, jumped 567 to 577 mV and took 2.55 to 2.89 us to settle within 1 mV; VN dips 44 mV and takes 4.9 to 6.2 us.
+     - The enable edge threw VP half a volt: VP, the undecoupled drain of a 0.12 uA diode, jumped 567 to 577 mV and took 2.55 to 2.89 us to settle within 1 mV; VN dips 44 mV and takes 4.9 to 6.2 us (the study's run L).
      - high
      - VP held at VSSA by an nfet switch in triode. The study gives the time from the edge until VN, VP, VCM and every gate average are within 1 mV.
      - ``doc/studies/run.sh b9`` at 1d9f02b ("Bias generator study", section 9): VP peaks at 55 to 91 mV and settles in 13 to 16 ns, the pfet gates in 21 to 23 ns, VCM in 9 to 19 ns. VN and the nfet gates still take 4.9 to 6.2 us, set by VN's noise filter; opposite rest states of the nfet-gate drivers, which would cancel the charge, are a choice of the LO driver issue. The settle reader's -tol band is tested (settle-tol-* cases).
    * - U3
-     - VCM could not absorb the restart's charge: the IF common mode moved -14.7 (tt), -28.9 (tt 85 C) and up to 29 mV elsewhere across the 35 to 135 ns window with the first follower, against the settle check's 1 mV.
+     - VCM could not absorb the restart's charge: with the first follower the IF common mode moved 1.5 to 31.4 mV across the 35 to 135 ns window at 50 % duty over the seven corners, against the settle check's 1 mV (the study's run L).
      - high
      - Faster flipped follower without a Miller capacitor (3.4 to 6.7 uA), 4 pF MIM on VCM and 2 pF on the follower's gate reference CMR. Output resistance 140 to 256 ohm at DC, with the 4 pF lowering it at the restart's frequencies; an ideal VCM behind 200 ohm just meets the 1 mV, behind 400 ohm it fails.
      - ``doc/studies/run.sh b8`` at 51ff04c ("Bias generator study", section 8): the IF common mode moves at most 0.69 mV (ff 85 C) at 48, 50 and 52 % duty and all seven corners; ``doc/studies/run.sh b10`` gives the impedance allowed. biasgen-restart-drift repeats the 1 mV rule at ff 85 C and holds the ngspice reading to a second reading by tools/settle.tcl (settle-drift-* cases). The block's own bench is open on rajprim:spec:cg.
    * - U4
-     - The restart is not charge-neutral at VP: a shared duty error and the pfets' nonlinear gate capacitance moved the pfet gate averages by up to 9.5 mV across the window with VP on its diode.
+     - The restart is not charge-neutral at VP: a shared duty error and the pfets' nonlinear gate capacitance moved the pfet gate averages by up to 9.6 mV across the window with VP on its diode (the study's run L).
      - high
      - VP a low-impedance node at the VSSA level, 0.5 kohm or less at DC and through the restart.
      - ``doc/studies/run.sh b8`` at 51ff04c: VP is 96 to 166 ohm at 1 kHz and 93 to 174 ohm through the restart, and the pfet gate averages move at most 0.047 mV at 48, 50 and 52 % duty ("Bias generator study", sections 8 and 10).

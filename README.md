@@ -180,7 +180,7 @@ in the bias generator study (`doc/biasgen-study.md`). Its ports are listed below
 
 At an LO restart on the quad with ideal drivers (the study's run I), the IF common mode moves at
 most 0.69 mV (ff 85 C) between the first and last tenth of the 35 to 135 ns window, at 48, 50 and
-52 % duty and all seven corners, against 15 to 29 mV before the revision.
+52 % duty and all seven corners, against 1.5 to 31.4 mV at 50 % before the revision (run L).
 
 ### 1.5 Sizes at the limits
 

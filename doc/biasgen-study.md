@@ -310,13 +310,25 @@ listed below (mV, across the window).
 
 | figure | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-BEFORE_TABLE
+| IF common mode, 50 % | -14.68 | 1.50 | -28.87 | 12.29 | -21.15 | -5.45 | -31.36 |
+| IF common mode, 48 % | -9.74 | 7.81 | -24.74 | stalled | -17.20 | 0.32 | -27.45 |
+| IF common mode, 52 % | -8.29 | 7.24 | -22.94 | not run | -14.79 | -0.90 | -26.09 |
+| VCM, 50 % | -12.37 | 1.35 | -25.01 | 10.99 | -18.95 | -3.67 | -25.66 |
+| pfet gate average, 50 % | -2.99 | -1.24 | -3.72 | 0.23 | -3.17 | -2.50 | -3.84 |
+| pfet gate average, 48 % | 5.26 | 7.64 | 3.97 | stalled | 4.53 | 6.38 | 3.69 |
+| pfet gate average, 52 % | -8.90 | -7.47 | -9.45 | not run | -8.75 | -8.99 | -9.57 |
+| VN, 50 % | -0.26 | 0.04 | -0.35 | 0.19 | -0.17 | -0.23 | -0.56 |
+| largest VCM kick | 179 | 203 | 168 | 86 (50 % only) | 170 | 193 | 167 |
 
-The first version fails the settle check at every corner but tt -40 C. Its
-follower sourced at most the reference plus 1.35 uA, and its D1 slewed at
-1.35 uA into the 1 pF Miller capacitor, so VCM took 250 to 300 ns to recover.
-VP floated on its diode at 51 to 66 kohm, so the pfet gates' averages moved
-by several mV with every duty error.
+The pfet gate figure is the larger of the two gates. At ss -40 C the 48 % run
+of the first version stalled at 2.3 ns, with ngspice's time step collapsing
+while VCM swung below VSSA, and it was stopped after 45 minutes, so its 52 %
+run was not reached. Every run of the first version fails the settle check:
+the IF common mode moves by up to 31.4 mV, and where it stays within 1 mV
+(ff -40 C at 48 % and 52 %) the pfet gates' averages move by 6.4 and 9.0 mV.
+The follower sourced at most the reference plus 1.35 uA, and its D1 slewed at
+1.35 uA into the 1 pF Miller capacitor. VP floated on its diode at 48 to
+69 kohm, so the pfet gates' averages moved with every duty error.
 
 ### 8.3 Choice of the VCM driver
 
@@ -358,7 +370,7 @@ loop with local decoupling was chosen instead:
   carry the LO through their gate capacitance, and at a shared duty error
   both phases push VCM the same way. A class-A follower rectifies that ripple
   and shifts its own level. With the decoupling the restart kicks VCM by
-  2.5 to 23.2 mV (run I), against 46 to 203 mV before (run L).
+  at most 23.2 mV (run I), against 86 to 203 mV before (run L).
 - 2 pF on CMR holds the follower's gate. CMR is a 157 kohm node, and without
   the capacitor the follower's gate capacitance couples each VCM kick onto
   it, which then decays over some tens of ns and drags VCM along in the
@@ -428,7 +440,7 @@ at 1 kHz of 95.5 to 166.1 ohm over the seven corners (run I, figure
 r_vp_ohm). Through the restart the largest excursion of VP divided by the
 largest current the two pfet-gate resistors carry into it gives 93 to
 174 ohm (figure r_vp_restart_ohm), so the switch stays in triode. The first
-version's VP was 51 to 66 kohm at 1 kHz (run L).
+version's VP was 48 to 69 kohm at 1 kHz (run L).
 
 The probe pfet_01v8_lvt of the quad's size (W 40 um, L 0.35 um, n-well on
 VCM) then sees VCM - VP against its threshold as follows (run A, figure
