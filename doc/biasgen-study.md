@@ -358,10 +358,12 @@ the restart's frequencies.
 A flipped follower's output is inductive. At the frequencies of the restart
 its impedance rises with the capacitance at D1 as s C_D1 / (gm_f x gm_sink),
 and a large signal slews D1 at the follower's current into that capacitance.
-The first version had 1 pF there and 1.35 uA to charge it. A class-AB output was considered. It would need a level
-shift from D1 to a pfet's gate that holds over corners, which at 1.2 V takes
-a capacitive coupling with its own bias resistor and start-up state. A faster
-loop with local decoupling was chosen instead:
+The first version had 1 pF there and 1.35 uA to charge it. A class-AB output
+was considered. It would need a level shift from D1 to a pfet's gate that
+holds over corners, which at 1.2 V takes a capacitive coupling with its own
+bias resistor and start-up state. A faster loop with local decoupling was
+chosen instead. Each step below was tried on the schematic in exploratory runs
+that are not kept, and the figures of the result are those of runs G and I:
 
 - The Miller capacitor is removed, the sink is shortened to L 0.5 um so that
   its gate loads D1 less, and the follower runs at 3.4 to 6.7 uA. Rout falls
@@ -393,8 +395,8 @@ ngspice's default of 1e-3, with the trapezoidal and with the gear method. At
 48 % duty VN then moves 1.691 and 1.512 mV across the window, and the nfet
 gates 1.735 and 1.547 mV, which would fail the settle check. At 1e-5 both
 methods give 0.133 mV for VN. The IF common mode moves 0.545 to 0.593 mV
-either way. The error sits in the integration of the coupling and gate
-capacitances, and VN's 12 pF keeps what the gate resistors carry into it. The
+either way. The difference is numerical, since it moves with the tolerance and
+the method, and VN's 12 pF accumulates what the gate resistors carry into it. The
 block's transient bench will need the same care, because its settle check
 reads VN and the gate averages to 1 mV.
 
