@@ -164,7 +164,7 @@ carries it.
      - VP a low-impedance node at the VSSA level, 0.5 kohm or less at DC and through the restart.
      - ``doc/studies/run.sh b8`` at 51ff04c: VP is 96 to 166 ohm at 1 kHz and 93 to 174 ohm through the restart, and the pfet gate averages move at most 0.047 mV at 48, 50 and 52 % duty ("Bias generator study", sections 8 and 10).
    * - U5
-     - The RF node's own shift outlasts a 25 ns settle: with an ideal VCM the IF common mode still moves about 1.3 mV at ff 85 C.
+     - The RF node's own shift outlasts a 25 ns settle: with an ideal VCM the IF common mode still moves about 1.3 mV at ff 85 C (the review's own lo_restart.sp).
      - medium
      - Every window starts after 35 ns.
      - The restart study reads its window from 35 ns: 0.34 mV remain with an ideal VCM at ff 85 C (``doc/studies/run.sh b10`` at 1d9f02b). The block's benches are open on rajprim:spec:cg, rajprim:spec:lo_duty and rajprim:spec:if_offset_mc.

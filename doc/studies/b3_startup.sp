@@ -2,7 +2,7 @@
 * b3_startup.sp: rp_biasgen start-up from a supply ramp
 * ----------------------------------------------------------------------------
 * Run: doc/studies/run.sh b3 (ss_cold, tt, ff_hot by default).  VDDA and the
-* reference ramp from 0 in 1 us; after 20 us VCM and VN are held against the
+* reference ramp from 0 in 1 us; after 20 us VCM, VN and VP are held against the
 * operating point (the sources' dc values).  They agree if the generator
 * starts.
 

@@ -11,7 +11,7 @@
 * figure d_NAME_mv is the mean over its last tenth (125 to 135 ns) minus the
 * mean over its first tenth (35 to 45 ns), as the block's settle check reads
 * it.  Each tenth is 24 whole LO periods.  The run is repeated with both
-* phases at a shared duty of 48 % and 52 % (tag duty48, duty52).
+* phases at a shared duty of 48 % and 52 %, each pass headed by its duty_pct.
 * At 50 % the IF common mode and V(VCM) are also written to ifcm_50.dat and
 * vcm_50.dat, and tools/settle.tcl reads their drift again from the
 * waveform as tcl_d_ifcm_mv and tcl_d_vcm_mv, each printed after the figure
@@ -23,9 +23,9 @@
 * operating point; r_vp_restart_ohm is the largest excursion of VP over the
 * restart divided by the largest current the two pfet-gate resistors carry
 * into VP.
-* reltol is tightened because at the default 1e-3 the integration error on
-* the coupling and gate capacitances moves VN by 0.3 to 0.6 mV over 25 ns at
-* ff 85 C and 48 %, against 0.02 mV at 1e-5 (trapezoidal or gear alike).
+* reltol is tightened because at the default 1e-3 VN moves 1.5 to 1.7 mV
+* across the window at ff 85 C and 48 % (trapezoidal or gear), against
+* 0.13 mV at 1e-5, an integration error that would fail the settle check.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
