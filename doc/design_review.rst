@@ -173,3 +173,23 @@ carries it.
      - medium
      - None in the bias generator: VP at VSSA is the lowest level the rail allows. Isolation rests on the LO series switch and the next release's channel-select switch.
      - Rest overdrives from ``make presim`` at 1d9f02b (figure biasop.vov_psw_mv; "Bias generator study", section 10). The series switch belongs to the LO driver issue: open on rajprim:spec:cg_off.
+   * - Small guard ring
+     - A guard ring round an inner box under 1.6 um on a side (for example ``-inner_w 1.595``, or 1 and 1.33 um, the documented least being 1 um) left a met5 hole narrower than met5's spacing, and signoff's DRC gave m5.2 and met5.2.
+     - medium
+     - The least inner side is the greatest spacing of the ring's layers, met5's 1.6 um (m5.2), taken from the rule table. A smaller box is refused with a message naming -inner_w or -inner_h and the rule.
+     - options-ring-inner-w-below, options-ring-inner-h-below, options-ring-inner-small, options-ring-inner-rule, options-ring-inner-at-least. rp_guard_ring_least_inner (1.6 x 1.6 um) passes drc and pex in ``make test``, with geometry-connected-rp_guard_ring_least_inner in place of lvs.
+   * - Straight-on point
+     - A route with a point where it runs straight on, such as ``-path {0 0 10 0 11 0 30 0}``, was refused, because the path check compared segments two apart by their boxes and the point made its neighbours look unjoined.
+     - low
+     - Straight-on points are merged before the path is planned. Messages still number the segments of -path as given.
+     - shield-straight-on, shield-straight-on-runs, shield-straight-on-names. rp_shield_route_straight_on passes drc and pex, with shield-connected-rp_shield_route_straight_on in place of lvs.
+   * - Route open end
+     - An open end less than o (the net's half width, gap and shield, 0.89 um at the defaults) past a bend was DRC clean, but the shield of the segment before the bend reached across the net's end and shorted NET to VSS, as in ``-path {0 0 20 0 20 -0.5} -ends {m1 m2}``. At 0.885 um it also left a 5 nm met2 sliver.
+     - high
+     - An open end segment after a bend must be at least o long, and a shorter one is refused with a message giving o for the -width and -shield given.
+     - shield-open-issue-calls (the three shorting calls), shield-open-last-short, shield-open-merged, shield-open-at-least. rp_shield_route_open_last, rp_shield_route_open_first, rp_shield_route_open_wide (6.17 um) and rp_shield_route_open_twin pass drc and pex, each with its shield-connected case in place of lvs.
+   * - Capped end at a bend
+     - A capped end whose square is wider than the bands, a short way before a bend, left a spacing notch or a sliver against the next segment's shield. Two of 40 random routes failed DRC this way (a met1 end 0.635 um before a bend gave m2.1, a met4 end 2.405 um after one gave m1.2, m2.2 and m3.2).
+     - medium
+     - Where the end's square reaches past o, or its gap past the net's, the segment after the bend keeps the same distance from the end point as any other part of the path (the square's half-width, o and 0.4 um, m3.3d).
+     - shield-capped-bend, shield-capped-bend-at-least. rp_shield_route_capped_bend (2.24 um) and rp_shield_route_capped_stub pass drc and pex. After the fix, two sweeps of 40 random routes each (seeds 20261220 and 7) and one of 30 guard rings with inner sides from 1.6 um (seed 41) passed drc and pex in signoff; the sweep scripts were drawn up for this change and are not committed.

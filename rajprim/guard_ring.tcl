@@ -68,11 +68,29 @@ proc rp::ringGaps {who gaps innerW innerH} {
     return $checked
 }
 
+# The least inner side: each ring layer's hole must keep that layer's
+# spacing across it.  Wide spacing is taken where the kit has one, because
+# -width may exceed 3 um; met5's spacing sets the least in every case.
+proc rp::ringInnerMin {{names {diff.space li.space m1.space.wide m2.space.wide
+        m3.space.wide m4.space m5.space}}} {
+    set least 0
+    set rule ""
+    foreach name $names {
+        if {[r $name] > $least} {
+            set least [r $name]
+            set rule [ruleName $name]
+        }
+    }
+    return [list $least $rule]
+}
+
 proc rp::guard_ring {cell args} {
     set widthMin [expr {[stackMin m1 m5] / 1000.0}]
+    lassign [ringInnerMin] innerMin innerRule
+    set innerMin [expr {$innerMin / 1000.0}]
     set spec [list \
-        {inner_w um 20  {1 2000}} \
-        {inner_h um 20  {1 2000}} \
+        [list inner_w um 20 [list $innerMin 2000 $innerRule]] \
+        [list inner_h um 20 [list $innerMin 2000 $innerRule]] \
         [list width um 1.7 [list $widthMin 20 [ruleName m5.width]]] \
         {gaps    any {}}]
     set o [options rp::guard_ring $spec $args]

@@ -56,6 +56,46 @@ proc rp::routePoints {who path} {
     return $points
 }
 
+# Merges points where the path runs straight on, so that the plan sees
+# one segment there.  Returns the merged points and, for each merged
+# segment, the first and last of the -path segments it holds.
+proc rp::routeMerge {points} {
+    set merged [list [lindex $points 0]]
+    set numbers {}
+    set last [expr {[llength $points] - 1}]
+    for {set i 1} {$i <= $last} {incr i} {
+        if {$i < $last} {
+            lassign [lindex $points [expr {$i - 1}]] ax ay
+            lassign [lindex $points $i] bx by
+            lassign [lindex $points [expr {$i + 1}]] cx cy
+            if {($ax == $bx && $bx == $cx) || ($ay == $by && $by == $cy)} {
+                continue
+            }
+        }
+        set first [expr {[llength $numbers] ? [lindex $numbers end 1] + 1 : 1}]
+        lappend numbers [list $first $i]
+        lappend merged [lindex $points $i]
+    }
+    return [list $merged $numbers]
+}
+
+# The -path segments that merged segment i holds, as a message names them
+proc rp::routeName {numbers i} {
+    lassign [lindex $numbers $i] first last
+    if {$first == $last} {
+        return "segment $first"
+    }
+    return "segments $first to $last"
+}
+
+proc rp::routeNames {numbers i j} {
+    set spans [lmap k [list $i $j] {
+        lassign [lindex $numbers $k] first last
+        expr {$first == $last ? $first : "$first to $last"}
+    }]
+    return "segments [join $spans { and }]"
+}
+
 # ---------------------------------------------------------------------------
 # Plan
 # ---------------------------------------------------------------------------
@@ -174,7 +214,7 @@ proc rp::spanMinus {spans a b} {
     return $out
 }
 
-proc rp::routePlan {who points w s endLayers} {
+proc rp::routePlan {who points numbers w s endLayers} {
     set h [expr {$w / 2}]
     set wide [r m2.wide]
     set g [expr {$w > $wide || $s > $wide ? [r m2.space.wide] : [r m2.space]}]
@@ -193,32 +233,13 @@ proc rp::routePlan {who points w s endLayers} {
             set d [boxDistance [routeSegmentBox $points $i] [routeSegmentBox $points $j]]
             set need [expr {2 * $o + $apart}]
             if {$d < $need} {
-                error "$who: -path segments [expr {$i + 1}] and [expr {$j + 1}] come within\
+                error "$who: -path [routeNames $numbers $i $j] come within\
                     [fmt [expr {$d / 1000.0}]] um of each other, under the\
                     [fmt [expr {$need / 1000.0}]] um that keeps their shields apart ($apartRule)"
             }
         }
     }
-    foreach end $ends side {first last} {
-        if {[dict get $end open]} {
-            continue
-        }
-        set zone [dict get $end zone]
-        set point [dict get $end point]
-        for {set j 0} {$j < $segments} {incr j} {
-            if {($side eq "first" && $j < 2) || ($side eq "last" && $j > $segments - 3)} {
-                continue
-            }
-            set d [boxDistance [concat $point $point] [routeSegmentBox $points $j]]
-            set need [expr {$zone + $o + $apart}]
-            if {$d < $need} {
-                error "$who: -path segment [expr {$j + 1}] comes within\
-                    [fmt [expr {$d / 1000.0}]] um of the $side point, under the\
-                    [fmt [expr {$need / 1000.0}]] um that keeps it clear of the\
-                    [dict get $end layer] via stack's shield ($apartRule)"
-            }
-        }
-    }
+
     lassign $ends first last
     if {![dict get $first open] || ![dict get $last open]} {
         set p0 [dict get $first point]
@@ -231,6 +252,55 @@ proc rp::routePlan {who points w s endLayers} {
                 shields apart ($apartRule)"
         }
     }
+
+    foreach end $ends side {first last} {
+        if {[dict get $end open]} {
+            continue
+        }
+        set zone [dict get $end zone]
+        set point [dict get $end point]
+
+        # A square that reaches out of the bands, past o or with its gap
+        # past the net's, leaves notches and slivers against the segment
+        # after the bend, so that segment keeps clear of it as well.
+        set skip [expr {[dict get $end pad] > $h || $zone > $o ? 1 : 2}]
+        for {set j 0} {$j < $segments} {incr j} {
+            if {($side eq "first" && $j < $skip) || ($side eq "last" && $j > $segments - 1 - $skip)} {
+                continue
+            }
+            set d [boxDistance [concat $point $point] [routeSegmentBox $points $j]]
+            set need [expr {$zone + $o + $apart}]
+            if {$d < $need} {
+                set name [routeName $numbers $j]
+                set verb [expr {[string match segments* $name] ? "come" : "comes"}]
+                error "$who: -path $name $verb within\
+                    [fmt [expr {$d / 1000.0}]] um of the $side point, under the\
+                    [fmt [expr {$need / 1000.0}]] um that keeps it clear of the\
+                    [dict get $end layer] via stack's shield ($apartRule)"
+            }
+        }
+    }
+
+    # An open end stops flush at its point, but the shield and planes of the
+    # segment before a bend reach o past it.  A shorter end segment would
+    # leave that shield across the net's end and short the two.
+    if {$segments > 1} {
+        foreach end $ends side {first last} i [list 0 [expr {$segments - 1}]] {
+            if {![dict get $end open]} {
+                continue
+            }
+            set bend [lindex $points [expr {$side eq "first" ? 1 : $segments - 1}]]
+            lassign [routeAxis $points $i] axis c lo hi
+            if {$hi - $lo < $o} {
+                error "$who: -path reaches its open $side end [routePoint [dict get $end point]]\
+                    [fmt [expr {($hi - $lo) / 1000.0}]] um from the bend at [routePoint $bend],\
+                    under the [fmt [expr {$o / 1000.0}]] um that keeps the shield past the bend\
+                    clear of the net's end (-width [fmt [expr {$w / 1000.0}]] um, -shield\
+                    [fmt [expr {$s / 1000.0}]] um)"
+            }
+        }
+    }
+
 
     # Straight runs for the stitching vias and the substrate tap.  Each
     # keeps clear of every bend and end by its square's half-width plus
@@ -316,8 +386,8 @@ proc rp::shield_route {cell args} {
     if {$net eq $vss} {
         error "$who: -net and -vss are both '$net'; the net and its shield must differ"
     }
-    set points [routePoints $who [dict get $o path]]
-    set plan [routePlan $who $points $w $s $endLayers]
+    lassign [routeMerge [routePoints $who [dict get $o path]]] points numbers
+    set plan [routePlan $who $points $numbers $w $s $endLayers]
     set h [dict get $plan h]
     set g [dict get $plan g]
     set outer [dict get $plan o]

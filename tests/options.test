@@ -170,17 +170,28 @@ test options-ring-narrow-at-limit {a ring as wide as met5's minimum draws} -body
     dict get [rp::guard_ring tg8 -width 1.6] ports
 } -result {VSS}
 
-test options-ring-inner-w-below {an inner box just under 1 um wide} -body {
-    refused tg9 {rp::guard_ring tg9 -inner_w 0.995}
-} -result {rp::guard_ring: -inner_w 0.995 um is below the minimum of 1 um}
+test options-ring-inner-w-below {an inner box just under met5's spacing wide} -body {
+    refused tg9 {rp::guard_ring tg9 -inner_w 1.595}
+} -result {rp::guard_ring: -inner_w 1.595 um is below the kit's minimum of 1.6 um (m5.2)}
 
-test options-ring-inner-h-below {an inner box just under 1 um high} -body {
-    refused tg10 {rp::guard_ring tg10 -inner_h 0.995}
-} -result {rp::guard_ring: -inner_h 0.995 um is below the minimum of 1 um}
+test options-ring-inner-h-below {an inner box just under met5's spacing high} -body {
+    refused tg10 {rp::guard_ring tg10 -inner_h 1.595}
+} -result {rp::guard_ring: -inner_h 1.595 um is below the kit's minimum of 1.6 um (m5.2)}
+
+test options-ring-inner-small {inner sides of 1 and 1.33 um, which left a met5 hole under m5.2, are refused} -body {
+    list [refused tg14 {rp::guard_ring tg14 -inner_w 1 -inner_h 1}] \
+        [refused tg15 {rp::guard_ring tg15 -inner_w 20 -inner_h 1.33}]
+} -result {{rp::guard_ring: -inner_w 1 um is below the kit's minimum of 1.6 um (m5.2)} {rp::guard_ring: -inner_h 1.33 um is below the kit's minimum of 1.6 um (m5.2)}}
 
 test options-ring-inner-at-least {the least inner box draws} -body {
-    dict get [rp::guard_ring tg11 -inner_w 1 -inner_h 1] ports
+    dict get [rp::guard_ring tg11 -inner_w 1.6 -inner_h 1.6] ports
 } -result {VSS}
+
+test options-ring-inner-rule {the least inner side is the greatest spacing of the ring's layers, in either order} -body {
+    list [rp::ringInnerMin] [rp::ringInnerMin {m5.space m1.space}] \
+        [rp::ringInnerMin {m1.space m5.space}] [rp::ringInnerMin {m3.space.wide m2.space}] \
+        [rp::ringInnerMin {m2.space m3.space.wide}]
+} -result {{1600 m5.2} {1600 m5.2} {1600 m5.2} {400 m3.3d} {400 m3.3d}}
 
 test options-ring-inner-w-above {an inner box just over 2000 um wide} -body {
     refused tg12 {rp::guard_ring tg12 -inner_w 2000.005}
@@ -191,7 +202,7 @@ test options-ring-inner-h-above {an inner box just over 2000 um high} -body {
 } -result {rp::guard_ring: -inner_h 2000.005 um is above the limit of 2000 um}
 
 test options-ring-inner-at-most {the largest inner box passes validation} -body {
-    rp::options test [list {inner_w um 20 {1 2000}}] {-inner_w 2000}
+    rp::options test [list {inner_w um 20 {1.6 2000}}] {-inner_w 2000}
 } -result {inner_w 2000}
 
 test options-gap-layer {a gap on a layer the ring keeps closed} -body {

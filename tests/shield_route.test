@@ -175,6 +175,59 @@ test shield-path-short {a straight route too short for its tap and vias} -body {
     ::shieldtest::refused tsr23 {rp::shield_route tsr23 -path {0 0 2.395 0}}
 } -result {rp::shield_route: -path leaves no straight run of 0.41 um clear of its bends and ends for the substrate tap and the stitching vias (the longest is 0.405 um)}
 
+# ---------------------------------------------------------------------------
+# Straight-on points and end segments
+# ---------------------------------------------------------------------------
+
+test shield-straight-on {a point where the path runs straight on, nearer than the shield spacing, is merged} -body {
+    dict get [rp::shield_route tsr46 -path {0 0 10 0 11 0 30 0}] segments
+} -result {{m2 0 0 30000 0}}
+
+test shield-straight-on-runs {straight-on points in a row, on a vertical run and before a bend} -body {
+    dict get [rp::shield_route tsr47 -path {0 0 0 5 0 6 0 7 10 7 12 7}] segments
+} -result {{m2 0 0 0 7000} {m2 0 7000 12000 7000}}
+
+test shield-straight-on-names {a refusal names the -path segments as given} -body {
+    list [::shieldtest::refused tsr48 {rp::shield_route tsr48 \
+            -path {0 0 10 0 10.5 0 10.5 2.175 10 2.175 0 2.175}}] \
+        [::shieldtest::refused tsr48 {rp::shield_route tsr48 \
+            -path {0 0 20 0 20 1 20 2.2 -5 2.2} -ends {m3 m1}}]
+} -result {{rp::shield_route: -path segments 1 to 2 and 4 to 5 come within 2.175 um of each other, under the 2.18 um that keeps their shields apart (m3.3d)} {rp::shield_route: -path segment 4 comes within 2.2 um of the first point, under the 2.24 um that keeps it clear of the m3 via stack's shield (m3.3d)}}
+
+test shield-open-last-short {an open last segment just under o after its bend} -body {
+    ::shieldtest::refused tsr49 {rp::shield_route tsr49 -path {0 0 20 0 20 -0.885} -ends {m1 m2}}
+} -result {rp::shield_route: -path reaches its open last end (20, -0.885) um 0.885 um from the bend at (20, 0) um, under the 0.89 um that keeps the shield past the bend clear of the net's end (-width 0.5 um, -shield 0.5 um)}
+
+test shield-open-issue-calls {the three calls that shorted NET to VSS at an open end are refused} -body {
+    list [::shieldtest::refused tsr50 {rp::shield_route tsr50 -path {0 0 20 0 20 -0.5} -ends {m1 m2}}] \
+        [::shieldtest::refused tsr50 {rp::shield_route tsr50 -path {0 -0.5 0 0 20 0} -ends {m2 m1}}] \
+        [::shieldtest::refused tsr50 {rp::shield_route tsr50 \
+            -path {0 0 0 -1.445 24.865 -1.445 24.865 -5.665} -width 0.72 -shield 5.53 -ends {m1 m2}}]
+} -result {{rp::shield_route: -path reaches its open last end (20, -0.5) um 0.5 um from the bend at (20, 0) um, under the 0.89 um that keeps the shield past the bend clear of the net's end (-width 0.5 um, -shield 0.5 um)} {rp::shield_route: -path reaches its open first end (0, -0.5) um 0.5 um from the bend at (0, 0) um, under the 0.89 um that keeps the shield past the bend clear of the net's end (-width 0.5 um, -shield 0.5 um)} {rp::shield_route: -path reaches its open last end (24.865, -5.665) um 4.22 um from the bend at (24.865, -1.445) um, under the 6.17 um that keeps the shield past the bend clear of the net's end (-width 0.72 um, -shield 5.53 um)}}
+
+test shield-open-at-least {open end segments of exactly o draw, and a straight open end needs none} -body {
+    list [dict get [rp::shield_route tsr51 -path {0 0 20 0 20 -0.89} -ends {m1 m2}] bbox] \
+        [dict get [rp::shield_route tsr52 -path {0 -0.89 0 0 20 0} -ends {m2 m1}] bbox] \
+        [dict get [rp::shield_route tsr53 -path {0 0 20 0 20.5 0} -ends {m1 m2}] bbox]
+} -result {{-890 -890 20890 890} {-890 -890 20890 890} {-890 -890 20500 890}}
+
+test shield-open-merged {an end segment is judged after straight-on points are merged} -body {
+    list [::shieldtest::refused tsr54 {rp::shield_route tsr54 -path {0 0 20 0 20 -0.4 20 -0.885} -ends {m1 m2}}] \
+        [dict get [rp::shield_route tsr55 -path {0 0 20 0 20 -0.4 20 -0.89} -ends {m1 m2}] segments]
+} -result {{rp::shield_route: -path reaches its open last end (20, -0.885) um 0.885 um from the bend at (20, 0) um, under the 0.89 um that keeps the shield past the bend clear of the net's end (-width 0.5 um, -shield 0.5 um)} {{m2 0 0 20000 0} {m2 20000 0 20000 -890}}}
+
+test shield-capped-bend {a capped end whose square reaches out of the bands keeps the next segment clear of it} -body {
+    list [::shieldtest::refused tsr56 {rp::shield_route tsr56 -path {0 0 2.235 0 2.235 20} -ends {m3 m2}}] \
+        [::shieldtest::refused tsr56 {rp::shield_route tsr56 \
+            -path {0 0 0 0.635 25.53 0.635} -width 0.3 -shield 0.62 -ends {m1 m2}}] \
+        [::shieldtest::refused tsr56 {rp::shield_route tsr56 -path {-20 2.235 2.235 2.235 2.235 0} -ends {m2 m3}}]
+} -result {{rp::shield_route: -path segment 2 comes within 2.235 um of the first point, under the 2.24 um that keeps it clear of the m3 via stack's shield (m3.3d)} {rp::shield_route: -path segment 2 comes within 0.635 um of the first point, under the 2.23 um that keeps it clear of the m1 via stack's shield (m3.3d)} {rp::shield_route: -path segment 1 comes within 2.235 um of the last point, under the 2.24 um that keeps it clear of the m3 via stack's shield (m3.3d)}}
+
+test shield-capped-bend-at-least {the same ends at the least distance, and a met1 end inside the bands at any distance} -body {
+    list [dict get [rp::shield_route tsr57 -path {0 0 2.24 0 2.24 20} -ends {m3 m2}] segments] \
+        [dict get [rp::shield_route tsr58 -path {0 0 0.3 0 0.3 20} -ends {m1 m2}] segments]
+} -result {{{m2 0 0 2240 0} {m2 2240 0 2240 20000}} {{m2 0 0 300 0} {m2 300 0 300 20000}}}
+
 test shield-nothing-left {refusals leave no cell, record or file behind} -body {
     foreach ::shieldtest::script {
         {rp::shield_route tsr24 -path {0 0 10 10}}

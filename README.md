@@ -109,7 +109,9 @@ n+ tap ring (NW) lies over the deep n-well's edge, reaching 1.03 um inside it an
 ### 1.2 Guard ring and shielded route
 
 The guard ring is closed on tap, li1 and met1 with its contacts all round, and its via stack to
-met5 runs all round except at the declared gaps. It is at least 1.6 um wide (m5.1). A gap is
+met5 runs all round except at the declared gaps. It is at least 1.6 um wide (m5.1), and its inner
+box is at least 1.6 um on each side, because the met5 hole must keep met5's spacing (m5.2). The
+other ring layers need less across their holes. A gap is
 centred on its position, so its width must be a multiple of 10 nm. Gaps that would leave a piece
 of metal under its layer's minimum width or area, or a piece that no via joins to the ring, are
 refused.
@@ -124,7 +126,25 @@ round it. An end on m2 is left open, with the net, shields and planes stopping f
 point. The net is centred on the path, so its width must be a multiple of 10 nm. A shield is at
 least 0.37 um wide, which holds a via2 row (via2.1a, via2.5). Parts of the path that are not
 joined must keep their shields 0.4 um apart (m3.3d), and the path must leave at least one
-straight run of 0.41 um clear of its bends and ends for the tap and the vias.
+straight run of 0.41 um clear of its bends and ends for the tap and the vias. A point where the
+path runs straight on is merged into the segment it lies on, and messages still number the
+segments of `-path` as given.
+
+The segments next to the ends have least lengths where the path bends. The table below gives
+them, with o = -width / 2 + gap + -shield, the distance from the path to the outer edge of a
+shield (0.89 um at the defaults).
+
+| end | least length of the end segment before a bend |
+|---|---|
+| open (m2) | o, because the shield and planes of the segment past the bend reach o beyond it |
+| capped, with its square inside the bands | none |
+| capped, with its square wider than the bands | the square's half-width + o + 0.4 um (m3.3d), as for any other part of the path |
+
+A capped end's square holds the via pad, at least half the via stack and the end metals' least
+area, and the shield and plane ring round it. It is wider than the bands on every met3 or met4
+end at the defaults, which then needs 2.24 um before a bend, and on a met1 end whose net is
+narrower than its via stack. A shorter end segment is refused with a message that gives the
+least length.
 
 Each segment is recorded as drawn, and `rp::routes CELL` reads the records back after drawing.
 `rp::geom::shieldHoles` compares a cell's mask layers with those records and names every place
@@ -194,7 +214,7 @@ committed netlist. The table lists each family with what its sizes reach.
 | family | cells | what the sizes reach |
 |---|---|---|
 | rp::switch_array | 22 | the least (0.78 um) and widest (50 um) finger of each of the five device types, nf 1, 2, 3, 4, 8, 23 and 64, gates on one side or both, the first finger past the bus spacing (6.15 um) and the first with wider buses (6.29 um), the longest rows the body ring reaches without rungs (nfet L 13.695 um, pfet 64 fingers, nvt 23 fingers) |
-| rp::guard_ring | 6 | the narrowest ring (1.6 um), two least met2 gaps at least spacing, gaps at and on both sides of a corner on met3 and met5, one gap through met2 to met5 |
+| rp::guard_ring | 7 | the narrowest ring (1.6 um), the least inner box (1.6 x 1.6 um), two least met2 gaps at least spacing, gaps at and on both sides of a corner on met3 and met5, one gap through met2 to met5 |
 | rp::dnw_nfet | 4 | the least lvt finger gated from one side, 10 um and 50 um fingers, the longest row the ring reaches without rungs |
 | rp::pair | 7 | the least width of each style (1.24 and 1.39 um), 50 um fingers, nfet_01v8, pfet_01v8 and nfet_03v3_nvt pairs, a shared gate, no dummies |
 | rp::ccmirror | 4 | separate outputs, the least width, the greatest ratio (1:16), the longest row (200 fingers of the least width) |
@@ -202,7 +222,7 @@ committed netlist. The table lists each family with what its sizes reach.
 | wide rows | 12 | body tap rungs in every transistor generator: 42 nfet fingers of 33.57 x 4.635 um, 100 lvt pfet fingers on n+ rungs, a thick-oxide row gated from the top, 20 um gates with a rung between every two fingers, a deep-n-well row, an ABBA pair and two two-row pairs broken at S (the narrower, 22.82 um, needs rungs only because its rows are stacked), a pair of 20 um gates with its dummies apart, a mirror broken at S, a mirror of 20 um gates broken at its drains, a MOS capacitor of 40 um fingers |
 | rp::polyres | 5 | the shortest and the longest segment, the greatest width, an odd and an even segment count |
 | rp::mimcap | 4 | the least and the greatest plate, 2 x 30 um, 5 x 7 um |
-| rp::shield_route | 8 | the narrowest net and shields, a net and shields just over 3 um, an open route, the tightest U-turn, the shortest route, a route passing closest to its capped end, a route doubling back twice |
+| rp::shield_route | 15 | the narrowest net and shields, a net and shields just over 3 um, an open route, the tightest U-turn, the shortest route, a route passing closest to its capped end, a route doubling back twice, a point 1 um past another on a straight run, the shortest open first and last segments after a bend (0.89 um, and 6.17 um with a 0.72 um net and 5.53 um shields), an open end 4.22 um past a bend, the shortest met3 end segment before a bend (2.24 um), a met1 end 0.3 um before a bend |
 
 ## 2. Use
 
