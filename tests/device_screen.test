@@ -267,9 +267,9 @@ test screen-self-no-ngspice {no ngspice on PATH is an error, not a pass} -setup 
     set ::env(PATH) $path
 } -returnCodes error -result {rp::screen: ngspice is not on PATH: the screen cannot run}
 
-test screen-self-no-timeout {no timeout on PATH is an error, not an unguarded run} -setup {
+test screen-self-ngspice-only {with only ngspice on PATH the screen runs and judges as usual} -setup {
     set path $::env(PATH)
-    set dir [file normalize [file join $runs self notimeout-bin]]
+    set dir [file normalize [file join $runs self ngspice-only-bin]]
     file delete -force $dir
     file mkdir $dir
     file link -symbolic [file join $dir ngspice] [rp::screen::Program ngspice]
@@ -277,10 +277,10 @@ test screen-self-no-timeout {no timeout on PATH is an error, not an unguarded ru
 } -body {
     rp::screen::run [::screentest::corner tt] \
         [list [::screentest::size sky130_fd_pr__nfet_01v8 1 0.15 1]] \
-        [file join $runs self notimeout]
+        [file join $runs self ngspice-only]
 } -cleanup {
     set ::env(PATH) $path
-} -returnCodes error -result {rp::screen: timeout is not on PATH: the screen cannot run}
+} -result {nfet_01v8-w1-l0.15-nf1 ok}
 
 # ngspice buffers its standard output but not its warnings.  Sent down one
 # pipe, a warning written while a buffer is half sent lands inside a

@@ -35,8 +35,6 @@ namespace eval rp::screen {
     variable failLines {(?i)\m(error|fatal)\M|could not find a valid modelname|timestep too small|simulation\(s\) aborted}
     # proof that the .spiceinit was read
     variable initMark screen-init
-    # a hung run fails instead of stalling the suite
-    variable limit 300
     # capacitor drive, run after the .op
     variable acAmplitude 1
     variable acFrequency 1e6
@@ -870,9 +868,7 @@ proc rp::screen::Verdicts {log status expected} {
     variable failLines
     variable initMark
     set general {}
-    if {$status eq "124"} {
-        lappend general "ngspice ran past the screen's time limit"
-    } elseif {[string is integer -strict $status] && $status != 0} {
+    if {[string is integer -strict $status] && $status != 0} {
         lappend general "ngspice exited with status $status"
     } elseif {$status ne "0"} {
         lappend general "ngspice $status"
@@ -1120,8 +1116,10 @@ proc rp::screen::Program {name} {
     error "rp::screen: $name is not on PATH: the screen cannot run"
 }
 
-# Starts ngspice -b on a fresh run folder under its time guard; returns
-# the job
+# Starts ngspice -b on a fresh run folder; returns the job.  The run has
+# no time limit.  Its .op and AC point end within ngspice's own iteration
+# limits (itl1, gmin and source stepping), and a hang is left to CI's job
+# limit, which fails the run.
 proc rp::screen::Launch {dir deck modcheck program} {
     global env
     set dir [file normalize $dir]
@@ -1230,10 +1228,7 @@ proc rp::screen::Pool {tasks workers modcheck program} {
 
 # Runs {corner folder} pairs; a failed shared deck is split size by size
 proc rp::screen::Runs {places sizes o} {
-    variable limit
     set program [Program [dict get $o ngspice]]
-    set guard [Program timeout]
-    set program [list $guard $limit $program]
     set workers [dict get $o workers]
     set modcheck [dict get $o modcheck]
     set lib [dict get $o lib]
