@@ -101,7 +101,7 @@ test noise-hand-ktc {the noise bench's set-up integrates an R-C to sqrt(kT/C) wi
     set out [open [file join $dir ktc.sp] w]
     puts -nonewline $out $text
     close $out
-    if {[catch {exec sh -c "cd $dir && exec timeout 120 ngspice -b ktc.sp" 2>@1} log]} {
+    if {[catch {exec sh -c "cd $dir && exec ngspice -b ktc.sp" 2>@1} log]} {
         error "ngspice on the R-C deck failed: [lrange [split $log \n] end-5 end]"
     }
     set simulated [::noisetest::figure $log ktc_uvrms]

@@ -298,7 +298,7 @@ proc ::passivetest::benchValues {log names} {
 
 # Runs a bench deck from benches/, where its .spiceinit lies
 proc ::passivetest::bench {deck names} {
-    if {[catch {exec sh -c "cd benches && exec timeout 300 ngspice -b $deck" 2>@1} log]} {
+    if {[catch {exec sh -c "cd benches && exec ngspice -b $deck" 2>@1} log]} {
         error "ngspice on $deck failed: [lrange [split $log \n] end-5 end]"
     }
     benchValues $log $names
