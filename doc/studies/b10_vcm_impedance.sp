@@ -66,10 +66,19 @@ cl1 ifp 0 50f
 cl2 ifn 0 50f
 
 .control
+* Each pass is bounded by a count of time points, about three times the
+* 83,502 of the longest (tt -40 C).  The count is set after reset, which
+* drops it.  A run cut short quits, so that no figure is read from its
+* waveform (1 fs allows for the rounding of the last point).
 foreach r 0.001 50 100 200 400
   alterparam zr = $r
   reset
+  stop after 250000
   tran 2p 135n 0 2p
+  if time[length(time) - 1] < 135n - 1f
+    echo "tran ended short of its stop time 135n"
+    quit 1
+  end
   let ifcm = 0.5 * (v(ifp) + v(ifn))
   meas tran ifa avg ifcm from=35n to=45n
   meas tran ifb avg ifcm from=125n to=135n
@@ -84,7 +93,12 @@ alterparam zr = 0.001
 foreach l 0.3e-6 1e-6 3e-6
   alterparam zl = $l
   reset
+  stop after 250000
   tran 2p 135n 0 2p
+  if time[length(time) - 1] < 135n - 1f
+    echo "tran ended short of its stop time 135n"
+    quit 1
+  end
   let ifcm = 0.5 * (v(ifp) + v(ifn))
   meas tran ifa avg ifcm from=35n to=45n
   meas tran ifb avg ifcm from=125n to=135n

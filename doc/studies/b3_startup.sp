@@ -21,7 +21,16 @@ op
 let vcm_op = v(vcm)
 let vn_op = v(vn)
 let vp_op = v(vp)
+* The tran is bounded by a count of time points, about three times the
+* 4,014 it takes at every corner.
+stop after 12000
 tran 5n 20u uic
+* A run cut short quits here, so that no figure is read from its waveform
+* (1 fs allows for the rounding of the last point).
+if time[length(time) - 1] < 20u - 1f
+  echo "tran ended short of its stop time 20u"
+  quit 1
+end
 meas tran vcm_up find v(vcm) at=20u
 meas tran vn_up find v(vn) at=20u
 meas tran vp_up find v(vp) at=20u

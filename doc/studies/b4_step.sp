@@ -27,6 +27,10 @@ rrestart vcm rcnode 500
 crestart rcnode 0 1e-18
 
 .control
+* Each tran is bounded by a count of time points, about three times the
+* 6,014 it takes at every corner.  A run cut short quits, so that no figure
+* is read from its waveform (1 fs allows for the rounding of the last point).
+stop after 18000
 compose loads values 0.05e-12 2e-12 10e-12 50e-12 0.05e-12
 compose restarts values 1e-18 1e-18 1e-18 1e-18 10e-12
 let k = 0
@@ -36,6 +40,10 @@ while k < length(loads)
   alter cload = c
   alter crestart = cr
   tran 1n 6u 0 1n
+  if time[length(time) - 1] < 6u - 1f
+    echo "tran ended short of its stop time 6u"
+    quit 1
+  end
   wrdata vcm_{$&k}.dat v(vcm)
   let cpf = c * 1e12
   let crpf = floor(cr * 1e12 + 0.5)

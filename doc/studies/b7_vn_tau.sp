@@ -40,8 +40,16 @@ let r_filter_kohm = 1e-3 * real(v(vn) - v(iref))
 let r_x_kohm = 1e-3 * real(v(iref))
 print r_filter_kohm r_x_kohm
 
-* decay of a charge step
+* decay of a charge step, bounded by a count of time points about three
+* times the 2,034 it takes at every corner
+stop after 6000
 tran 5n 10u 0 5n
+* A run cut short quits here, so that no figure is read from its waveform
+* (1 fs allows for the rounding of the last point).
+if time[length(time) - 1] < 10u - 1f
+  echo "tran ended short of its stop time 10u"
+  quit 1
+end
 let excursion = v(vn) - op1.vn_v
 meas tran peak max excursion from=100n to=200n
 let tail = peak / exp(1)

@@ -90,10 +90,20 @@ ac lin 1 1k 1k
 let r_vp_ohm = mag(v(vp))
 print r_vp_ohm
 
+* Each pass is bounded by a count of time points, about three times the
+* 84,817 of the longest (tt -40 C, 52 %) and above the 89,801 that gear
+* takes at ff 85 C.  The count is set after reset, which drops it.  A run
+* cut short quits, so that no figure is read from its waveform (1 fs allows
+* for the rounding of the last point).
 foreach d 50 48 52
   alterparam duty_pct = $d
   reset
+  stop after 250000
   tran 2p 135n 0 2p
+  if time[length(time) - 1] < 135n - 1f
+    echo "tran ended short of its stop time 135n"
+    quit 1
+  end
   let vp0 = v(vp)[0]
   let vcm0 = v(vcm)[0]
   let ifcm = 0.5 * (v(ifp) + v(ifn))

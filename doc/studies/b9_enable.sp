@@ -56,7 +56,16 @@ cl1 ifp 0 50f
 cl2 ifn 0 50f
 
 .control
+* The tran is bounded by a count of time points, about three times the
+* 10,019 it takes at every corner.
+stop after 30000
 tran 1n 10u 0 1n
+* A run cut short quits here, so that no figure is read from its waveform
+* (1 fs allows for the rounding of the last point).
+if time[length(time) - 1] < 10u - 1f
+  echo "tran ended short of its stop time 10u"
+  quit 1
+end
 
 foreach node vn vp vcm gn1 gn2 gp1 gp2
   meas tran before find v($node) at=10n

@@ -73,8 +73,18 @@ vq5 q5 h5 0
 xq5 cm h5 cm cm   sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=8
 
 .control
+* Both trans are bounded by one count of time points, about three times
+* the 3,151 the restart takes (the gate charge takes 508).
+stop after 10000
+
 * gate capacitance, charge over the swing
 tran 2p 1n 0 2p
+* A run cut short quits here, so that no figure is read from its waveform
+* (1 fs allows for the rounding of the last point).
+if time[length(time) - 1] < 1n - 1f
+  echo "tran ended short of its stop time 1n"
+  quit 1
+end
 foreach k 1 2 3 4 5
   meas tran q$k integ i(vq$k) from=0 to=1n
   let cg$k = q$k/(2*0.57)       $ 2 vsw
@@ -90,6 +100,10 @@ print cg_p_std_wvdda_ff cg_p_std_wvcm_ff cg_p_lvt_wvcm_ff cg_n_std_b0_ff cg_n_st
 
 * restart: rest from the operating point, LO from 1 ns
 tran 2p 6n 0 2p
+if time[length(time) - 1] < 6n - 1f
+  echo "tran ended short of its stop time 6n"
+  quit 1
+end
 let vn_v = v(vn)[0]
 let vddv = v(vdda)[0]
 let vcmv = v(cm)[0]

@@ -63,7 +63,16 @@ cln ifn 0  {cif}
 
 .control
 save v(ifp) v(ifn)
+* The tran is bounded by a count of time points, about three times the
+* 66,006 it takes.
+stop after 200000
 tran 2p 125n 0 2p
+* A run cut short quits here, so that no figure is read from its waveform
+* (1 fs allows for the rounding of the last point).
+if time[length(time) - 1] < 125n - 1f
+  echo "tran ended short of its stop time 125n"
+  quit 1
+end
 rusage all
 * sanity: 10 MHz IF over the last 100 ns
 linearize v(ifp) v(ifn)
