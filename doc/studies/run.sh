@@ -12,6 +12,11 @@
 # FILE, and its figures take that line's place.  RP_STUDY_OPTIONS, if set,
 # is added as an .options line before .control, after the deck's own, for a
 # second run of a deck at other simulator settings.
+# Each tran must follow a "stop after N" line with no reset between them
+# (reset drops it), so that every transient is bounded by a count of time
+# points rather than by time.  A run that reaches its count, or whose
+# transient stops short of its stop time in any other way, fails and gives
+# no figures.
 
 set -eu
 here=$(cd "$(dirname "$0")" && pwd)
@@ -40,6 +45,13 @@ if [ $# -eq 0 ]; then
         *)  set -- tt tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot ;;
     esac
 fi
+
+# every tran bounded by a count
+awk '/^[ \t]*reset[ \t]*$/ { bounded = 0 }
+     /^[ \t]*stop[ \t]+after[ \t]+[0-9]+[ \t]*$/ { bounded = 1 }
+     /^[ \t]*\.?tran[ \t]/ && !bounded { print FILENAME ":" FNR ": tran without a stop after count"; bad = 1 }
+     END { exit bad }' "$deck" >&2 \
+    || { echo "$case_: every tran needs a stop after N line before it" >&2; exit 1; }
 
 options=${RP_STUDY_OPTIONS:-}
 if [[ -n $options && ! $options =~ ^[a-z0-9_=.+\ -]+$ ]]; then
@@ -79,9 +91,24 @@ for c in "$@"; do
             || { echo "$case_: no .control line to put RP_STUDY_OPTIONS before" >&2; exit 1; }
         sed -i "0,/^\.control/s//.options $options\n.control/" "$dir/$(basename "$deck")"
     fi
+    status=0
     ( cd "$dir" && SPICE_USERINIT_DIR=$dir \
-        ngspice -b "$(basename "$deck")" > run.log 2>&1 ) \
-        || { echo "$case_ $c: ngspice failed, see $dir/run.log"; exit 1; }
+        ngspice -b "$(basename "$deck")" > run.log 2>&1 ) || status=$?
+    # transients cut short
+    if grep -q 'simulation interrupted' "$dir/run.log"; then
+        count=$(sed -n 's/.*condition met: *stop *after *\([0-9][0-9]*\).*/\1/p' "$dir/run.log" | head -n 1)
+        if [ -n "$count" ]; then
+            echo "$case_ $c: a tran reached its bound of $count time points before its stop time and gives no figures, see $dir/run.log"
+        else
+            echo "$case_ $c: a tran was interrupted before its stop time and gives no figures, see $dir/run.log"
+        fi
+        exit 1
+    fi
+    if grep -qE 'short of its stop time|simulation\(s\) aborted|[Tt]imestep too small' "$dir/run.log"; then
+        echo "$case_ $c: a tran did not reach its stop time and gives no figures, see $dir/run.log"
+        exit 1
+    fi
+    [ "$status" = 0 ] || { echo "$case_ $c: ngspice failed, see $dir/run.log"; exit 1; }
     if grep -qE '^Error|^ERROR|not available' "$dir/run.log"; then
         echo "$case_ $c: errors in $dir/run.log"; exit 1
     fi
