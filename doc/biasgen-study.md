@@ -18,7 +18,9 @@ Every figure comes from one of the runs below, made from the repository root
 at the commit given, with ngspice 45, the combined sky130 models and
 `ngbehavior=hsa`, one thread per run. The study decks are in doc/studies/ and
 take the corner's resistor and capacitor models (high at ss, low at ff) as
-signoff does.
+signoff does. Each transient in them is bounded by a count of time points
+(ngspice's `stop after`), and `run.sh` fails a run that reaches its count or
+otherwise stops short of its stop time.
 
 | run | command | commit |
 |---|---|---|
