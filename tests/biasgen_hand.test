@@ -18,8 +18,7 @@ proc ::biasgentest::run {case corner} {
     variable out
     variable runs
     if {![dict exists $runs $case $corner]} {
-        set command [list env RP_STUDY_OUT=$out timeout 300 \
-            [file join doc studies run.sh] $case $corner]
+        set command [list env RP_STUDY_OUT=$out [file join doc studies run.sh] $case $corner]
         if {[catch {exec {*}$command 2>@1} log]} {
             error "doc/studies/run.sh $case $corner failed: [join [lrange [split $log \n] end-3 end] \n]"
         }
@@ -221,5 +220,88 @@ test biasgen-restart-drift {at ff 85 C the Tcl drift matches meas within 0.01 mV
     }
     set result
 } -result {ifcm ok vcm ok 50 ok 48 ok 52 ok}
+
+# ---------------------------------------------------------------------------
+# Transient bound
+# ---------------------------------------------------------------------------
+
+# A copy of run.sh and of one deck, its text edited by EDIT (a command that
+# takes the text), in a root of its own that shares cells/ and tools/
+proc ::biasgentest::bounded {name deck edit} {
+    set root [file normalize [file join build tests bound $name]]
+    file delete -force $root
+    file mkdir [file join $root doc studies]
+    foreach folder {cells tools} {
+        file link -symbolic [file join $root $folder] [file normalize $folder]
+    }
+    file copy [file join doc studies run.sh] [file join $root doc studies]
+    set text [read [file join doc studies $deck]]
+    set edited [{*}$edit $text]
+    if {$edited eq $text} {
+        error "$deck: the edit changed nothing"
+    }
+    set out [open [file join $root doc studies $deck] w]
+    puts -nonewline $out $edited
+    close $out
+    return $root
+}
+
+# Runs the copy's run.sh on one case and corner; {status, last line of
+# its output, length of its summary}
+proc ::biasgentest::runBounded {root case corner} {
+    set status 0
+    try {
+        set output [exec env RP_STUDY_OUT=[file join $root out] \
+            [file join $root doc studies run.sh] $case $corner 2>@1]
+    } trap CHILDSTATUS {output options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set lines [split [string trim $output] \n]
+    if {[lindex $lines end] eq "child process exited abnormally"} {
+        set lines [lrange $lines 0 end-1]
+    }
+    set summary [file join $root out $case summary.txt]
+    list $status [lindex $lines end] \
+        [expr {[file exists $summary] ? [string length [read $summary]] : "none"}]
+}
+
+# deck edits: every count set to COUNT, or every count removed
+proc ::biasgentest::count {count text} {
+    regsub -all -line {^([ \t]*stop[ \t]+after[ \t]+)[0-9]+[ \t]*$} $text "\\1$count"
+}
+
+proc ::biasgentest::unbound {text} {
+    regsub -all -line {^[ \t]*stop[ \t]+after[ \t]+[0-9]+[ \t]*$} $text ""
+}
+
+# b7's decay takes about 2,000 points, so 100 stops it early
+test biasgen-bound-count {a tran stopped by its count fails run.sh with the count and writes no figures} -body {
+    set root [::biasgentest::bounded count b7_vn_tau.sp {::biasgentest::count 100}]
+    ::biasgentest::runBounded $root b7 tt
+} -match glob -result {1 {b7 tt: a tran reached its bound of 100 time points before its stop time and gives no figures, see */b7/tt/run.log} 0}
+
+test biasgen-bound-deck {run directly, a deck stopped by its count quits before its figures} -body {
+    set root [::biasgentest::bounded deck b7_vn_tau.sp {::biasgentest::count 100}]
+    ::biasgentest::runBounded $root b7 tt
+    set dir [file join $root out b7 tt]
+    set status 0
+    try {
+        set log [exec sh -c "cd $dir && SPICE_USERINIT_DIR=$dir exec ngspice -b b7_vn_tau.sp" 2>@1]
+    } trap CHILDSTATUS {log options} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    list $status [regexp -line {^tran ended short of its stop time 10u$} $log] \
+        [regexp {tau_step_us} $log]
+} -result {1 1 0}
+
+test biasgen-bound-short {a tran that ends short of its stop time without reaching its count fails} -body {
+    set root [::biasgentest::bounded short b7_vn_tau.sp {string map {{tran 5n 10u 0 5n} {tran 5n 5u 0 5n}}}]
+    ::biasgentest::runBounded $root b7 tt
+} -match glob -result {1 {b7 tt: a tran did not reach its stop time and gives no figures, see */b7/tt/run.log} 0}
+
+test biasgen-bound-missing {a deck whose tran has no count is refused before it runs} -body {
+    set root [::biasgentest::bounded missing b7_vn_tau.sp ::biasgentest::unbound]
+    ::biasgentest::runBounded $root b7 tt
+} -result {1 {b7: every tran needs a stop after N line before it} none}
 
 cleanupTests
