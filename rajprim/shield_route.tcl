@@ -301,7 +301,6 @@ proc rp::routePlan {who points numbers w s endLayers} {
         }
     }
 
-
     # Straight runs for the stitching vias and the substrate tap.  Each
     # keeps clear of every bend and end by its square's half-width plus
     # enough that via areas of two runs meeting at a bend stay apart.
