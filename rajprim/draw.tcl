@@ -65,6 +65,9 @@ proc rp::port {name layer x0 y0 x1 y1} {
         dict lappend record($current) ports $name
         set index [llength $ports]
     }
+    set boxes [expr {[dict exists $record($current) boxes $name]
+        ? [dict get $record($current) boxes $name] : {}}]
+    dict set record($current) boxes $name [linsert $boxes end [list $layer $x0 $y0 $x1 $y1]]
     setbox $x0 $y0 $x1 $y1
     label $name c $layer
     magic::port make [expr {$index + 1}]
@@ -351,8 +354,12 @@ proc rp::abandon {cell} {
 # Runs a generator body in a new cell; on any error the cell is removed
 # and the error passed on.  Background DRC is held off while drawing:
 # Magic queues every painted cell for it, and a queued cell that is then
-# deleted stays in the queue and crashes the next DRC run.
+# deleted stays in the queue and crashes the next DRC run.  A generator
+# called while an assembly is drawn returns to the assembly's cell.
 proc rp::generate {who cell body} {
+    variable current
+    variable assembly
+    set outer [expr {[info exists assembly] ? $assembly : ""}]
     set background [drc status]
     drc off
     try {
@@ -362,6 +369,11 @@ proc rp::generate {who cell body} {
             return -options $options $result
         }
     } finally {
+        if {$outer ne "" && $outer ne $cell
+                && [lsearch -exact [cellname list allcells] $outer] >= 0} {
+            load $outer -silent
+            set current $outer
+        }
         if {$background} {
             drc on
         }

@@ -4,7 +4,9 @@
 
 # Writes dir/mag/CELL.mag, dir/gds/CELL.gds and dir/spice/CELL.spice.  Each
 # file is written under a temporary name and renamed at the end, so a
-# failure leaves none of them behind.
+# failure leaves none of them behind.  An assembled cell has a hand-written
+# netlist, so it gets no SPICE file; the .mag files of the cells it places
+# are saved beside its own.
 proc rp::write {cell dir {source ""}} {
     variable record
     if {![info exists record($cell)]} {
@@ -16,33 +18,64 @@ proc rp::write {cell dir {source ""}} {
     foreach sub {mag gds spice} {
         file mkdir [file join $dir $sub]
     }
+    set assembled [assembled $cell]
     set spice [file join $dir spice $cell.spice]
-    set mag [file join $dir mag $cell.mag]
     set gds [file join $dir gds $cell.gds]
+    set cells [concat [children $cell] [list $cell]]
+    set mags [lmap name $cells {file join $dir mag $name.mag}]
     # Magic's save renames the cell after the file, so the temporary file
     # keeps the cell's name in a folder of its own.
     set tempdir [file join $dir mag .partial]
-    set temp [file join $tempdir $cell]
     file mkdir $tempdir
-    file delete -force $temp.mag $spice.tmp $gds.tmp
+    set temps [lmap name $cells {file join $tempdir $name.mag}]
+    file delete -force {*}$temps $spice.tmp $gds.tmp
     if {[catch {
+        foreach name $cells {
+            load $name -silent
+            cellname filepath $name $tempdir
+            save
+            cellname filepath $name [file join $dir mag]
+        }
         load $cell -silent
-        cellname filepath $cell $tempdir
-        save
-        cellname filepath $cell [file join $dir mag]
         gds write $gds.tmp
-        set out [open $spice.tmp w]
-        puts -nonewline $out [subckt $cell $source]
-        close $out
-        file rename -force $temp.mag $mag
+        if {!$assembled} {
+            set out [open $spice.tmp w]
+            puts -nonewline $out [subckt $cell $source]
+            close $out
+        }
+        foreach temp $temps mag $mags {
+            file rename -force $temp $mag
+        }
         file rename -force $gds.tmp $gds
-        file rename -force $spice.tmp $spice
+        if {!$assembled} {
+            file rename -force $spice.tmp $spice
+        }
     } message options]} {
         catch {close $out}
-        file delete -force $temp.mag $spice.tmp $gds.tmp $mag $gds $spice
+        file delete -force {*}$temps $spice.tmp $gds.tmp {*}$mags $gds $spice
         return -options $options $message
     }
-    return [list $mag $gds $spice]
+    if {$assembled} {
+        return [list [lindex $mags end] $gds]
+    }
+    return [list [lindex $mags end] $gds $spice]
+}
+
+# Every cell placed in an assembled cell, at any depth, each once
+proc rp::children {cell} {
+    if {![assembled $cell]} {
+        return {}
+    }
+    set found {}
+    dict for {name instance} [instances $cell] {
+        set child [dict get $instance cell]
+        foreach below [concat [children $child] [list $child]] {
+            if {$below ni $found} {
+                lappend found $below
+            }
+        }
+    }
+    return $found
 }
 
 proc rp::subckt {cell source} {
