@@ -24,13 +24,19 @@ PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
 # the primitives at their size limits, signed off like the cells above
 SIZES := $(sort $(basename $(notdir $(wildcard layout/sizes/*.tcl))))
 
+# cells placed from the primitives, with hand-written netlists
+BLOCKS := rp_biasgen
+
 PACKAGE := $(wildcard rajprim/*.tcl)
 DRAW    := tools/draw_batch.tcl
 QUEUE   := build/queue
-LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag) $(SIZES:%=build/sizes/mag/%.mag)
+BLOCK_LAYOUTS := $(BLOCKS:%=build/mag/%.mag)
+LAYOUTS := $(PRIMITIVES:%=build/mag/%.mag) $(SIZES:%=build/sizes/mag/%.mag) $(BLOCK_LAYOUTS)
 
-# the three views of each .mag given, and the list of a cell drawn alone
-VIEWS    = $(1) $(subst /mag/,/gds/,$(1:.mag=.gds)) $(subst /mag/,/spice/,$(1:.mag=.spice))
+# the views of each .mag given (a block has no generated netlist), and the
+# list of a cell drawn alone
+VIEWS    = $(foreach mag,$(1),$(mag) $(subst /mag/,/gds/,$(mag:.mag=.gds)) \
+               $(if $(filter $(mag),$(BLOCK_LAYOUTS)),,$(subst /mag/,/spice/,$(mag:.mag=.spice))))
 ALONE    = $(subst /,_,$(basename $@))
 
 # batches of make -jN, one per core for a bare -j
@@ -98,8 +104,9 @@ define draw
 @echo "layout $*"
 @echo "$< $(1)" > $(QUEUE)/$(ALONE)
 @$(call batch,$(QUEUE)/$(ALONE),build/log/$(ALONE).log)
-@test -f $@ -a -f $(1)/spice/$*.spice -a -f $(1)/gds/$*.gds \
-    || { echo "layout $*: a view is missing after the run"; exit 1; }
+@for view in $(call VIEWS,$@); do \
+    test -f $$view || { echo "layout $*: $$view is missing after the run"; exit 1; }; \
+done
 endef
 endif
 

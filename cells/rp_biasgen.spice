@@ -69,9 +69,14 @@ XNS VCM D1 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4
 
 * local decoupling (rp_mimcap).  On VCM it takes the quad's LO-rate charge,
 * which the follower would otherwise rectify into a shift of VCM; on CMR it
-* keeps the follower's gate from following VCM's steps.
-XCV VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=44.4 L=44.4
-XCR CMR VSSA sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
+* keeps the follower's gate from following VCM's steps.  Each is drawn as
+* units of 22.2 um, because the kit's MIM is at most 30 um on a side.
+XCV1 VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCV2 VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCV3 VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCV4 VCM VSSA sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCR1 CMR VSSA sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
+XCR2 CMR VSSA sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2
 
 * VP: nfet_01v8 held on by VDDA, so VP stays at VSSA through 96 to 166 ohm
 XNP VP VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=2

@@ -261,6 +261,16 @@ proc rp::place {name cell x y {orient 0}} {
 # A port's box of an instance, in the assembly's nm: {layer x0 y0 x1 y1}.
 # With a layer, the first box of the port on that layer.
 proc rp::pin {name port {layer ""}} {
+    foreach box [pins $name $port] {
+        if {$layer eq "" || [lindex $box 0] eq $layer} {
+            return $box
+        }
+    }
+    error "rp::pin: port $port of instance $name has no box on $layer"
+}
+
+# Every box of an instance's port, in the order the generator labelled them
+proc rp::pins {name port} {
     variable record
     set top [current]
     set instances [instances $top]
@@ -273,13 +283,10 @@ proc rp::pin {name port {layer ""}} {
     if {![dict exists $boxes $port]} {
         error "rp::pin: $cell has no port $port"
     }
-    foreach box [dict get $boxes $port] {
-        if {$layer eq "" || [lindex $box 0] eq $layer} {
-            return [list [lindex $box 0] \
-                {*}[orientBox [dict get $instance orient] [dict get $instance origin] [lrange $box 1 end]]]
-        }
-    }
-    error "rp::pin: port $port of $cell has no box on $layer"
+    return [lmap box [dict get $boxes $port] {
+        list [lindex $box 0] {*}[orientBox [dict get $instance orient] \
+            [dict get $instance origin] [lrange $box 1 end]]
+    }]
 }
 
 # ---------------------------------------------------------------------------
@@ -338,4 +345,52 @@ proc rp::routeRecord {cell net} {
         lappend moved $route
     }
     return $moved
+}
+
+# ---------------------------------------------------------------------------
+# Wiring
+# ---------------------------------------------------------------------------
+
+# A wire of the given width along a path of straight segments (um), each
+# point covered by a square end, so that bends close
+proc rp::wire {layer width points} {
+    set w [nm $width]
+    if {$w % (2 * [r grid])} {
+        error "rp::wire: width $width um is not a multiple of [fmt [expr {2 * [r grid] / 1000.0}]] um"
+    }
+    if {[llength $points] < 4 || [llength $points] % 2} {
+        error "rp::wire: '$points' is not a path of two or more points"
+    }
+    set h [expr {$w / 2}]
+    set nm [lmap v $points {nm $v}]
+    foreach {x0 y0} [lrange $nm 0 end-2] {x1 y1} [lrange $nm 2 end] {
+        if {$x0 != $x1 && $y0 != $y1} {
+            error "rp::wire: segment [fmt [expr {$x0 / 1000.0}]] [fmt [expr {$y0 / 1000.0}]] to\
+                [fmt [expr {$x1 / 1000.0}]] [fmt [expr {$y1 / 1000.0}]] is not horizontal or vertical"
+        }
+    }
+    for {set i 0} {$i + 3 < [llength $nm]} {incr i 2} {
+        lassign [lrange $nm $i [expr {$i + 3}]] x0 y0 x1 y1
+        paint $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+            [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    }
+}
+
+# The least via stack from one metal to another, centred at x y (um).  The
+# metals between the two ends have nothing else joined to them, so the
+# stack is grown until they hold their layers' least area.
+proc rp::via {from to x y} {
+    variable metals
+    set size [stackMin $from $to]
+    set i0 [lsearch $metals $from]
+    set i1 [lsearch $metals $to]
+    foreach layer [lrange $metals [expr {$i0 + 1}] [expr {$i1 - 1}]] {
+        set size [expr {max($size, int(ceil(sqrt([r $layer.area]))))}]
+    }
+    set size [expr {int(ceil($size / double(2 * [r grid]))) * 2 * [r grid]}]
+    set h [expr {$size / 2}]
+    set cx [nm $x]
+    set cy [nm $y]
+    stack $from $to [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    return [list [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]]
 }

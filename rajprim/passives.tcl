@@ -100,8 +100,10 @@ proc rp::moscap {cell args} {
             paint m2 $px0 $padY0 $px1 $top
         }
 
-        lassign [lindex $pads 0] px0 px1
-        port TOP m2 $px0 $padY0 $px1 $top
+        foreach span $pads {
+            lassign $span px0 px1
+            port TOP m2 $px0 $padY0 $px1 $top
+        }
         lassign $bottom rx0 ry0 rx1 ry1
         port BOT m1 $rx0 $ry0 $rx1 [expr {$ry0 + [tapWidth]}]
 

@@ -85,7 +85,12 @@ proc drawCell {script folder} {
         error "no script $script"
     }
     apply {{script} {source $script}} $script
-    foreach view [views $cell $folder] {
+    set expected [views $cell $folder]
+    # an assembled cell keeps its hand-written netlist
+    if {[info commands ::rp::assembled] ne "" && [::rp::assembled $cell]} {
+        set expected [lrange $expected 0 1]
+    }
+    foreach view $expected {
         if {![file isfile $view]} {
             error "$view is missing after the script"
         }
