@@ -43,7 +43,7 @@ ALONE    = $(subst /,_,$(basename $@))
 JOBFLAG := $(lastword $(filter -j%,$(MAKEFLAGS)))
 JOBS    := $(if $(JOBFLAG),$(or $(patsubst -j%,%,$(JOBFLAG)),$(shell nproc)),1)
 
-.PHONY: all layout test tests signoff presim netlists clean FORCE
+.PHONY: all layout test tests signoff presim release netlists clean FORCE
 
 all: layout
 
@@ -157,6 +157,12 @@ signoff: layout
 presim:
 	signoff sim signoff/rajprim.toml $(PRESIM_BENCHES) --schematic --samples 0 \
 	    -D scope=release --out build/presim
+
+# A release: the schematics at every corner, then every check at the
+# release's corners with nothing left open
+release: layout
+	$(MAKE) --no-print-directory presim
+	$(SIGNOFF) -D scope=release --release
 
 # Every step runs; the last line counts the tcltest cases.
 test: layout
