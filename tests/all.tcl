@@ -40,6 +40,7 @@ namespace eval ::suite {
         rungs.test
         passives.test
         noise_hand.test
+        biasop_hand.test
         settle.test
         biasgen_hand.test
         shield_route.test
