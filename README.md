@@ -173,13 +173,13 @@ generator study, `doc/studies/run.sh b7` at commit 78e89cb).
 
 ### 1.4 Bias generator
 
-rp_biasgen makes VN, VP and VCM for the switch quad from the 10 uA reference. It is hand-written
-(`cells/rp_biasgen.spice`) from devices the primitives draw and has no layout yet, so signoff holds
-its rows on the schematic. An nfet_01v8_lvt VGS multiplier with a 4:11 res_high_po divider sets VN
-one lifted VGS above VCM, and an nfet_03v3_nvt flipped voltage follower with local decoupling holds
-VCM. The follower settles the charge of an LO restart within the 35 ns settle time, and an nfet
-switch holds VP at VSSA. The design, the topologies it replaced and every figure with its run are
-in the bias generator study (`doc/biasgen-study.md`). Its ports are listed below.
+rp_biasgen makes VN, VP and VCM for the switch quad from the 10 uA reference. An nfet_01v8_lvt
+VGS multiplier with a 4:11 res_high_po divider sets VN one lifted VGS above VCM, and an
+nfet_03v3_nvt flipped voltage follower with local decoupling holds VCM. The follower settles the
+charge of an LO restart within the 35 ns settle time, and an nfet switch holds VP at VSSA. The
+design, the topologies it replaced and every figure with its run are in the bias generator study
+(`doc/biasgen-study.md`). Its netlist is hand-written (`cells/rp_biasgen.spice`), and its ports
+are listed below.
 
 | port | meaning |
 |---|---|
@@ -189,14 +189,47 @@ in the bias generator study (`doc/biasgen-study.md`). Its ports are listed below
 | VP | pfet gate bias, held at VSSA through 96 to 166 ohm |
 | VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C, output resistance 140 to 256 ohm, 4 pF to VSSA inside the cell |
 
-`make presim` runs its benches at the release's seven corners on the schematic. At commit
-1d9f02b it gave the figures below.
+The layout (`layout/rp_biasgen.tcl`) is placed from the primitives inside one guard ring of
+129 x 56 um. The VN decoupling (rp_moscap, 50 gates of 8 x 4 um) sits at the left with the four
+VCM MIM units over it, the resistors (rp_polyres, 50 segments of 0.35 x 20 um) and the
+transistors sit in two rows at the right, the two CMR MIM units at the right edge and the
+follower's bias mirror (rp_ccmirror) along the top. Nets run on met3 horizontally and met4
+vertically. VN leaves the junction of the filter resistor and the decoupling on a shielded route
+(rp_shield_route, 30 um on met2) and crosses the ring through a met2 gap that is only as wide as
+the net and its spacing, so the ring's own met1, met2 and met3 shield it there. Every pin lies on
+the bottom edge but VDDA, which is on the top edge. Each pin crosses the ring through a declared
+gap on met3, VN through its met2 gap, and VSSA is the ring itself. Each part keeps its own taps,
+which are joined to the ring on met1. The MIM bottom plates are joined to it on met3, at least
+1.34 um from any capacitor (capm.11).
 
-| row | bench figure | worst of seven corners | limit |
+| pin | layer | edge | x (um, from the ring's inner corner) |
 |---|---|---|---|
-| bias_current | biasop.idd_ua | 17.54 uA at ff 85 C | at most 40 uA |
-| iref_headroom | biasop.iref_headroom_mv | 180.9 mV at ff 85 C | at least 150 mV |
-| vn_noise | noise.vn_uvrms | 37.0 uV at ss 85 C | at most 60 uV |
+| VN | met2 | bottom | 49 |
+| VCM | met3 | bottom | 51 |
+| IREF | met3 | bottom | 56 |
+| VP | met3 | bottom | 92 |
+| VSSA | met3 | bottom | 10 to 12, on the ring |
+| VDDA | met3 | top | 30 |
+
+signoff's DRC, LVS (20 devices after merging, 10 nets, pins and sizes) and "c" extraction pass on
+it. Its area is 7,912.6 um2 and the extracted wiring 862.8 fF (signoff run at commit 15b31fd).
+The two MIM capacitors are drawn as four and two units of 22.2 um, because the kit's MIM is at
+most 30 um on a side. The table below gives its rows after extraction at CI's five corners
+(`signoff sim signoff/rajprim.toml biasop noise` at 15b31fd) and on the schematic at the
+release's seven (`make presim` at 15b31fd).
+
+| row | bench figure | worst after extraction | worst on the schematic | limit |
+|---|---|---|---|---|
+| bias_current | biasop.idd_ua | 17.58 uA at ff 85 C | 17.54 uA at ff 85 C | at most 40 uA |
+| iref_headroom | biasop.iref_headroom_mv | 181.5 mV at ff 85 C | 180.9 mV at ff 85 C | at least 150 mV |
+| vn_noise | noise.vn_uvrms | 36.7 uV at ss 85 C | 37.0 uV at ss 85 C | at most 60 uV |
+
+At ss -40 C, where the overdrive and iref_headroom bind together (design review T3), the
+extracted bias generator gives a probe switch overdrive (biasop.vov_sw_mv, nfet_01v8 W 20 um
+L 0.15 um gated by VN against VCM) of -29.8 mV, 29.8 mV inside the 0 mV end of its window, beside
+252.9 mV of IREF headroom, 102.9 mV above its limit. biasop_hand.test compares the bench's
+headroom with V(VDDA) - V(IREF) read from the raw operating point (211.573 mV at tt on the
+schematic, agreeing within 0.0001 mV).
 
 At an LO restart on the quad with ideal drivers (the study's run I), the IF common mode moves at
 most 0.69 mV (ff 85 C) between the first and last tenth of the 35 to 135 ns window, at 48, 50 and

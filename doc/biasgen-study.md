@@ -61,8 +61,11 @@ pfet_01v8_lvt copy (W 40 um in 20 fingers, L 4 um) of the reference diode. Its
 drain D1 drives the gate of an nfet_01v8 sink (W 16 um in 4 fingers,
 L 0.5 um) on VCM, which absorbs the reference current and the follower's own,
 whatever their sum. The loop has no Miller capacitor. A 4 pF MIM capacitor
-(W and L 44.4 um) decouples VCM to VSSA and sets the loop's output pole, and
-a 2 pF MIM capacitor (W and L 31.4 um) decouples CMR. CMR is half of VDDA
+decouples VCM to VSSA and sets the loop's output pole, and a 2 pF MIM
+capacitor decouples CMR. The runs of this study used single plates of 44.4 and
+31.4 um on a side; the layout draws them as four and two units of 22.2 um,
+because the kit's MIM is at most 30 um on a side. Their longer perimeter adds
+about 1 % to each capacitor. CMR is half of VDDA
 minus the VSG of the pfet_01v8_lvt reference diode (W 8 um in 4 fingers,
 L 4 um), from a divider of 15 plus 15 resistor units. Both the follower's VGS
 and the diode's VSG are largest at ss -40 C, so VCM is lowest where the
