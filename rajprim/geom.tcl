@@ -25,6 +25,28 @@ proc rp::geom::boxes {cell} {
     return $boxes
 }
 
+# Boxes of a loaded cell and of every cell placed in it.  The hierarchy
+# is flattened by Magic into a scratch cell first, because readCif takes
+# only calls without a transform.
+proc rp::geom::flatBoxes {cell} {
+    set cells [cellname list allcells]
+    if {[lsearch -exact $cells $cell] < 0} {
+        error "rp::geom::flatBoxes: no cell $cell is loaded"
+    }
+    set flat ${cell}_flat
+    if {[lsearch -exact $cells $flat] >= 0} {
+        error "rp::geom::flatBoxes: a cell $flat exists already"
+    }
+    load $cell -silent
+    magic::flatten $flat
+    try {
+        return [boxes $flat]
+    } finally {
+        load $cell -silent
+        cellname delete $flat
+    }
+}
+
 proc rp::geom::tempdir {} {
     set dir [file join [pwd] build tmp]
     file mkdir $dir
