@@ -37,7 +37,7 @@ ALONE    = $(subst /,_,$(basename $@))
 JOBFLAG := $(lastword $(filter -j%,$(MAKEFLAGS)))
 JOBS    := $(if $(JOBFLAG),$(or $(patsubst -j%,%,$(JOBFLAG)),$(shell nproc)),1)
 
-.PHONY: all layout test tests signoff presim netlists clean FORCE
+.PHONY: all layout test tests check-layout signoff presim netlists clean FORCE
 
 all: layout
 
@@ -115,6 +115,9 @@ build/sizes/mag/%.mag: layout/sizes/%.tcl $(PACKAGE) $(DRAW)
 # Netlists, tests and sign-off
 # ---------------------------------------------------------------------------
 
+# Magic's start-up and progress lines, left out of what a run shows
+MAGIC_NOISE := ^\(Loading\|Sourcing\|Scaled\|Input style\|2 Magic\|    ubm\|The following types\|Using \|Processing\|Switching\|Starting\|Magic 8\|WARNING: RLIMIT\|Root cell\|Creating new\)
+
 # Copies the generated netlists into cells/ after a deliberate change.
 netlists: layout
 	@mkdir -p cells/sizes
@@ -128,7 +131,7 @@ tests:
 	@mkdir -p build/tests build/log
 	@rm -f build/tests/status build/tests/counts
 	@$(MAGIC) tests/all.tcl 2>&1 | tee build/log/tests.log \
-	    | { grep -a -v '^\(Loading\|Sourcing\|Scaled\|Input style\|2 Magic\|    ubm\|The following types\|Using \|Processing\|Switching\|Starting\|Magic 8\|WARNING: RLIMIT\|Root cell\|Creating new\)' || true; }; \
+	    | { grep -a -v '$(MAGIC_NOISE)' || true; }; \
 	magic=$${PIPESTATUS[0]}; \
 	status=$$(cat build/tests/status 2>/dev/null); \
 	if [ "$$magic" != 0 ] && [ "$$magic" != "$$status" ]; then echo "tests: Magic exited with status $$magic"; exit 1; fi; \
@@ -138,6 +141,24 @@ tests:
 	esac; \
 	if [ -n "$${RP_TESTS+set}" ]; then \
 	    echo "tests: a subset of the suite ran (RP_TESTS=$$RP_TESTS); only a whole run without RP_TESTS can pass"; \
+	    exit 1; \
+	fi; \
+	exit $$status
+
+# Guard rings and shielded routes of the assembled cells against their
+# floorplans.  The check ends with a line "check-layout: passed" or
+# "check-layout: failed"; a run without that line stopped early.
+check-layout: layout
+	@mkdir -p build/log
+	@$(MAGIC) tools/check_layout.tcl < /dev/null 2>&1 | tee build/log/check-layout.log \
+	    | { grep -a -v '$(MAGIC_NOISE)\|^CIF output style\|^Cell .* read from path' || true; }; \
+	status=$${PIPESTATUS[0]}; \
+	if ! grep -a -q '^check-layout: \(passed\|failed\)' build/log/check-layout.log; then \
+	    echo "check-layout: Magic stopped with status $$status before the check ended (log in build/log/check-layout.log)"; \
+	    exit 1; \
+	fi; \
+	if [ "$$status" = 0 ] && ! grep -a -q '^check-layout: passed' build/log/check-layout.log; then \
+	    echo "check-layout: the check failed but Magic exited with status 0"; \
 	    exit 1; \
 	fi; \
 	exit $$status
@@ -155,6 +176,7 @@ presim:
 test: layout
 	@status=0; \
 	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	$(SIGNOFF) || status=1; \
 	echo "pending items (signoff/pending):"; grep -v '^#' signoff/pending | grep -a -v '^$$' | sed 's/^/  /'; \
 	tclsh tools/counts.tcl build/tests/counts || status=1; \
