@@ -43,6 +43,7 @@ namespace eval ::suite {
         settle.test
         biasgen_hand.test
         shield_route.test
+        check_layout.test
         sizes.test
         corners.test
         device_screen.test
