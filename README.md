@@ -224,12 +224,47 @@ committed netlist. The table lists each family with what its sizes reach.
 | rp::mimcap | 4 | the least and the greatest plate, 2 x 30 um, 5 x 7 um |
 | rp::shield_route | 15 | the narrowest net and shields, a net and shields just over 3 um, an open route, the tightest U-turn, the shortest route, a route passing closest to its capped end, a route doubling back twice, a point 1 um past another on a straight run, the shortest open first and last segments after a bend (0.89 um, and 6.17 um with a 0.72 um net and 5.53 um shields), an open end 4.22 um past a bend, the shortest met3 end segment before a bend (2.24 um), a met1 end 0.3 um before a bend |
 
+### 1.6 Assembled cells and the layout check
+
+An assembled cell places cells that the generators drew and wires them. Its script in
+`layout/` starts with one `rp::floorplan` command, which declares each part that a guard ring
+encloses, with the nets that cross the ring, and each shielded route. The rings and routes are
+drawn from these declarations. The floorplan must be written in literal values, because the
+layout check evaluates only the script's top-level `rp::floorplan` commands and none of its
+drawing calls.
+
+RC extraction cannot see a missing guard ring or shield, so `make check-layout` is the only guard
+against one. It runs `tools/check_layout.tcl` in batch Magic on each cell in the list at the top
+of that file (rp_biasgen), reading `build/mag/CELL.mag` flattened. The layout is judged against
+the floorplan and against the records of each route, which is drawn again apart from the layout,
+so a ring or route whose drawing call is deleted shows as missing. For every part, tap, li1 and
+met1 must be closed round the inner box, and met2 to met5 must be covered along the centre line
+of each side except within the declared gaps. For every route, each recorded segment must have a
+side shield on both sides and a plane below and above. Every label of the route's net in the top
+cell must then select, on the label's own layer, a net whose metal covers the centre line of every
+recorded segment.
+
+The check prints one line for each part, segment and label that it checked, then every fault, and
+ends with a line `check-layout: passed` or `check-layout: failed`. The faults are listed below,
+with positions in um in the cell's coordinates.
+
+| message | cause |
+|---|---|
+| guard ring missing: PART | the ring's tap, li1 or met1 is open |
+| guard ring gap: PART LAYER x y | a hole in the ring's met2 to met5 that is not declared, or that reaches past its declared gap (x y is the middle of the hole) |
+| NET shield missing: LAYER x y | a side shield or a plane of the route is missing at that point |
+| NET route not found | the top cell has no label NET, or the net selected at one of its labels does not cover every recorded segment |
+
+A missing script, floorplan or layout file, a floorplan without a part, a garbled floorplan or
+.mag file, and an empty list of cells stop the check with a message naming the file, and it fails.
+
 ## 2. Use
 
-    make            # every cell's layout, GDS and netlist into build/mag, build/gds, build/spice
-                    # and the sizes' into build/sizes
-    make test       # tcltest suite, layout and signoff run; the last line is 'N passed, N failed'
-    make presim     # the benches of PRESIM_BENCHES on the schematics at all seven corners
+    make               # every cell's layout, GDS and netlist into build/mag, build/gds, build/spice
+                       # and the sizes' into build/sizes
+    make test          # tcltest suite, layout, layout check and signoff run; the last line is 'N passed, N failed'
+    make check-layout  # guard rings and shielded routes of the assembled cells against their floorplans
+    make presim        # the benches of PRESIM_BENCHES on the schematics at all seven corners
 
 `make layout` draws only the cells whose script, package file or `tools/draw_batch.tcl` is newer
 than their .mag, or that lack a view. They are drawn in one Magic, or shared among N Magic runs
