@@ -42,7 +42,7 @@ carries it.
      - Rings closed on every layer leave no way in for VN, the gate nets, RF and IF.
      - high
      - Tap, li1 and met1 closed with their cuts; via stack to met5 all round but at declared gaps (side, position, width, layers). A gap narrower than one wire at minimum space is refused, and so are gaps that leave a piece of metal under its layer's minimum width or area, or one that no via joins to the ring.
-     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, geometry-ring-drc, geometry-connected-m5-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. A net crosses a ring on the layer of its gap through rp::shield_route, whose end stacks reach m1, m3 or m4 through openings in its own planes (shield-drc-shapes, shield-connected-rp_shield_route). The deep-n-well nfet's p-well and n-well tap rings are closed on tap, li1 and met1 (dnw-rings-closed, dnw-ring-cut). The block-level check of declared crossings is open (checks:layout_rules:rp_rxmix).
+     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, geometry-ring-drc, geometry-connected-m5-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. A net crosses a ring on the layer of its gap through rp::shield_route, whose end stacks reach m1, m3 or m4 through openings in its own planes (shield-drc-shapes, shield-connected-rp_shield_route). The deep-n-well nfet's p-well and n-well tap rings are closed on tap, li1 and met1 (dnw-rings-closed, dnw-ring-cut). rp_biasgen is drawn inside one ring whose gaps come from its floorplan (VN on met2, VCM, IREF and VP on met3 at the bottom, VDDA on met3 at the top) and passes drc, lvs and pex in ``make test``. ``make check-layout`` holds the ring to the floorplan (check-layout-pass, check-layout-ring-missing, check-layout-ring-li-cut, check-layout-gap-undeclared, check-layout-gap-wide-first and -second), and the fault guard_ring_deleted is caught with "guard ring missing: bias". The block's rings are open (checks:layout_rules:rp_rxmix).
    * - R2
      - A quarter-size final LO stage cannot fail a mid-level duty.
      - high
@@ -87,22 +87,22 @@ carries it.
      - The VN shield check can pass vacuously.
      - high
      - Expectations from the floorplan and route records.
-     - rp::geom::shieldHoles fails a route record without segments (shield-check-empty) and names each cut shield or plane at its place (shield-check-side, shield-check-corner, shield-check-below, shield-check-above). The block check and its fault are open (checks:layout_rules:rp_rxmix, rajprim:faults:vn_shield_deleted).
+     - rp::geom::shieldHoles fails a route record without segments (shield-check-empty) and names each cut shield or plane at its place (shield-check-side, shield-check-corner, shield-check-below, shield-check-above). ``make check-layout`` takes the parts and the VN route from rp_biasgen's floorplan, draws the route again apart from the layout for its record, and fails "VN route not found" on a deleted label, a label on the VSS plane above or on no paint, and a net that holds fewer segments than recorded (check-layout-label-deleted, check-layout-label-layer, check-layout-label-no-paint, check-layout-route-cut), an empty part list (check-layout-no-part, check-layout-empty-list), and "VN shield missing" on a cut shield (check-layout-shield-cut). The fault vn_shield_deleted is caught on rp_biasgen with "VN shield missing: m2 48.36 12.5". The block's VN route is open (checks:layout_rules:rp_rxmix).
    * - R11
      - The bias current as planned is 47 to 50 uA.
      - high
      - The reference is the VN diode current; small VP and VCM branches. VCM is held by a flipped voltage follower, so no mirrored sink is needed.
-     - met on the schematic: 13.69 to 17.54 uA over seven corners, worst at ff 85 C, with the follower at 3.4 to 6.7 uA for the LO restart (U3) (``make presim`` at 1d9f02b; "Bias generator study", section 5). Open after extraction: rajprim:spec:bias_current.
+     - met on the schematic: 13.69 to 17.54 uA over seven corners, worst at ff 85 C, with the follower at 3.4 to 6.7 uA for the LO restart (U3) (``make presim`` at 1d9f02b; "Bias generator study", section 5). Met after extraction of rp_biasgen's layout: 13.65 to 17.58 uA at CI's five corners, worst at ff 85 C (``signoff sim`` at 15b31fd).
    * - R12
      - VN noise left out the chain that VN rides on.
      - high
      - VN filtered to VSSA through res_high_po into the decoupling.
-     - met on the schematic with the whole chain and the fixture's mirror: 30.4 to 37.0 uV over seven corners, worst at ss 85 C; the follower's share is 5.6 to 6.9 uV (``make presim`` and ``doc/studies/run.sh b2`` at 1d9f02b; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Open after extraction: rajprim:spec:vn_noise.
+     - met on the schematic with the whole chain and the fixture's mirror: 30.4 to 37.0 uV over seven corners, worst at ss 85 C; the follower's share is 5.6 to 6.9 uV (``make presim`` and ``doc/studies/run.sh b2`` at 1d9f02b; "Bias generator study", section 6). A follower with a mirrored sink gave 128 to 257 uV and was dropped. The bench's integration is checked against kT/C (noise-hand-ktc). Met after extraction of rp_biasgen's layout: 30.2 to 36.7 uV at CI's five corners, worst at ss 85 C (``signoff sim signoff/rajprim.toml biasop noise`` at 15b31fd). The fault vn_decap_open (decoupling cut from VN in layout and schematic) reads 626.6 uV at tt and fails the row.
    * - R13
      - Area only fits with MOS decoupling.
      - medium
      - MOS or in-ring MIM decoupling.
-     - open: stretch:area:rp_rxmix.
+     - rp_biasgen holds the 12.2 pF MOS decoupling on VN and the six MIM units of VCM and CMR inside its own ring, the four VCM units over the MOS capacitor, none over the ring's stack: 7,912.6 um2 in all (signoff at 15b31fd). The block's area is open: stretch:area:rp_rxmix.
    * - R14
      - Per-finger mismatch differs between schematic and extraction.
      - medium
@@ -127,7 +127,12 @@ carries it.
      - The ideal IREF source hides lost headroom. At ss -40 C with VCM 0.45 V the IREF pin is 22 mV under VDDA, and a real 1:1 pfet_01v8 L 1 um mirror delivers 5.0 uA (W 8) or 6.3 uA (W 32) instead of 10 uA. The diode's VGS at 10 uA is 0.59 to 0.73 V, not the 0.45 V the plan assumes for VN (studies, section 4).
      - high
      - Rule for rp_biasgen and its benches: IREF from a pfet mirror on VDDA in every bench, only its output branch counted in bias_current; V(VDDA) - V(IREF) at least 0.15 V at all corners; the diode's body on its source (deep n-well) gains 70 mV.
-     - met on the schematic: every bench feeds IREF from the fixture's mirror; V(VDDA) - V(IREF) is 180.9 to 251.9 mV over seven corners, worst at ff 85 C (``make presim`` at 1d9f02b). Open after extraction: rajprim:spec:iref_headroom.
+     - met on the schematic: every bench feeds IREF from the fixture's mirror; V(VDDA) - V(IREF) is 180.9 to 251.9 mV over seven corners, worst at ff 85 C (``make presim`` at 1d9f02b). Met after extraction: 181.5 to 252.9 mV at CI's five corners, worst at ff 85 C (``signoff sim`` at 15b31fd). biasop-hand-headroom compares the bench's figure with V(VDDA) - V(IREF) read from the raw operating point (211.573 mV at tt), and biasop-hand-positive holds its sign.
+   * - T3
+     - overdrive and iref_headroom bind at ss -40 C: centring the overdrive lifts the diode's VGS, and with VCM at 0.3 V the IREF pin keeps about 155 mV, so each mV of one row costs one of the other.
+     - high
+     - VCM about 0.25 V at ss -40 C and VP at VSSA; the VCM reference falls with the pfet diode's VSG, so VCM is lowest where the multiplier needs most headroom.
+     - After extraction of rp_biasgen at ss -40 C (``signoff sim`` at 15b31fd): VCM 0.166 V, the bench's probe switch overdrive (biasop.vov_sw_mv) -29.8 mV, inside the -100 to 0 mV window by 29.8 mV, beside 252.9 mV of IREF headroom, 102.9 mV over its limit. The overdrive row of the block itself is open with its bench (rajprim:spec:overdrive).
    * - S4
      - CI time. The extracted quad (two nfet and two pfet arrays, 579 equations) takes 115 s of CPU for 125 ns at 2 ps on one thread; CPU time grows as N^1.43 with netlist size. A block about 4 times the quad gives 8,300 s (linear) to 15,000 s (measured growth) for a whole run on 2 cores; KLU (6,400 s) still misses 3,600 s (studies, section 5).
      - medium

@@ -48,11 +48,12 @@ proc ::layouttest::project {name scripts} {
     return $root
 }
 
-# Runs make layout with PRIMITIVES set to the cells given and none of the
-# calling make's variables; {status lines}, the lines that start "layout"
+# Runs make layout with PRIMITIVES set to the cells given, no assembled
+# cell and none of the calling make's variables; {status lines}, the lines
+# that start "layout"
 proc ::layouttest::makeLayout {root cells args} {
     set command [list env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u RP_STALE -u RP_LIST \
-        make -C $root --no-print-directory PRIMITIVES=$cells {*}$args layout]
+        make -C $root --no-print-directory PRIMITIVES=$cells BLOCKS= {*}$args layout]
     set status 0
     try {
         set output [exec {*}$command 2>@1]

@@ -178,16 +178,16 @@ VGS multiplier with a 4:11 res_high_po divider sets VN one lifted VGS above VCM,
 nfet_03v3_nvt flipped voltage follower with local decoupling holds VCM. The follower settles the
 charge of an LO restart within the 35 ns settle time, and an nfet switch holds VP at VSSA. The
 design, the topologies it replaced and every figure with its run are in the bias generator study
-(`doc/biasgen-study.md`). Its netlist is hand-written (`cells/rp_biasgen.spice`), and its ports
-are listed below.
+(`doc/biasgen-study.md`). Its netlist is hand-written (`cells/rp_biasgen.spice`). Its ports are
+listed below, with the place of each pin in um from the inner corner of its guard ring.
 
-| port | meaning |
-|---|---|
-| VDDA, VSSA | 1.2 V supply and ground |
-| IREF | 10 uA reference input |
-| VN | nfet gate bias, filtered through 104 kohm into 12.2 pF (at tt, the decoupling at VN's level), time constant 1.37 us |
-| VP | pfet gate bias, held at VSSA through 96 to 166 ohm |
-| VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C, output resistance 140 to 256 ohm, 4 pF to VSSA inside the cell |
+| port | meaning | pin |
+|---|---|---|
+| VDDA, VSSA | 1.2 V supply and ground | VDDA met3 on the top edge at x 30; VSSA the ring's met3, at x 10 to 12 on the bottom edge |
+| IREF | 10 uA reference input | met3, bottom edge, x 56 |
+| VN | nfet gate bias, filtered through 104 kohm into 12.2 pF (at tt, the decoupling at VN's level), time constant 1.37 us | met2, bottom edge, x 49 |
+| VP | pfet gate bias, held at VSSA through 96 to 166 ohm | met3, bottom edge, x 92 |
+| VCM | buffered common-mode level, 0.17 V at ss -40 C to 0.42 V at ff 85 C, output resistance 140 to 256 ohm, 4 pF to VSSA inside the cell | met3, bottom edge, x 51 |
 
 The layout (`layout/rp_biasgen.tcl`) is placed from the primitives inside one guard ring of
 129 x 56 um. The VN decoupling (rp_moscap, 50 gates of 8 x 4 um) sits at the left with the four
@@ -201,15 +201,6 @@ the bottom edge but VDDA, which is on the top edge. Each pin crosses the ring th
 gap on met3, VN through its met2 gap, and VSSA is the ring itself. Each part keeps its own taps,
 which are joined to the ring on met1. The MIM bottom plates are joined to it on met3, at least
 1.34 um from any capacitor (capm.11).
-
-| pin | layer | edge | x (um, from the ring's inner corner) |
-|---|---|---|---|
-| VN | met2 | bottom | 49 |
-| VCM | met3 | bottom | 51 |
-| IREF | met3 | bottom | 56 |
-| VP | met3 | bottom | 92 |
-| VSSA | met3 | bottom | 10 to 12, on the ring |
-| VDDA | met3 | top | 30 |
 
 signoff's DRC, LVS (20 devices after merging, 10 nets, pins and sizes) and "c" extraction pass on
 it. Its area is 7,912.6 um2 and the extracted wiring 862.8 fF (signoff run at commit 15b31fd).
@@ -266,6 +257,14 @@ drawn from these declarations. The floorplan must be written in literal values, 
 layout check evaluates only the script's top-level `rp::floorplan` commands and none of its
 drawing calls.
 
+Inside `rp::assemble CELL {...}` the script places cells with `rp::place NAME CELL x y ?orient?`
+(the child's origin goes to x y, turned by 0, h, v or 180), reads a child's port boxes with
+`rp::pin` and `rp::pins`, draws a declared part's ring with `rp::ring` and a declared route with
+`rp::routeAt`, and wires with `rp::wire LAYER WIDTH {x y ...}` and `rp::via FROM TO x y`. A via
+stack is grown until each metal between its ends holds its layer's least area. `rp::write` saves
+the .mag of the cell and of every cell it places, and the cell's GDS. The netlist stays the
+hand-written one in `cells/`.
+
 RC extraction cannot see a missing guard ring or shield, so `make check-layout` is the only guard
 against one. It runs `tools/check_layout.tcl` in batch Magic on each cell in the list at the top
 of that file (rp_biasgen), reading `build/mag/CELL.mag` flattened. The layout is judged against
@@ -298,6 +297,7 @@ A missing script, floorplan or layout file, a floorplan without a part, a garble
     make test          # tcltest suite, layout, layout check and signoff run; the last line is 'N passed, N failed'
     make check-layout  # guard rings and shielded routes of the assembled cells against their floorplans
     make presim        # the benches of PRESIM_BENCHES on the schematics at all seven corners
+    make release       # presim, then signoff at the release's seven corners with nothing open
 
 `make layout` draws only the cells whose script, package file or `tools/draw_batch.tcl` is newer
 than their .mag, or that lack a view. They are drawn in one Magic, or shared among N Magic runs
