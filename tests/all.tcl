@@ -177,6 +177,13 @@ cleanupTests 1
 # ---------------------------------------------------------------------------
 
 namespace eval ::suite {
+    # Declared, because a test file may leave a global of the same name,
+    # which an undeclared name in a namespace would write instead.
+    variable name
+    variable state
+    foreach name {passed failed skipped unrun misses status badRows failures names out} {
+        variable $name
+    }
     set passed 0
     set failed {}
     set skipped {}
