@@ -65,6 +65,16 @@ proc biasgen::pad {inst port end y} {
     return $x
 }
 
+# Resistor pads joined by a met3 track at y: {instance port end} each
+proc biasgen::track {y args} {
+    set xs [lmap pad $args {pad {*}$pad $y}]
+    foreach x $xs {
+        rp::via m2 m3 $x $y
+    }
+    rp::wire m3 0.4 [list [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y]
+    return $xs
+}
+
 # The gate bar widened to hold a via1 at x, and met2 from it down to y
 proc biasgen::gate {inst x y} {
     lassign [box $inst G m1] x0 y0 x1 y1
@@ -113,22 +123,14 @@ rp::assemble rp_biasgen {
     rp::routeAt rp_biasgen VN
 
     # IREF
-    set a [biasgen::pad rf R1 low 1.2]
-    set b [biasgen::pad r1 R1 low 1.2]
-    rp::via m2 m3 $a 1.2
-    rp::via m2 m3 $b 1.2
-    rp::wire m3 0.4 [list $a 1.2 $b 1.2]
+    biasgen::track 1.2 {rf R1 low} {r1 R1 low}
     rp::via m3 m4 54.95 1.2
     rp::wire m4 0.4 {54.95 1.2 54.95 40.8}
     rp::via m2 m4 54.95 40.8
     rp::wire m3 0.5 {56 1.2 56 -1.45}
 
     # G
-    set a [biasgen::pad r1 R2 low 2.2]
-    set b [biasgen::pad r2 R1 low 2.2]
-    rp::via m2 m3 $a 2.2
-    rp::via m2 m3 $b 2.2
-    rp::wire m3 0.4 [list $a 2.2 $b 2.2]
+    biasgen::track 2.2 {r1 R2 low} {r2 R1 low}
     rp::via m3 m4 61.6 2.2
     rp::wire m4 0.4 {61.6 2.2 61.6 33.2}
     rp::via m3 m4 61.6 33.2

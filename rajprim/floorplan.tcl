@@ -79,13 +79,7 @@ proc rp::planPart {who options} {
     set spec [list {inner any {}} [list width um 1.7 {}] {crossings any {}}]
     set o [options $who $spec $options]
     set inner [dict get $o inner]
-    if {[catch {llength $inner} count] || $count != 4} {
-        error "$who: -inner '$inner' is not {x0 y0 x1 y1}"
-    }
-    foreach v $inner {
-        checkOption $who inner um {} $v
-    }
-    lassign [lmap v $inner {nm $v}] x0 y0 x1 y1
+    lassign [planLengths $who inner $inner {x0 y0 x1 y1}] x0 y0 x1 y1
     if {$x1 <= $x0 || $y1 <= $y0} {
         error "$who: -inner '$inner' is empty"
     }
@@ -113,16 +107,21 @@ proc rp::planPart {who options} {
 proc rp::planRoute {who net options} {
     set spec {{origin any {0 0}} {path any {}} {width any 0.5} {shield any 0.5} {ends any {m1 m3}}}
     set o [options $who $spec $options]
-    set origin [dict get $o origin]
-    if {[catch {llength $origin} count] || $count != 2} {
-        error "$who: -origin '$origin' is not {x y}"
-    }
-    foreach v $origin {
-        checkOption $who origin um {} $v
-    }
+    set origin [planLengths $who origin [dict get $o origin] {x y}]
     set args [list -path [dict get $o path] -width [dict get $o width] \
         -shield [dict get $o shield] -ends [dict get $o ends] -net $net]
-    return [dict create origin [lmap v $origin {nm $v}] args $args]
+    return [dict create origin $origin args $args]
+}
+
+# A list of lengths in um with the names of form, as nm
+proc rp::planLengths {who option value form} {
+    if {[catch {llength $value} count] || $count != [llength $form]} {
+        error "$who: -$option '$value' is not {$form}"
+    }
+    foreach v $value {
+        checkOption $who $option um {} $v
+    }
+    return [lmap v $value {nm $v}]
 }
 
 proc rp::plan {cell} {
