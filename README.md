@@ -329,6 +329,17 @@ benches on the extracted netlists at every corner of the specification. `make te
 `signoff run signoff/rajprim.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A
 run that ends SIGNOFF OPEN has failures that are all listed as open items.
 
+The specification's planted faults are patches in `tests/faults/`, each starting with lines that
+say it is a deliberate test bug. signoff applies each to a copy of the project, builds it with
+`make layout` and requires the named item to fail there while it passes on the project itself.
+The table below lists the three that are built.
+
+| fault | the patch | must fail |
+|---|---|---|
+| vn_decap_open | the VN decoupling is cut from VN and its gate tied to VSSA, in the layout and the schematic | spec:vn_noise (626.6 uV at tt after extraction, `signoff sim` on a patched copy of 15b31fd) |
+| guard_ring_deleted | the bias generator's guard ring is not drawn | make check-layout, "guard ring missing: bias" |
+| vn_shield_deleted | 5 um of one side shield of the VN route are not drawn | make check-layout, "VN shield missing: m2 48.36 12.5" |
+
 ## 4. Open items
 
 `signoff/pending` is the one list of what is not yet built or met, a row per item: its key and
@@ -350,10 +361,10 @@ every run.
 | folder | holds |
 |---|---|
 | rajprim/ | the Tcl package: rule values, drawing, `rp::mos`, the netlist writer and one file per primitive |
-| layout/ | one script per signed-off cell: its parameters; `layout/sizes/` holds the sizes at the limits |
+| layout/ | one script per signed-off cell: a primitive's parameters, or an assembled cell's floorplan and wiring; `layout/sizes/` holds the sizes at the limits |
 | cells/ | SPICE of every cell; the primitives' files, and those of the sizes in `cells/sizes/`, are generated and committed |
 | signoff/ | the signoff configuration, the locked specification and the open items |
-| tests/ | tcltest files, run by `tests/all.tcl` inside Magic; a new file must be added to the list in `all.tcl` |
+| tests/ | tcltest files, run by `tests/all.tcl` inside Magic (a new file must be added to the list in `all.tcl`), and the planted faults' patches in `tests/faults/` |
 | tools/ | scripts that `make` runs |
 | benches/ | signoff's benches (biasop, noise) and small ngspice decks that check the passives' values and the noise set-up; run the small ones from that folder |
 | doc/ | the design review table, the bias generator study and its decks (`doc/studies/`) |
