@@ -44,6 +44,7 @@ namespace eval ::suite {
         settle.test
         biasgen_hand.test
         shield_route.test
+        floorplan.test
         check_layout.test
         sizes.test
         corners.test
