@@ -216,9 +216,13 @@ proc rp::orientBox {orient origin box} {
 proc rp::place {name cell x y {orient 0}} {
     variable record
     variable orients
+    variable assembly
     set top [current]
     set who rp::place
-    if {![assembled $top]} {
+
+    # An assembled cell stays current after rp::assemble returns, so the
+    # open assembly is asked for rather than the cell's record.
+    if {$top ne $assembly} {
         error "$who: $top is not being assembled"
     }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
