@@ -323,15 +323,21 @@ proc rp::routeAt {cell net} {
 # the record does not depend on the layout's own drawing calls.
 proc rp::routeRecord {cell net} {
     variable record
+    variable current
     set item [planItem $cell route $net]
     set scratch rp_scratch_route
     if {[lsearch -exact [cellname list allcells] $scratch] >= 0} {
         error "rp::routeRecord: a cell $scratch exists already"
     }
+    set outer $current
     shield_route $scratch {*}[dict get $item args]
     set routes [routes $scratch]
     load [lindex [concat [cellname list top] {}] 0] -silent
     abandon $scratch
+    if {$outer ne "" && $outer ne $scratch && [lsearch -exact [cellname list allcells] $outer] >= 0} {
+        load $outer -silent
+        set current $outer
+    }
     lassign [dict get $item origin] dx dy
     set moved {}
     foreach route $routes {

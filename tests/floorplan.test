@@ -293,6 +293,16 @@ test floorplan-route-record {a route's record moved to its origin, no scratch ce
         [info exists ::rp::record(rp_scratch_route)]
 } -result {1 {{m2 3000 -7000 3000 3000} {m2 3000 3000 7000 3000}} 1 2 -1 0}
 
+test floorplan-route-record-inside {a record read during an assembly leaves the assembly current} -body {
+    rp::floorplan tfp_inside {route VN -origin {0 0} -path {0 0 0 10}}
+    rp::switch_array tfp_inside_sw -w 2 -nf 2
+    rp::assemble tfp_inside {
+        set ::floortest::message [llength [rp::routeRecord tfp_inside VN]]
+        rp::place sw tfp_inside_sw 0 0
+    }
+    list $::floortest::message [dict keys [rp::instances tfp_inside]]
+} -result {1 sw}
+
 # ---------------------------------------------------------------------------
 # Wires and vias
 # ---------------------------------------------------------------------------
