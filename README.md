@@ -52,7 +52,7 @@ fingers, gates on the met1 gate bars and bodies on the met1 of the tap rings.
 | rp::ccmirror | D0 (the diode's drain), D1 to DN (or DOUT for one joined output), G, S, B |
 | rp::guard_ring | VSS, on met1 and met5 |
 | rp::shield_route | NET at both ends on the end layers, VSS on met1 and met3 |
-| rp::moscap | TOP (gate, met2), BOT (drain, source and substrate, met1) |
+| rp::moscap | TOP (gate, on the met2 straps at both ends), BOT (drain, source and substrate, met1) |
 | rp::polyres | R1, R2, B (the model's body terminal, on the p+ tap ring) |
 | rp::mimcap | TOP (met4), BOT (the met3 plate) |
 
