@@ -75,6 +75,13 @@ proc biasgen::track {y args} {
     return $xs
 }
 
+# A met4 column at x from a stack on one metal at y0 to one at y1
+proc biasgen::column {x from y0 to y1} {
+    rp::via $from m4 $x $y0
+    rp::wire m4 0.4 [list $x $y0 $x $y1]
+    rp::via $to m4 $x $y1
+}
+
 # The gate bar widened to hold a via1 at x, and met2 from it down to y
 proc biasgen::gate {inst x y} {
     lassign [box $inst G m1] x0 y0 x1 y1
@@ -124,16 +131,12 @@ rp::assemble rp_biasgen {
 
     # IREF
     biasgen::track 1.2 {rf R1 low} {r1 R1 low}
-    rp::via m3 m4 54.95 1.2
-    rp::wire m4 0.4 {54.95 1.2 54.95 40.8}
-    rp::via m2 m4 54.95 40.8
+    biasgen::column 54.95 m3 1.2 m2 40.8
     rp::wire m3 0.5 {56 1.2 56 -1.45}
 
     # G
     biasgen::track 2.2 {r1 R2 low} {r2 R1 low}
-    rp::via m3 m4 61.6 2.2
-    rp::wire m4 0.4 {61.6 2.2 61.6 33.2}
-    rp::via m3 m4 61.6 33.2
+    biasgen::column 61.6 m3 2.2 m3 33.2
     biasgen::gate diode 53.36 33.2
     rp::via m2 m3 53.36 33.2
     rp::wire m3 0.4 {53.36 33.2 61.6 33.2}
@@ -147,9 +150,7 @@ rp::assemble rp_biasgen {
     rp::via m3 m4 51 0.9
     rp::wire m3 0.5 {51 0.9 51 -1.45}
     foreach {x y} {53.2 38.2  64 37.0  79.8 39.2} {
-        rp::via m2 m4 $x $y
-        rp::wire m4 0.4 [list $x $y $x 31.2]
-        rp::via m3 m4 $x 31.2
+        biasgen::column $x m2 $y m3 31.2
     }
     lassign [biasgen::box diode PW] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
@@ -161,9 +162,7 @@ rp::assemble rp_biasgen {
     set a [biasgen::pad ra R2 high 32.1]
     rp::via m2 m3 $a 32.1
     set b [biasgen::pad rb R1 low 2.2]
-    rp::via m2 m4 $b 2.2
-    rp::wire m4 0.4 [list $b 2.2 $b 32.1]
-    rp::via m3 m4 $b 32.1
+    biasgen::column $b m2 2.2 m3 32.1
     biasgen::gate follower 70.16 32.1
     rp::via m2 m3 70.16 32.1
     rp::wire m3 0.4 {70.16 32.1 102.9 32.1}
@@ -171,19 +170,13 @@ rp::assemble rp_biasgen {
     rp::wire m4 0.4 {102.9 32.1 105.0 32.1}
 
     # D1
-    rp::via m2 m4 68 40
-    rp::wire m4 0.4 {68 40 68 53.095}
-    rp::via m2 m4 68 53.095
+    biasgen::column 68 m2 40 m2 53.095
     biasgen::gate sink 81.0 34.2
-    rp::via m2 m4 81.0 34.2
-    rp::wire m4 0.4 {81.0 34.2 81.0 53.095}
-    rp::via m2 m4 81.0 53.095
+    biasgen::column 81.0 m2 34.2 m2 53.095
 
     # Y
     set a [biasgen::pad ra R1 low 2.2]
-    rp::via m2 m4 $a 2.2
-    rp::wire m4 0.4 [list $a 2.2 $a 52.38]
-    rp::via m2 m4 $a 52.38
+    biasgen::column $a m2 2.2 m2 52.38
     lassign [biasgen::box mirror G] x0 y0 x1 y1
     set y [expr {$y1 - 0.57}]
     biasgen::gate mirror $a $y
@@ -195,20 +188,14 @@ rp::assemble rp_biasgen {
         rp::via m1 m3 $x 54.555
     }
     foreach x {20 45 100} {
-        rp::via m2 m4 $x 51.665
-        rp::wire m4 0.4 [list $x 51.665 $x 54.82]
-        rp::via m3 m4 $x 54.82
+        biasgen::column $x m2 51.665 m3 54.82
     }
     rp::wire m3 0.6 {30 54.82 30 57.4}
     biasgen::gate vp 87.66 34.0
-    rp::via m2 m4 87.66 34.0
-    rp::wire m4 0.4 {87.66 34.0 87.66 54.82}
-    rp::via m3 m4 87.66 54.82
+    biasgen::column 87.66 m2 34.0 m3 54.82
     lassign [biasgen::box diode NW] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
-    rp::via m1 m4 57.4 $y
-    rp::wire m4 0.4 [list 57.4 $y 57.4 54.82]
-    rp::via m3 m4 57.4 54.82
+    biasgen::column 57.4 m1 $y m3 54.82
 
     # VP
     lassign [biasgen::box vp D] x0 y0 x1 y1
@@ -216,9 +203,7 @@ rp::assemble rp_biasgen {
     rp::wire m2 0.26 [list $x $y1 $x 43.3]
     rp::via m2 m3 $x 43.3
     rp::wire m3 0.4 [list $x 43.3 92 43.3]
-    rp::via m3 m4 92 43.3
-    rp::wire m4 0.4 {92 43.3 92 0.9}
-    rp::via m3 m4 92 0.9
+    biasgen::column 92 m3 43.3 m3 0.9
     rp::wire m3 0.5 {92 0.9 92 -1.45}
 
     # VN: from the route's inner end to the decoupling and the filter, and
