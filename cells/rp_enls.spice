@@ -4,7 +4,7 @@
 .subckt rp_enls EN18 EN ENB VDDA VSSA
 
 * input pull-down: with the 1.8 V domain unpowered EN18 floats and must read low
-XPD EN18 VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 L=4 W=0.42 nf=1
+XPD EN18 VDDA VSSA VSSA sky130_fd_pr__nfet_01v8 L=4 W=0.78 nf=1
 
 * two inverters on VDDA; EN18 at 1.8 V turns the first pfet hard off
 XNA X EN18 VSSA VSSA sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1

@@ -8,8 +8,10 @@ package require rajprim
 # Floorplan
 # ---------------------------------------------------------------------------
 
+# The inner box closes on the parts at the least tap spacing, and on the
+# pfets' n-wells at the least p-tap to n-well spacing, so it is not at 0 0.
 rp::floorplan rp_enls {
-    part enls -inner {0 0 11.61 10.75} -width 1.6 -crossings {
+    part enls -inner {0.09 0.13 11.48 10.75} -width 1.6 -crossings {
         {EN18 m3 top    1.425  1.2}
         {VDDA m3 top    3.35   1.2}
         {EN   m3 bottom 7.715  1.2}
@@ -21,33 +23,7 @@ rp::floorplan rp_enls {
 # Parts
 # ---------------------------------------------------------------------------
 
-namespace eval enls {}
-
-# The input pull-down is narrower than the 0.78 um that rp::switch_array
-# needs for its met2 buses, so it is drawn as one rp::mos finger with met1
-# straps inside the same body ring.  Its source is tied to the ring.
-proc enls::pulldown {cell} {
-    set mos {-type nfet_01v8 -w 0.42 -l 4 -nf 1 -gate bottom -straps m1 -d D -g G -s B -b B}
-    rp::mosCheck enls::pulldown $mos
-    rp::generate enls::pulldown $cell {
-        set row [rp::mos {*}$mos]
-        set ring [rp::bodyRing enls::pulldown nfet_01v8 [dict get $row extent] \
-            [dict get $row diffs] "the pull-down" [dict get $row rungs]]
-        lassign $ring rx0 ry0 rx1 ry1
-        set inner [expr {$rx0 + [rp::tapWidth]}]
-        set strips [dict get $row strips]
-        lassign [lindex $strips 0] net kind sx0 sy0 sx1 sy1
-        rp::paint m1 $inner $sy0 $sx0 $sy1
-
-        lassign [lindex $strips end] net kind dx0 dy0 dx1 dy1
-        rp::port D m1 $dx0 $dy0 $dx1 $dy1
-        rp::port G m1 {*}[lindex [dict get $row gatebars] 0]
-        rp::port B m1 $rx0 $ry0 $rx1 [expr {$ry0 + [rp::tapWidth]}]
-        dict create ports [rp::ports $cell] bbox [rp::bbox] devices [rp::devices $cell]
-    }
-}
-
-enls::pulldown rp_enls_pd
+rp::switch_array rp_enls_pd -type nfet_01v8 -w 0.78 -l 4 -nf 1 -gate bottom
 rp::switch_array rp_enls_n -type nfet_01v8 -w 1 -l 0.15 -nf 1 -gate bottom
 rp::switch_array rp_enls_p -type pfet_01v8 -w 2 -l 0.15 -nf 1 -gate bottom
 rp::polyres rp_enls_r -w 0.35 -l 4 -segments 1
@@ -55,6 +31,8 @@ rp::polyres rp_enls_r -w 0.35 -l 4 -segments 1
 # ---------------------------------------------------------------------------
 # Wiring helpers, um
 # ---------------------------------------------------------------------------
+
+namespace eval enls {}
 
 proc enls::um {nm} {
     return [expr {$nm / 1000.0}]
@@ -73,10 +51,14 @@ proc enls::gate {inst} {
     return $at
 }
 
-# The S bus joined on met2 to the left side of the body ring
-proc enls::tie {inst} {
-    lassign [rp::pin $inst B] layer rx0
-    set x [um [expr {$rx0 + [rp::tapWidth] / 2}]]
+# The S bus joined on met2 to one side of the body ring
+proc enls::tie {inst {side left}} {
+    lassign [rp::pin $inst B] layer rx0 ry0 rx1
+    if {$side eq "left"} {
+        set x [um [expr {$rx0 + [rp::tapWidth] / 2}]]
+    } else {
+        set x [um [expr {$rx1 - [rp::tapWidth] / 2}]]
+    }
     lassign [centre $inst S] sx y
     rp::via m1 m2 $x $y
     rp::wire m2 0.3 [list $x $y $sx $y]
@@ -100,7 +82,7 @@ rp::assemble rp_enls {
     rp::place pa rp_enls_p 1.085 4.83
     rp::place nb rp_enls_n 4.935 1.6
     rp::place pb rp_enls_p 4.935 4.83
-    rp::place pd rp_enls_pd 5.615 8.96 180
+    rp::place pd rp_enls_pd 5.615 9.28 180
     rp::place re rp_enls_r 7.54 7.29 v
     rp::place rb rp_enls_r 9.97 7.29 v
 
@@ -110,7 +92,7 @@ rp::assemble rp_enls {
     foreach inst {na pa} {
         enls::gate $inst
     }
-    rp::via m1 m3 {*}[enls::centre pd D]
+    rp::via m2 m3 {*}[enls::centre pd D]
     rp::wire m3 0.4 {1.425 1.245 1.425 10.55}
     rp::wire m3 0.5 {1.425 10.55 1.425 12.1}
 
@@ -138,7 +120,7 @@ rp::assemble rp_enls {
     foreach {inst net} {re EN rb ENB} {
         lassign [enls::centre $inst R2] x
         rp::via m1 m3 $x 1.6
-        rp::wire m3 0.5 [list $x 1.6 $x -1.35]
+        rp::wire m3 0.5 [list $x 1.6 $x -1.22]
     }
 
     # VDDA: pull-down gate, the pfet rings joined on met1, and their sources
@@ -156,18 +138,19 @@ rp::assemble rp_enls {
     foreach inst {na nb} {
         enls::tie $inst
     }
+    enls::tie pd right
     foreach x {1.7 5.6 8.3 10.7} {
-        rp::wire m1 0.6 [list $x 0 $x 0.5]
+        rp::wire m1 0.6 [list $x 0.13 $x 0.5]
     }
-    rp::wire m1 0.6 {5.5 10.1 5.5 10.75}
-    rp::wire m1 0.6 {11.1 5.0 11.61 5.0}
+    rp::wire m1 0.6 {5.5 10.4 5.5 10.75}
+    rp::wire m1 0.6 {11.1 5.0 11.48 5.0}
 
     # ports, in the schematic's order
     rp::port EN18 m3 1175 11850 1675 12350
-    rp::port EN   m3 7465 -1600 7965 -1100
-    rp::port ENB  m3 9895 -1600 10395 -1100
+    rp::port EN   m3 7465 -1470 7965 -970
+    rp::port ENB  m3 9895 -1470 10395 -970
     rp::port VDDA m3 3100 11850 3600 12350
-    rp::port VSSA m3 3000 -1600 5000 -1100
+    rp::port VSSA m3 3000 -1470 5000 -970
 }
 
 rp::write rp_enls build layout/rp_enls.tcl
