@@ -83,11 +83,7 @@ proc lodrv::bus {inst port x to} {
 proc lodrv::side {inst side} {
     lassign [box $inst B] x0 y0 x1 y1
     set half 0.205
-    switch -- $side {
-        left   { return [expr {$x0 + $half}] }
-        right  { return [expr {$x1 - $half}] }
-        bottom { return [expr {$y0 + $half}] }
-    }
+    return [expr {$side eq "left" ? $x0 + $half : $x1 - $half}]
 }
 
 # S bus joined to the body ring beside its west end on met2
@@ -163,7 +159,7 @@ rp::assemble rp_lodrv {
     rp::wire m3 0.4 [list $lo 13.575 $lo 19.655]
     rp::wire m3 0.5 [list -1.45 16.6 $lo 16.6]
 
-    # P1
+    # P1, into the final stage's gates at its west end
     lassign [lodrv::box np1 D] x0 y0 x1 y1
     set y [expr {($y0 + $y1) / 2.0}]
     lodrv::paint m2 [expr {$x1 - 0.3}] $y0 3.845 $y1
@@ -274,7 +270,7 @@ rp::assemble rp_lodrv {
     }
 
     # GP and GN: top plate to the resistor and out through the east side
-    foreach {net inst cap y} {GP rp cp 15  GN rn cn 33} {
+    foreach {inst cap y} {rp cp 15  rn cn 33} {
         lassign [lodrv::box $inst R1] x0 y0 x1 y1
         set x [expr {($x0 + $x1) / 2.0}]
         rp::via m1 m4 $x $y
