@@ -25,7 +25,7 @@ PRIMITIVES := rp_switch_array rp_switch_array_p40 rp_switch_array_plvt40 \
 SIZES := $(sort $(basename $(notdir $(wildcard layout/sizes/*.tcl))))
 
 # cells placed from the primitives, with hand-written netlists
-BLOCKS := rp_biasgen rp_quad rp_enls
+BLOCKS := rp_biasgen rp_quad rp_enls rp_lodrv
 
 PACKAGE := $(wildcard rajprim/*.tcl)
 DRAW    := tools/draw_batch.tcl

@@ -13,7 +13,7 @@ package require rajprim
 
 namespace eval checklayout {
     # assembled cells, each with layout/CELL.tcl and build/mag/CELL.mag
-    variable cells {rp_biasgen rp_quad rp_enls}
+    variable cells {rp_biasgen rp_quad rp_enls rp_lodrv}
 
     variable closedLayers {TAP LI MET1}
     variable stackLayers  {m2 MET2 m3 MET3 m4 MET4 m5 MET5}
