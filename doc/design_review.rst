@@ -42,12 +42,12 @@ carries it.
      - Rings closed on every layer leave no way in for VN, the gate nets, RF and IF.
      - high
      - Tap, li1 and met1 closed with their cuts; via stack to met5 all round but at declared gaps (side, position, width, layers). A gap narrower than one wire at minimum space is refused, and so are gaps that leave a piece of metal under its layer's minimum width or area, or one that no via joins to the ring.
-     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, geometry-ring-drc, geometry-connected-m5-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. A net crosses a ring on the layer of its gap through rp::shield_route, whose end stacks reach m1, m3 or m4 through openings in its own planes (shield-drc-shapes, shield-connected-rp_shield_route). The deep-n-well nfet's p-well and n-well tap rings are closed on tap, li1 and met1 (dnw-rings-closed, dnw-ring-cut). rp_biasgen is drawn inside one ring whose gaps come from its floorplan (VN on met2, VCM, IREF and VP on met3 at the bottom, VDDA on met3 at the top) and passes drc, lvs and pex in ``make test``. ``make check-layout`` holds the ring to the floorplan (check-layout-pass, check-layout-ring-missing, check-layout-ring-li-cut, check-layout-gap-undeclared, check-layout-gap-wide-first and -second), and the fault guard_ring_deleted is caught with "guard ring missing: bias". The block's rings are open (checks:layout_rules:rp_rxmix).
+     - geometry-ring-closed, geometry-ring-cut, geometry-ring-gaps, geometry-ring-vias-in-gap, geometry-ring-drc, geometry-connected-m5-gap, options-gap-*; rp_guard_ring and rp_guard_ring_gap3 pass DRC and extraction in signoff. A net crosses a ring on the layer of its gap through rp::shield_route, whose end stacks reach m1, m3 or m4 through openings in its own planes (shield-drc-shapes, shield-connected-rp_shield_route). The deep-n-well nfet's p-well and n-well tap rings are closed on tap, li1 and met1 (dnw-rings-closed, dnw-ring-cut). rp_biasgen is drawn inside one ring whose gaps come from its floorplan (VN on met2, VCM, IREF and VP on met3 at the bottom, VDDA on met3 at the top) and passes drc, lvs and pex in ``make test``. ``make check-layout`` holds the ring to the floorplan (check-layout-pass, check-layout-ring-missing, check-layout-ring-li-cut, check-layout-gap-undeclared, check-layout-gap-wide-first and -second), and the fault guard_ring_deleted is caught with "guard ring missing: bias". rp_quad, rp_lodrv and rp_enls are each drawn inside a ring of their own, whose crossings their floorplans declare, and ``make check-layout`` holds all four rings to their floorplans. The block's rings are open (checks:layout_rules:rp_rxmix).
    * - R2
      - A quarter-size final LO stage cannot fail a mid-level duty.
      - high
      - nfet-gate duty read where the switch turns on.
-     - open: rp_lodrv and tools/measure.tcl are not built (rajprim:spec:lo_duty, rajprim:faults:lo_final_quarter).
+     - The quad's nfet gates are read by conduction duty in the LO path study (section 3.2): 49.33 to 51.62 % at the seven corners on the schematic, the pfet gates 48.07 to 52.57 % at their mid-level (``doc/studies/run.sh l1`` at 3e0f510). With each driver's final stages cut to a quarter of their fingers the nfet gates conduct for 44.67 to 46.45 %, under 47 % at every corner (section 4, ``doc/studies/run.sh l2`` at 1062b56, the quartered netlist made at run time). The block's own bench and the fault patch are open (rajprim:spec:lo_duty, rajprim:faults:lo_final_quarter).
    * - R3
      - The op bench misses fingers of the rc netlist.
      - high
@@ -72,17 +72,17 @@ carries it.
      - A 0.2 V sine LO cannot be squared at 1.2 V.
      - high
      - The fixture's LO is a CMOS square; the series LO switch passes full swing.
-     - open: rp_lodrv is not built (rajprim:lvs:rp_lodrv).
+     - rp_lodrv passes the LO through a transmission gate (nfet_01v8_lvt W 24 um and pfet_01v8_lvt W 72 um) into a two-stage gated driver, and the gates swing 1.15 to 1.17 V at every corner on the schematic (LO path study, section 3.1, ``doc/studies/run.sh l1`` at 3e0f510). rp_lodrv passes drc, lvs and pex in ``make test``.
    * - R8
      - EN low does not turn the channel off.
      - high
      - EN stops the chain at rail rest states; row cg_off.
-     - open: rajprim:spec:cg_off.
+     - rp_lodrv's nfet-gate branch is a NOR with ENB, so its driver rests high, and its pfet-gate branch rests low, with A held at VSSA (LO path study, section 2). With EN low and the LO running the conversion gain is -131.5 to -85.1 dB at the seven corners, and the same within 0.01 dB with the 1.8 V supply at 0 V, where EN reads within 28 uV of VSSA (sections 8 and 9, ``doc/studies/run.sh l6`` and ``l7`` at e6fd7a4). The block's off bench is open on rajprim:spec:cg_off.
    * - R9
      - Gates read unsettled; start-up overstress unseen.
      - high
      - Settling check in measure.tcl; vox_max over the whole run.
-     - open: rajprim:spec:vox_max (S2 extends it).
+     - On the schematic the restart's window meets the 1 mV rule at all seven corners, the IF common mode moving at most 0.483 mV (ff 85 C) and the gate averages at most 0.154 mV; vox over the restart is at most 1.779 V (GNN, ss -40 C) and over the first 15 ns after the enable edge at most 1.319 V (LO path study, sections 5 and 6, ``doc/studies/run.sh l1`` and ``l3`` at 3e0f510). measure.tcl and the block's tran bench are open on rajprim:spec:vox_max.
    * - R10
      - The VN shield check can pass vacuously.
      - high
@@ -117,22 +117,32 @@ carries it.
      - The pfet half of the quad never conducts. pfet_01v8 W 40 L 0.15 with its gate at -0.5 V and its well on VDDA carries 1.4 % of the nfet's conductance at tt 27 C and 0.03 % at ss -40 C (studies, section 2). The rows would still pass on an nfet-only mixer.
      - high
      - Rule for rp_quad: pfet switches are pfet_01v8_lvt, L 0.35 um or more, with the n-well on VCM; that gives 28 % (tt) and 19.5 % (ss -40 C). A row for pfet on-conductance at the LO peak is needed at all corners; the specification is locked, so it goes to the lead. rp_switch_array_plvt40 (pfet_01v8_lvt W 40 L 0.35) is drawn and signed off for it.
-     - not built yet: listed on rajprim:lvs:rp_quad.
+     - rp_quad's pfets are pfet_01v8_lvt W 40 L 0.35 um with their n-wells on VCM; rp_quad passes drc, lvs (with sizes) and pex in ``make test``. On the schematic pfet_vov_peak is 207.3 mV at ss -40 C, its worst corner, at 50 % LO duty (LO path study, section 7.1, ``doc/studies/run.sh l1`` at 3e0f510). The block's row is open on rajprim:spec:pfet_vov_peak.
    * - S2
      - Restarting the LO with EN high overstresses a gate. With ideal drivers and Cc = 19 Cg, a pfet gate resting at VP falls to -1.01 V (|VGB| 2.21 V with the well on VDDA) and an nfet gate resting at VN rises to 2.13 V at ss -40 C (|VGB| 2.13 V with the body on 0 V), against vox_max 1.95 V (studies, section 3).
      - high
      - Rule for rp_quad and the tran bench: switch wells and the nfets' isolated p-well on VCM, which gives 1.32 V and 1.83 V; vox_max gets a run with EN high, the LO stopped at each level until the gates settle, then restarted.
-     - not built yet: listed on rajprim:spec:vox_max.
+     - rp_quad's isolated p-wells, deep n-wells and pfet n-wells are all on VCM (drawn, and matched in lvs). The restart from the LO standing with EN high gives at most 1.779 V at GNN, ss -40 C, on the schematic, the gate whose driver rested low (LO path study, section 5.1, ``doc/studies/run.sh l1`` at 3e0f510). The block's bench is open on rajprim:spec:vox_max.
    * - S3
      - The ideal IREF source hides lost headroom. At ss -40 C with VCM 0.45 V the IREF pin is 22 mV under VDDA, and a real 1:1 pfet_01v8 L 1 um mirror delivers 5.0 uA (W 8) or 6.3 uA (W 32) instead of 10 uA. The diode's VGS at 10 uA is 0.59 to 0.73 V, not the 0.45 V the plan assumes for VN (studies, section 4).
      - high
      - Rule for rp_biasgen and its benches: IREF from a pfet mirror on VDDA in every bench, only its output branch counted in bias_current; V(VDDA) - V(IREF) at least 0.15 V at all corners; the diode's body on its source (deep n-well) gains 70 mV.
      - met on the schematic: every bench feeds IREF from the fixture's mirror; V(VDDA) - V(IREF) is 180.9 to 251.9 mV over seven corners, worst at ff 85 C (``make presim`` at 1d9f02b). Met after extraction: 181.5 to 252.9 mV at CI's five corners, worst at ff 85 C (``signoff sim`` at 15b31fd). biasop-hand-headroom compares the bench's figure with V(VDDA) - V(IREF) read from the raw operating point (211.573 mV at tt), and biasop-hand-positive holds its sign.
+   * - T2
+     - A settle check at R(Cc+Cg) = 5 ns fails a correct design: a gate average that starts 0.56 V off is still 1.6 mV off in the window's first tenth.
+     - high
+     - Rb(Cc+Cg) at most 3.5 ns at ss with resistance and capacitance high.
+     - On rp_lodrv's schematic Rb(Cc+Cg) is 1.5 to 2.6 ns at the nfet gates and 1.6 to 2.8 ns at the pfet gates, longest at ss 85 C, with Rb, Cc and Cg read at each corner (LO path study, section 6.1, ``doc/studies/run.sh l1`` at 3e0f510).
    * - T3
      - overdrive and iref_headroom bind at ss -40 C: centring the overdrive lifts the diode's VGS, and with VCM at 0.3 V the IREF pin keeps about 155 mV, so each mV of one row costs one of the other.
      - high
      - VCM about 0.25 V at ss -40 C and VP at VSSA; the VCM reference falls with the pfet diode's VSG, so VCM is lowest where the multiplier needs most headroom.
      - After extraction of rp_biasgen at ss -40 C (``signoff sim`` at 15b31fd): VCM 0.166 V, the bench's probe switch overdrive (biasop.vov_sw_mv) -29.8 mV, inside the -100 to 0 mV window by 29.8 mV, beside 252.9 mV of IREF headroom, 102.9 mV over its limit. The overdrive row of the block itself is open with its bench (rajprim:spec:overdrive).
+   * - T4
+     - vox_max cannot see a bootstrapped LO series switch: an nfet that passes 1.2 V needs about 2.3 V on its gate at ss -40 C.
+     - high
+     - The LO series switch is a transmission gate.
+     - rp_lodrv's series switch is a transmission gate on EN and ENB through rp_enls's series resistors. Its devices see at most 1.334 V over the restart and 1.309 V over the enable edge at the seven corners on the schematic, EN and ENB rippling by up to 0.14 V at the LO rate (LO path study, sections 3.5 and 5, ``doc/studies/run.sh l1`` and ``l3`` at 3e0f510).
    * - S4
      - CI time. The extracted quad (two nfet and two pfet arrays, 579 equations) takes 115 s of CPU for 125 ns at 2 ps on one thread; CPU time grows as N^1.43 with netlist size. A block about 4 times the quad gives 8,300 s (linear) to 15,000 s (measured growth) for a whole run on 2 cores; KLU (6,400 s) still misses 3,600 s (studies, section 5).
      - medium
@@ -152,12 +162,12 @@ carries it.
      - pfet_vov_peak has almost no room at ss -40 C. With a resistive restore the pfet gate averages VP, so the row reads about 0.6 k - 0.372 V, and at k = 0.8 it is 108 mV, under 150 mV.
      - high
      - k = Cc / (Cc + Cg + Cpar) of 0.87 or more at the pfet gates, 0.90 at lo_duty's 47 %; VP as low as the rail allows, so it is held at VSSA.
-     - VP is held at VSSA through 96 to 166 ohm (``doc/studies/run.sh b8`` at 51ff04c, figure r_vp_ohm; "Bias generator study", section 10). With ideal drivers and Cc 1.5 pF the pfet gates' k is 0.93 to 0.96 (the shared lo_restart.sp deck of the review's fourth reading). The drivers and Cc belong to the LO driver issue: open on rajprim:spec:pfet_vov_peak.
+     - On rp_lodrv's schematic k at the pfet gates is 0.926 to 0.963 (1.47 pF MIM at tt), and pfet_vov_peak is 207.3 mV at ss -40 C at 50 % LO duty and 150.4 mV at a shared 47 % duty, 0.4 mV over its limit (LO path study, sections 3.3 and 7, ``doc/studies/run.sh l1`` at 3e0f510 and ``l5`` at 1062b56). The block's row is open on rajprim:spec:pfet_vov_peak.
    * - U2
      - The enable edge threw VP half a volt: VP, the undecoupled drain of a 0.12 uA diode, jumped 567 to 577 mV and took 2.55 to 2.89 us to settle within 1 mV; VN dips 44 mV and takes 4.9 to 6.2 us (the study's run L).
      - high
      - VP held at VSSA by an nfet switch in triode. The study gives the time from the edge until VN, VP, VCM and every gate average are within 1 mV.
-     - ``doc/studies/run.sh b9`` at 1d9f02b ("Bias generator study", section 9): VP peaks at 55 to 91 mV and settles in 13 to 16 ns, the pfet gates in 21 to 23 ns, VCM in 9 to 19 ns. VN and the nfet gates still take 4.9 to 6.2 us, set by VN's noise filter; opposite rest states of the nfet-gate drivers, which would cancel the charge, are a choice of the LO driver issue. The settle reader's -tol band is tested (settle-tol-* cases).
+     - ``doc/studies/run.sh b9`` at 1d9f02b ("Bias generator study", section 9) for rp_biasgen alone. With rp_lodrv on the schematic (LO path study, section 6.3, ``doc/studies/run.sh l3`` at 3e0f510 and ``l4`` at 80fc5b6 and df0e59a): the pfet gates' averages settle within 1 mV 15 to 31 ns after the enable edge, VP 11 to 21 ns and VCM 14 to 32 ns; VN dips 37.7 to 46.9 mV and the nfet gates need up to 6.76 us (GNN, ss 85 C), set by VN's noise filter. Both nfet-gate drivers rest high, as the plan's rest states require, so their enable charge adds at VN.
    * - U3
      - VCM could not absorb the restart's charge: with the first follower the IF common mode moved 1.5 to 31.4 mV across the 35 to 135 ns window at 50 % duty over the seven corners, against the settle check's 1 mV (the study's run L).
      - high
@@ -177,7 +187,7 @@ carries it.
      - With EN low the pfets rest 10 (tt), 210 (tt 85 C), 60 (ss 85 C) and 358 mV (ff 85 C) past threshold, so a disabled channel joins RF to both IF pins; cg_off cannot see it.
      - medium
      - None in the bias generator: VP at VSSA is the lowest level the rail allows. Isolation rests on the LO series switch and the next release's channel-select switch.
-     - Rest overdrives from ``make presim`` at 1d9f02b (figure biasop.vov_psw_mv; "Bias generator study", section 10). The series switch belongs to the LO driver issue: open on rajprim:spec:cg_off.
+     - Rest overdrives from ``make presim`` at 1d9f02b (figure biasop.vov_psw_mv; "Bias generator study", section 10). With EN low the pfets rest 9.9 to 358.0 mV past threshold at 27 C and 85 C; the RF tone reaches each IF pin at -10.2 to -6.7 dB but both alike, so V(IFP) - V(IFN) carries it at -179 to -145 dB and the 10 MHz conversion gain is -85.1 dB or less (LO path study, section 9, ``doc/studies/run.sh l7`` at e6fd7a4). Isolation of a disabled channel rests on the LO series switch.
    * - Small guard ring
      - A guard ring round an inner box under 1.6 um on a side (for example ``-inner_w 1.595``, or 1 and 1.33 um, the documented least being 1 um) left a met5 hole narrower than met5's spacing, and signoff's DRC gave m5.2 and met5.2.
      - medium

@@ -14,7 +14,7 @@ Magic's full rules), LVS and extraction, except that signoff's LVS cannot judge 
 devices. The LVS of each guard ring and shielded route therefore stands open as a `tool:` row in
 `signoff/pending`, with the project's own connectivity case in its place. The rest of the
 specification's cells are listed as open there too. Each generator is also signed off at the
-limits of its options, in the cells of section 1.5.
+limits of its options, in the cells of section 1.6.
 
 The table gives each cell with signoff's figures from `make test` at commit 6dab9f8, and for
 rp_switch_array_nvt at commit b11d1ad (area of the bounding box in um2, wiring capacitance of
@@ -226,7 +226,80 @@ At an LO restart on the quad with ideal drivers (the study's run I), the IF comm
 most 0.69 mV (ff 85 C) between the first and last tenth of the 35 to 135 ns window, at 48, 50 and
 52 % duty and all seven corners, against 1.5 to 31.4 mV at 50 % before the revision (run L).
 
-### 1.5 Sizes at the limits
+### 1.5 LO drivers, enable shifter and switch quad
+
+The switch quad, the two LO drivers and the enable shifter are the rest of the central block.
+Their netlists are hand-written (`cells/rp_quad.spice`, `cells/rp_lodrv.spice`,
+`cells/rp_enls.spice`), and each layout is placed from the primitives inside its own guard ring,
+whose crossings its floorplan declares. The design and every figure with its run are in the LO
+path study (`doc/lo-study.md`).
+
+rp_quad holds one nfet_01v8 (W 20 um in 8 fingers, L 0.15 um, rp_dnw_nfet) and one
+pfet_01v8_lvt (W 40 um in 16 fingers, L 0.35 um, rp_switch_array) per path. The nfets' isolated
+p-wells and deep n-wells and the pfets' n-wells are all on VCM. Path P joins RFP to IFP through
+the nfet gated by GNP and the pfet gated by GPP, and path N joins RFN to IFN the same way.
+
+rp_lodrv drives the two gates of one LO phase. The LO enters through a transmission gate
+(nfet_01v8_lvt W 24 um, pfet_01v8_lvt W 72 um) that conducts only while EN is high, and a small
+nfet holds its output A low while EN is low. The pfet-gate branch is two inverters, and the
+nfet-gate branch is a NOR of A and ENB followed by an inverter, so with EN low the driver of the
+nfet gate rests high and the driver of the pfet gate rests low. Both branches have two stages of
+lvt devices, because at 1.2 V and ss -40 C a longer chain loses the 2.4 GHz duty cycle stage by
+stage. Each final stage drives its switch gate through a MIM capacitor (0.46 pF to the nfet gate,
+1.47 pF to the pfet gate, at tt), and a res_high_po resistor restores the gate's average to VN or
+VP.
+
+rp_enls takes EN18 from a sky130_fd_sc_hd cell in the 1.8 V domain. Two inverters on VDDA make
+EN and ENB, each through a res_high_po series resistor of about 4.8 kohm to the transmission
+gates and the NOR. A long nfet (W 0.78 um, L 4 um, gate on VDDA) pulls EN18 low, so that EN
+reads low when the 1.8 V domain is unpowered.
+
+The ports of the three cells are listed below. The position of each pin is in um from the inner
+corner of the cell's guard ring, and VSSA is the ring itself in every cell.
+
+| cell | port | meaning | pin |
+|---|---|---|---|
+| rp_quad | RFP, RFN | RF side of path P and path N (joined to RF in the block) | met3, bottom edge, x 15.23 and 10.83 |
+| rp_quad | IFP, IFN | IF outputs | met3, top edge, x 14.03 and 12.03 |
+| rp_quad | GNP, GPN | gates driven by the LOP driver | met3, left edge, y 9 and 2.76 |
+| rp_quad | GNN, GPP | gates driven by the LON driver | met3, right edge, y 9 and 2.76 |
+| rp_quad | VCM | wells and isolated p-wells | met4, top edge, x 13.03 |
+| rp_lodrv | LO | one LO phase from the LO distribution | met3, left edge, y 16.6 |
+| rp_lodrv | EN, ENB | enable and its complement from rp_enls | met4, top edge, x 4.5 and 8.5 |
+| rp_lodrv | GN, GP | the nfet gate and the pfet gate that this phase drives | met4, right edge, y 33 and 15 |
+| rp_lodrv | VN, VP | gate bias from rp_biasgen | met2, top edge, x 49.875 and 52.4 |
+| rp_lodrv | VDDA | 1.2 V supply | met4, top edge, x 18.2 |
+| rp_enls | EN18 | enable from the 1.8 V domain | met3, top edge, x 1.425 |
+| rp_enls | EN, ENB | enable in the 1.2 V domain, through the series resistors | met3, bottom edge, x 7.715 and 10.145 |
+| rp_enls | VDDA | 1.2 V supply | met3, top edge, x 3.35 |
+
+The three cells pass signoff's DRC, LVS and "c" extraction alone. Their figures are given in the
+table below (`make test` on a clean clone at commit 306e571).
+
+| cell | guard ring inner box | LVS | area | wiring |
+|---|---|---|---|---|
+| rp_quad | 26.06 x 13.14 um | 4 devices after merging, 10 nets | 489.6 um2 | 142.7 fF |
+| rp_lodrv | 53.5 x 46.4 um | 17 devices after merging, 15 nets | 2,860.4 um2 | 343.7 fF |
+| rp_enls | 11.39 x 10.62 um | 7 devices after merging, 7 nets | 208.8 um2 | 24.5 fF |
+
+The table below gives the specification's rows of the LO path on the schematic, read by the LO
+path study at all seven corners with the two drivers, the quad, rp_enls and rp_biasgen together
+(runs A, C, E and G of the study, at commits 3e0f510, 1062b56 and e6fd7a4). The block's own
+benches, which will judge these rows, are not built yet, so the rows stay open in
+`signoff/pending`.
+
+| row | worst on the schematic | limit |
+|---|---|---|
+| lo_duty | 52.57 % at the pfet gates, ss -40 C (nfet gates 49.33 to 51.62 %) | 47 to 53 % |
+| vox_max | 1.779 V at GNN on the restart, ss -40 C | at most 1.95 V |
+| pfet_vov_peak | 207.3 mV at ss -40 C (150.4 mV with both LO phases at 47 % duty) | at least 150 mV |
+| cg_off | -85.1 dB at ff 85 C, the same with the 1.8 V supply at 0 V | at most -40 dB |
+
+With the final stages of both drivers cut to a quarter of their fingers, the nfet gates conduct
+for 44.7 to 46.5 % of the period, so lo_duty fails at every corner as the fault lo_final_quarter
+requires (run B). The two drivers draw 1.45 to 2.15 mA from VDDA with the LO running.
+
+### 1.6 Sizes at the limits
 
 The sizes below are drawn by `layout/sizes/`, one script each, and signed off by `make test`
 like the cells above, so that signoff's DRC, LVS and extraction judge every generator where its
@@ -248,7 +321,7 @@ committed netlist. The table lists each family with what its sizes reach.
 | rp::mimcap | 4 | the least and the greatest plate, 2 x 30 um, 5 x 7 um |
 | rp::shield_route | 15 | the narrowest net and shields, a net and shields just over 3 um, an open route, the tightest U-turn, the shortest route, a route passing closest to its capped end, a route doubling back twice, a point 1 um past another on a straight run, the shortest open first and last segments after a bend (0.89 um, and 6.17 um with a 0.72 um net and 5.53 um shields), an open end 4.22 um past a bend, the shortest met3 end segment before a bend (2.24 um), a met1 end 0.3 um before a bend |
 
-### 1.6 Assembled cells and the layout check
+### 1.7 Assembled cells and the layout check
 
 An assembled cell places cells that the generators drew and wires them. Its script in
 `layout/` starts with one `rp::floorplan` command, which declares each part that a guard ring
@@ -267,7 +340,7 @@ hand-written one in `cells/`.
 
 RC extraction cannot see a missing guard ring or shield, so `make check-layout` is the only guard
 against one. It runs `tools/check_layout.tcl` in batch Magic on each cell in the list at the top
-of that file (rp_biasgen), reading `build/mag/CELL.mag` flattened. The layout is judged against
+of that file (rp_biasgen, rp_quad, rp_lodrv and rp_enls), reading `build/mag/CELL.mag` flattened. The layout is judged against
 the floorplan and against the records of each route, which is drawn again apart from the layout,
 so a ring or route whose drawing call is deleted shows as missing. For every part, tap, li1 and
 met1 must be closed round the inner box, and met2 to met5 must be covered along the centre line
@@ -367,4 +440,4 @@ every run.
 | tests/ | tcltest files, run by `tests/all.tcl` inside Magic (a new file must be added to the list in `all.tcl`), and the planted faults' patches in `tests/faults/` |
 | tools/ | scripts that `make` runs |
 | benches/ | signoff's benches (biasop, noise) and small ngspice decks that check the passives' values and the noise set-up; run the small ones from that folder |
-| doc/ | the design review table, the bias generator study and its decks (`doc/studies/`) |
+| doc/ | the design review table, the bias generator study, the LO path study and their decks (`doc/studies/`) |
