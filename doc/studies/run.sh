@@ -2,9 +2,12 @@
 # ----------------------------------------------------------------------------
 # run.sh: runs the review studies at their corners
 # ----------------------------------------------------------------------------
-# usage: doc/studies/run.sh s1..s4|b1..b10 [corner ...]
+# usage: doc/studies/run.sh s1..s4|b1..b10|l1..l7 [corner ...]
 # Each run goes to build/studies/CASE/CORNER/ with its own .spiceinit, or
-# under RP_STUDY_OUT in place of build/studies.
+# under RP_STUDY_OUT in place of build/studies.  Includes under $PDK_ROOT
+# are given the PDK's path.  A deck that includes rp_lodrv_quarter.spice
+# gets it in its run folder, made from cells/rp_lodrv.spice with the four
+# final stages of the driver cut to a quarter of their fingers.
 # The deck's .lib line becomes the corner's model section, with the
 # resistor and capacitor corner of ss (high) and ff (low) swapped in as
 # signoff does, and its .temp line the corner's temperature.  A line
@@ -23,7 +26,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-case_=${1:?usage: run.sh s1..s4|b1..b10 [corner ...]}
+case_=${1:?usage: run.sh s1..s4|b1..b10|l1..l7 [corner ...]}
 shift
 deck=$(ls "$here/${case_}"_*.sp)
 
@@ -85,7 +88,19 @@ for c in "$@"; do
         -e "s#^\.temp 27\$#.temp ${temp[$c]}#" \
         -e "s#\.\./\.\./build/extracted/#$root/build/extracted/#" \
         -e "s#\.\./\.\./cells/#$root/cells/#" \
+        -e "s#^\.include \$PDK_ROOT/#.include $PDK_ROOT/#" \
         "$deck" > "$dir/$(basename "$deck")"
+    # driver with quartered final stages
+    if grep -q '^\.include rp_lodrv_quarter\.spice$' "$deck"; then
+        sed -e 's/^\(XNPF .*\) W=12 nf=8$/\1 W=3 nf=2/' \
+            -e 's/^\(XPPF .*\) W=36 nf=12$/\1 W=9 nf=3/' \
+            -e 's/^\(XNNF .*\) W=6 nf=4$/\1 W=1.5 nf=1/' \
+            -e 's/^\(XPNF .*\) W=12 nf=8$/\1 W=3 nf=2/' \
+            "$root/cells/rp_lodrv.spice" > "$dir/rp_lodrv_quarter.spice"
+        [ "$(grep -cE '^X(NPF|PNF) .* W=3 nf=2$|^XPPF .* W=9 nf=3$|^XNNF .* W=1\.5 nf=1$' \
+            "$dir/rp_lodrv_quarter.spice")" = 4 ] \
+            || { echo "$case_ $c: the four final stages of cells/rp_lodrv.spice were not all quartered" >&2; exit 1; }
+    fi
     if [ -n "$options" ]; then
         grep -q '^\.control' "$dir/$(basename "$deck")" \
             || { echo "$case_: no .control line to put RP_STUDY_OPTIONS before" >&2; exit 1; }
