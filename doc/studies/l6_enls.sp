@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * Operating points with the 1.8 V input low and high, and with the 1.8 V
 * supply and input at 0 V, then a tran with the input rising at 1 ns and
-* falling at 6 ns while the LO runs.  Delays run from the input at 0.9 V
+* falling at 16 ns while the LO runs.  Delays run from the input at 0.9 V
 * to EN and ENB at 0.6 V.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -19,8 +19,8 @@
 .param duty=0.5 v18=1.8 enrest=0 tlo={1/2.4G} edge=20p
 .param ramp={edge/0.8} tlow={(1-duty)*tlo-ramp} thigh={duty*tlo-ramp}
 
-* EN input at its rest level, then a pulse from 1 to 6 ns
-ven enin 0 pwl(0 {enrest} 1n {enrest} 1.05n 1.8 6n 1.8 6.05n 0)
+* EN input at its rest level, then a pulse from 1 to 16 ns
+ven enin 0 pwl(0 {enrest} 1n {enrest} 1.05n 1.8 16n 1.8 16.05n 0)
 
 * supplies, the drivers on their own source
 vsupply vdda  0 1.2
@@ -90,18 +90,20 @@ print en18_off_v en_off_v enb_off_v i18_off_na
 * delays and edges with the supply on
 alterparam v18 = 1.8
 reset
-stop after 100000
-tran 2p 10n 0 2p
-if time[length(time) - 1] < 10n - 1f
-  echo "tran ended short of its stop time 10n"
+* The tran is bounded by a count of time points, about five times the
+* 24,000 that 250 points per LO period give.
+stop after 120000
+tran 2p 40n 0 2p
+if time[length(time) - 1] < 40n - 1f
+  echo "tran ended short of its stop time 40n"
   quit 1
 end
 meas tran tup when v(enin)=0.9 rise=1
 meas tran tdown when v(enin)=0.9 fall=1
 meas tran en_up when v(en)=0.6 rise=1
 meas tran enb_down when v(enb)=0.6 fall=1
-meas tran en_down when v(en)=0.6 fall=1 td=6n
-meas tran enb_up when v(enb)=0.6 rise=1 td=6n
+meas tran en_down when v(en)=0.6 fall=1 td=16n
+meas tran enb_up when v(enb)=0.6 rise=1 td=16n
 let en_on_delay_ps = 1e12 * (en_up - tup)
 let enb_on_delay_ps = 1e12 * (enb_down - tup)
 let en_off_delay_ps = 1e12 * (en_down - tdown)
