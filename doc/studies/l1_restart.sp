@@ -216,7 +216,10 @@ end
 print vox_gnp_v vox_gnn_v vox_gpp_v vox_gpn_v
 print vox_xda_xtn_v vox_xda_xtp_v vox_xda_xpd_v vox_xdb_xtn_v vox_xdb_xtp_v vox_xdb_xpd_v
 
-* residue at 35 ns against the operating point, and drift over the window
+* residue, the mean over the window's first tenth against the operating
+* point, and drift over the window.  The residue is not read over a single
+* LO period, because meas avg starts and ends at the samples inside its
+* interval, which moves a gate's mean over one period by up to 1 mV.
 let ifcm = 0.5 * (v(ifp) + v(ifn))
 let ifcm_op_v = op1.ifcm_op_v
 foreach node gnp gnn gpp gpn vn vp vcm
@@ -224,12 +227,11 @@ foreach node gnp gnn gpp gpn vn vp vcm
 end
 foreach node gnp gnn gpp gpn vn vp vcm ifcm
   let wave = $node
-  meas tran at35 avg wave from=35n to=35.416667n
   meas tran first avg wave from=35n to=45n
   meas tran last avg wave from=125n to=135n
-  let {$node}_res35_mv = 1e3 * (at35 - {$node}_op_v)
+  let {$node}_res_mv = 1e3 * (first - {$node}_op_v)
   let {$node}_drift_mv = 1e3 * (last - first)
-  print {$node}_res35_mv {$node}_drift_mv
+  print {$node}_res_mv {$node}_drift_mv
 end
 
 * conversion gain, one DFT bin of the IF over the window against RF's

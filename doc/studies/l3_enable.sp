@@ -117,8 +117,11 @@ end
 print vox_gnp_v vox_gnn_v vox_gpp_v vox_gpn_v
 print vox_xda_xtn_v vox_xda_xtp_v vox_xda_xpd_v vox_xdb_xtn_v vox_xdb_xtp_v vox_xdb_xpd_v
 
-* residue 35 ns after the edge against the operating point, and drift over
-* the window 35 to 135 ns after it
+* residue, the mean over the first tenth of the window 35 to 135 ns after
+* the edge against the operating point, and drift over that window.  The
+* residue is not read over a single LO period, because meas avg starts and
+* ends at the samples inside its interval, which moves a gate's mean over
+* one period by up to 1 mV.
 let ifcm = 0.5 * (v(ifp) + v(ifn))
 let ifcm_op_v = op1.ifcm_op_v
 foreach node gnp gnn gpp gpn vn vp vcm
@@ -126,12 +129,11 @@ foreach node gnp gnn gpp gpn vn vp vcm
 end
 foreach node gnp gnn gpp gpn vn vp vcm ifcm
   let wave = $node
-  meas tran at35 avg wave from=36n to=36.416667n
   meas tran first avg wave from=36n to=46n
   meas tran last avg wave from=126n to=136n
-  let {$node}_res35_mv = 1e3 * (at35 - {$node}_op_v)
+  let {$node}_res_mv = 1e3 * (first - {$node}_op_v)
   let {$node}_drift_mv = 1e3 * (last - first)
-  print {$node}_res35_mv {$node}_drift_mv
+  print {$node}_res_mv {$node}_drift_mv
 end
 
 * VN over one period 100, 200 and 400 ns after the edge, to compare with l4
