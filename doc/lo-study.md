@@ -61,10 +61,10 @@ starts at t = 0 and the 1.8 V input of EN rises at 1 ns, and every time given
 after the enable edge is counted from there. A gate's average is the mean over
 one LO period.
 
-All decks but l4 set reltol to 1e-5 with a time step of at most 2 ps, because
-settling figures are read to 1 mV ("Bias generator study", section 8.4). l4
-runs for 8 us at 1e-4, because 8 us at 1e-5 takes over an hour a corner.
-Section 6.3 bounds its error against run C.
+All decks but l4 set reltol to 1e-5 with a time step of at most about 2 ps,
+because settling figures are read to 1 mV ("Bias generator study", section
+8.4). l4 runs for 8 us at 1e-4, because 8 us at 1e-5 takes over an hour a
+corner. Section 6.3 bounds its error against run C.
 
 ## 2. Circuit
 
@@ -166,17 +166,17 @@ for an nfet gate, OP for a pfet gate), both over the window.
 | k at GPN | 0.946 | 0.951 | 0.943 | 0.963 | 0.956 | 0.938 | 0.926 |
 
 k runs from 0.913 to 0.944 at the nfet gates and from 0.926 to 0.963 at the
-pfet gates, below the 0.97 that Cc / (Cc + Cg) gives with Cg at rest (section
-6.1). It is lowest at ff, where Cc is smallest, and highest at ss, where it is
-largest.
+pfet gates, below Cc / (Cc + Cg) with Cg at rest, which is 0.96 to 0.97 at the
+nfet gates and 0.93 to 0.98 at the pfet gates (section 6.1). It is lowest at
+ff, where Cc is smallest, and highest at ss, where it is largest.
 
 ### 3.4 Supply current
 
 The two drivers take VDDA from a source of their own, so their current is read
 apart from the rest of the chain. The rest of VDDA is rp_biasgen, rp_enls and
 the fixture's mirror, which itself takes 10 uA on its diode side. The 1.8 V
-figure is the buffer's, and it is almost all the current of rp_enls's
-pull-down XPD, which is held on by VDDA and sinks the buffer's high output.
+figure is the buffer's. Most of it flows through rp_enls's pull-down XPD,
+which is held on by VDDA and sinks the buffer's high output.
 
 | figure | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
@@ -257,11 +257,11 @@ the full stages.
 ## 5. Oxide voltage
 
 vox is the largest of abs(VGS), abs(VGD) and abs(VGB) of a device, from node
-voltages, over the whole run. For the quad's switches the source is RF, the
-drain IFP or IFN and the body VCM. For each driver's transmission gate the
-table gives XTN (gate EN, body VSSA), XTP (gate ENB, body VDDA) and the
-pull-down XPD (gate ENB, source and body VSSA), all with A as the drain. The
-limit is 1.95 V for the quad.
+voltages, over the span given for each run. For the quad's switches the source
+is RF, the drain IFP or IFN and the body VCM. For each driver's transmission
+gate the table gives XTN (gate EN, body VSSA), XTP (gate ENB, body VDDA) and
+the pull-down XPD (gate ENB, source and body VSSA), all with A as the drain.
+The limit is 1.95 V for the quad.
 
 ### 5.1 Restart
 
@@ -307,10 +307,10 @@ run), from the EN-low rest with the LO running.
 | xdb XPD (V) | 1.203 | 1.203 | 1.205 | 1.203 | 1.203 | 1.203 | 1.209 |
 
 The largest is 1.319 V at GNN at ss -40 C, 631 mV under the limit. At the edge
-every gate's average first moves away from the rail its driver rested at, so
-no gate is lifted beyond its normal swing: the nfet gates stay within 1.319 V
-and the pfet gates within 0.943 V. The transmission gates reach 1.309 V, much
-as on the restart.
+the nfet-gate drivers leave their rest at VDDA and the pfet-gate drivers
+theirs at VSSA, so the nfet gates first swing lower and the pfet gates higher
+than in steady state. The nfet gates stay within 1.319 V and the pfet gates
+within 0.943 V. The transmission gates reach 1.309 V, much as on the restart.
 
 ## 6. Settling
 
@@ -392,7 +392,7 @@ edge both nfet-gate drivers start a 50 % square, so the mean of each ON falls
 by 0.6 V and the nfet gates' averages fall with it, by up to 649 mV. Rb
 restores them within a few of its time constants by drawing Cc times 0.6 V,
 about 0.55 pC in all, from VN through the two resistors, and VN dips by 37.7
-to 46.9 mV. The pfet-gate drivers' means rise by 0.6 V, and their charge goes
+to 47.1 mV. The pfet-gate drivers' means rise by 0.6 V, and their charge goes
 into VP, which rp_biasgen holds at VSSA.
 
 The residue and the drift over the window 35 to 135 ns after the edge are
@@ -432,12 +432,12 @@ each must stay within the band for the run's last 1 us.
 
 | settles within 1 mV | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-| GNP average (us) | 5.43 | 5.44 | 5.81 | - | 5.93 | 4.61 | 5.51 |
-| GNN average (us) | 5.39 | 5.59 | 6.16 | - | 6.18 | 4.76 | 5.56 |
-| VN (us) | 5.30 | 5.18 | 5.45 | - | 5.93 | 4.56 | 4.85 |
+| GNP average (us) | 5.43 | 5.44 | 5.81 | 6.71 | 5.93 | 4.61 | 5.51 |
+| GNN average (us) | 5.39 | 5.59 | 6.16 | 6.46 | 6.18 | 4.76 | 5.56 |
+| VN (us) | 5.30 | 5.18 | 5.45 | 5.70 | 5.93 | 4.56 | 4.85 |
 
-Every gate's average is within 1 mV of its final value 6.18 us (GNN, ss 85 C)
-after the edge, later than VN by up to 0.71 us. The nfet gates' averages
+Every gate's average is within 1 mV of its final value 6.71 us (GNP, ss -40 C)
+after the edge, later than VN by up to 1.01 us. The nfet gates' averages
 follow VN with a little more scatter from period to period, so they enter the
 band later. Run C reads the pfet gates, VP and VCM at reltol 1e-5, with the
 last period at 400 ns as the final value and its last 100 ns within the band.
@@ -459,46 +459,46 @@ period the edge falls.
 
 | figure | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-| VN dip (mV) | 42.2 | 42.2 | 42.7 | - | 46.9 | 37.7 | 38.7 |
-| GNP average, largest excursion (mV) | 481 | 444 | 376 | - | 649 | 431 | 314 |
+| VN dip (mV) | 42.2 | 42.2 | 42.7 | 47.1 | 46.9 | 37.7 | 38.7 |
+| GNP average, largest excursion (mV) | 481 | 444 | 376 | 367 | 649 | 431 | 314 |
 | GPP average, largest excursion (mV) | 350 | 357 | 331 | 443 | 332 | 373 | 341 |
 | VP peak (mV) | 58.3 | 48.5 | 60.0 | 63.7 | 59.6 | 52.6 | 72.1 |
 | VCM peak (mV) | 6.70 | 9.25 | 8.80 | 9.08 | 6.36 | 7.40 | 12.27 |
-| VN at 8 us against its operating point (mV) | -0.181 | -0.137 | -0.220 | - | -0.404 | 0.023 | -0.080 |
-| VN tail's time constant, 5 to 7 us (us) | 1.48 | 1.44 | 1.53 | - | 1.69 | 1.28 | 1.36 |
-| VN tail left after 8 us (mV) | -0.195 | -0.165 | -0.234 | - | -0.415 | -0.073 | -0.110 |
+| VN at 8 us against its operating point (mV) | -0.181 | -0.137 | -0.220 | -0.289 | -0.404 | 0.023 | -0.080 |
+| VN tail's time constant, 5 to 7 us (us) | 1.48 | 1.44 | 1.53 | 1.58 | 1.69 | 1.28 | 1.36 |
+| VN tail left after 8 us (mV) | -0.195 | -0.165 | -0.234 | -0.306 | -0.415 | -0.073 | -0.110 |
 
 VN's time constant from its tail, 1.28 to 1.69 us, is 7 to 9 % longer than the
 1.19 to 1.55 us of rp_biasgen alone ("Bias generator study", section 6),
 because the two Cc of 0.40 to 0.52 pF hang on VN through Rb at these
 frequencies and add to its 12.2 pF. At 8 us VN is still 0.07 to 0.41 mV short
-of where its tail is heading, which is within 0.03 mV of VN's operating point.
+of where its tail is heading, which is within 0.1 mV of VN's operating point.
 Against that fitted final value the settling times become the following.
 
 | settles within 1 mV of the fitted final value | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-| GNP average (us) | 5.69 | 5.66 | 6.13 | - | 6.51 | 4.70 | 5.65 |
-| GNN average (us) | 5.65 | 5.81 | 6.48 | - | 6.76 | 4.85 | 5.70 |
-| VN (us) | 5.57 | 5.40 | 5.77 | - | 6.51 | 4.65 | 4.99 |
-| VN's fitted final value against its operating point (mV) | 0.013 | 0.028 | 0.015 | - | 0.010 | 0.096 | 0.030 |
+| GNP average (us) | 5.69 | 5.66 | 6.13 | 7.14 | 6.51 | 4.70 | 5.65 |
+| GNN average (us) | 5.65 | 5.81 | 6.48 | 6.89 | 6.76 | 4.85 | 5.70 |
+| VN (us) | 5.57 | 5.40 | 5.77 | 6.13 | 6.51 | 4.65 | 4.99 |
+| VN's fitted final value against its operating point (mV) | 0.013 | 0.028 | 0.015 | 0.017 | 0.010 | 0.096 | 0.030 |
 
-The channel therefore needs up to 6.76 us (GNN, ss 85 C) after the enable edge
-before every gate's average is within 1 mV of its final value. VN's network is
-sized for noise ("Bias generator study", section 6), and its recovery sets
-this time.
+The channel therefore needs up to 7.14 us (GNP, ss -40 C) after the enable
+edge before every gate's average is within 1 mV of its final value. VN's
+network is sized for noise ("Bias generator study", section 6), and its
+recovery sets this time.
 
 Run D is made at reltol 1e-4. Its period averages of VN 100, 200 and 400 ns
 after the edge differ from run C's, made at 1e-5, as follows.
 
 | VN, one period at | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-| 100 ns, l4 minus l3 (mV) | -0.001 | -0.006 | 0.009 | - | -0.014 | -0.002 | 0.015 |
-| 200 ns, l4 minus l3 (mV) | -0.002 | -0.005 | 0.009 | - | -0.013 | 0.004 | 0.014 |
-| 400 ns, l4 minus l3 (mV) | -0.004 | -0.001 | 0.009 | - | -0.011 | 0.013 | 0.012 |
+| 100 ns, l4 minus l3 (mV) | -0.001 | -0.006 | 0.009 | -0.016 | -0.014 | -0.002 | 0.015 |
+| 200 ns, l4 minus l3 (mV) | -0.002 | -0.005 | 0.009 | -0.017 | -0.013 | 0.004 | 0.014 |
+| 400 ns, l4 minus l3 (mV) | -0.004 | -0.001 | 0.009 | -0.019 | -0.011 | 0.013 | 0.012 |
 | 100 ns, l3 against the operating point (mV) | -40.02 | -39.87 | -40.63 | -44.81 | -44.92 | -35.27 | -36.47 |
 | 400 ns, l3 against the operating point (mV) | -32.67 | -32.35 | -33.39 | -37.04 | -37.58 | -27.87 | -29.23 |
 
-They agree within 15 uV over the first 400 ns. Beyond that no run at 1e-5 was
+They agree within 19 uV over the first 400 ns. Beyond that no run at 1e-5 was
 made, so the microsecond figures rest on run D alone.
 
 ## 7. pfet overdrive
@@ -669,8 +669,8 @@ their worst figure on the schematic and its margin.
 
 lo_duty on the full drivers and pfet_vov_peak at a shared 47 % duty have the
 least margin, both at ss -40 C. The settle rule holds after the restart and
-fails after the enable edge, where VN and the nfet gates need 6.76 us (GNN, ss
-85 C) to come within 1 mV.
+fails after the enable edge, where the nfet gates' averages need up to 7.14 us
+(GNP, ss -40 C) to come within 1 mV of their final value.
 
 ## 12. Not run
 
