@@ -167,7 +167,7 @@ carries it.
      - The enable edge threw VP half a volt: VP, the undecoupled drain of a 0.12 uA diode, jumped 567 to 577 mV and took 2.55 to 2.89 us to settle within 1 mV; VN dips 44 mV and takes 4.9 to 6.2 us (the study's run L).
      - high
      - VP held at VSSA by an nfet switch in triode. The study gives the time from the edge until VN, VP, VCM and every gate average are within 1 mV.
-     - ``doc/studies/run.sh b9`` at 1d9f02b ("Bias generator study", section 9) for rp_biasgen alone. With rp_lodrv on the schematic (LO path study, section 6.3, ``doc/studies/run.sh l3`` at 3e0f510 and ``l4`` at 80fc5b6 and df0e59a): the pfet gates' averages settle within 1 mV 15 to 31 ns after the enable edge, VP 11 to 21 ns and VCM 14 to 32 ns; VN dips 37.7 to 46.9 mV and the nfet gates need up to 6.76 us (GNN, ss 85 C), set by VN's noise filter. Both nfet-gate drivers rest high, as the plan's rest states require, so their enable charge adds at VN.
+     - ``doc/studies/run.sh b9`` at 1d9f02b ("Bias generator study", section 9) for rp_biasgen alone. With rp_lodrv on the schematic (LO path study, section 6.3, ``doc/studies/run.sh l3`` at 3e0f510 and ``l4`` at 80fc5b6 and df0e59a): the pfet gates' averages settle within 1 mV 15 to 31 ns after the enable edge, VP 11 to 21 ns and VCM 14 to 32 ns; VN dips 37.7 to 47.1 mV and the nfet gates' averages need up to 7.14 us (GNP, ss -40 C), set by VN's noise filter. Both nfet-gate drivers rest high, as the plan's rest states require, so their enable charge adds at VN.
    * - U3
      - VCM could not absorb the restart's charge: with the first follower the IF common mode moved 1.5 to 31.4 mV across the 35 to 135 ns window at 50 % duty over the seven corners, against the settle check's 1 mV (the study's run L).
      - high

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # run.sh: runs the review studies at their corners
 # ----------------------------------------------------------------------------
-# usage: doc/studies/run.sh s1..s4|b1..b10|l1..l7 [corner ...]
+# usage: doc/studies/run.sh s1..s4|b1..b10|l1..l7|e1 [corner ...]
 # Each run goes to build/studies/CASE/CORNER/ with its own .spiceinit, or
 # under RP_STUDY_OUT in place of build/studies.  Includes under $PDK_ROOT
 # are given the PDK's path.  A deck that includes rp_lodrv_quarter.spice
@@ -26,7 +26,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 
-case_=${1:?usage: run.sh s1..s4|b1..b10|l1..l7 [corner ...]}
+case_=${1:?usage: run.sh s1..s4|b1..b10|l1..l7|e1 [corner ...]}
 shift
 deck=$(ls "$here/${case_}"_*.sp)
 

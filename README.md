@@ -299,6 +299,11 @@ With the final stages of both drivers cut to a quarter of their fingers, the nfe
 for 44.7 to 46.5 % of the period, so lo_duty fails at every corner as the fault lo_final_quarter
 requires (run B). The two drivers draw 1.45 to 2.15 mA from VDDA with the LO running.
 
+With rp_lodrv and rp_quad taken from their extraction (run H of the study, the block's wiring
+not included), the pfet gates' duty reaches 53.71 % at ss -40 C and the nfet gates' falls to
+47.23 % at ss 85 C. lo_duty therefore fails after extraction, and the drivers must be reworked
+before the block can be signed off. The other rows keep their margins in that run.
+
 ### 1.6 Sizes at the limits
 
 The sizes below are drawn by `layout/sizes/`, one script each, and signed off by `make test`

@@ -32,6 +32,8 @@ its stop time. The cells at every commit below are those of 5f8562c.
 | E | `doc/studies/run.sh l5` (restart at a shared 47 % LO duty) | 1062b56 |
 | F | `doc/studies/run.sh l6` (rp_enls levels and delays) | e6fd7a4 |
 | G | `doc/studies/run.sh l7` (EN low with the LO running, 1.8 V supply on and at 0 V) | e6fd7a4 |
+| F2 | `doc/studies/run.sh l6` with rp_enls's pull-down at W 0.78 um | 95bd548 |
+| H | `doc/studies/run.sh e1` (restart with rp_lodrv and rp_quad extracted) | 45dbc28 with the deck added |
 
 Every run covers the seven corners (tt 27 C, tt -40 C, tt 85 C, ss -40 C, ss
 85 C, ff -40 C, ff 85 C). So that three ran at once, run D was made as three
@@ -74,7 +76,7 @@ um, with the number of fingers.
 | cell | ports | devices |
 |---|---|---|
 | rp_lodrv | LO, EN, ENB, GN, GP, VN, VP, VDDA, VSSA | transmission gate XTN nfet_01v8_lvt 24/0.15 (8) and XTP pfet_01v8_lvt 72/0.35 (24) from LO to node A; XPD nfet_01v8 1/0.15 holds A low while disabled; pfet-gate branch of two inverters, XNP1/XPP1 8/0.15 (4) and 24/0.35 (8), final XNPF/XPPF 12/0.15 (8) and 36/0.35 (12) driving OP; nfet-gate branch of a NOR of A and ENB, XNN1, XNN2 4.2/0.15 (2) and XPN1, XPN2 24/0.35 (8), then final XNNF/XPNF 6/0.15 (4) and 12/0.35 (8) driving ON; XCN cap_mim_m3_1 15 x 15 um from ON to GN, XCP 27 x 27 um from OP to GP; XRN res_high_po_0p69 L 8 from GN to VN, XRP res_high_po_1p41 L 5 from GP to VP |
-| rp_enls | EN18, EN, ENB, VDDA, VSSA | XPD nfet_01v8 0.42/4 pull-down on EN18, gate on VDDA; two inverters on VDDA, XNA/XPA and XNB/XPB nfet_01v8 1/0.15 and pfet_01v8 2/0.15; XRE and XRB res_high_po_0p35 L 4 in series to EN and ENB |
+| rp_enls | EN18, EN, ENB, VDDA, VSSA | XPD nfet_01v8 0.42/4 pull-down on EN18, gate on VDDA (0.78/4 as drawn, section 8); two inverters on VDDA, XNA/XPA and XNB/XPB nfet_01v8 1/0.15 and pfet_01v8 2/0.15; XRE and XRB res_high_po_0p35 L 4 in series to EN and ENB |
 | rp_quad | RFP, RFN, IFP, IFN, GNP, GNN, GPP, GPN, VCM, VSSA | XNP, XNN nfet_01v8 20/0.15 (8) in isolated p-wells on VCM; XPP, XPN pfet_01v8_lvt 40/0.35 (16) with n-wells on VCM |
 
 Both outputs of a driver follow its A, so that while LOP is high GNP and GPN
@@ -420,9 +422,11 @@ listed below (run C).
 | VCM (mV) | 0.023 | -0.043 | -0.042 | 0.213 | 0.001 | 0.001 | -0.136 |
 | IF common mode (mV) | -0.260 | -0.041 | -0.547 | 0.089 | -0.493 | -0.104 | -0.707 |
 
-The settle rule fails after the enable edge: VN and the nfet gates' averages
-move by 2.39 to 2.63 mV across the window, because VN is still returning from
-its dip. The pfet gates' averages, VP, VCM and the IF common mode meet it, the
+The 1 mV rule would fail after the enable edge: VN and the nfet gates'
+averages move by 2.39 to 2.63 mV across the window, because VN is still
+returning from its dip. The specification applies the rule to the restart's
+window only, and reads the enable edge for vox_max over 15 ns, so this is no
+row's failure. It is the time that design review U2 asks for, given below. The pfet gates' averages, VP, VCM and the IF common mode meet it, the
 largest being -0.707 mV (the IF common mode, ff 85 C).
 
 The time from the edge until a node's average stays within 1 mV of its final
@@ -554,8 +558,16 @@ gap, or any duty error below 47 %, would remove.
 
 ## 8. Enable level shifter
 
-Run F reads rp_enls on the full LO path, with the LO running and both drivers'
-transmission gates, XPD, XNN2 and XPN2 as its load. Its levels at the
+rp_enls's pull-down XPD was widened from W 0.42 um to W 0.78 um (L 4 um) after
+the runs above, because rp::switch_array draws no narrower device, and run F
+was repeated with the cell as drawn (run F2, `doc/studies/run.sh l6` at
+95bd548). Every figure in this section is from run F2. Run F, with the narrow
+pull-down, gave the same levels within 12 mV and the same delays within
+0.25 ns. The rest of the study keeps the narrow pull-down, which loads EN18
+and nothing else.
+
+Run F2 reads rp_enls on the full LO path, with the LO running and both
+drivers' transmission gates, XPD, XNN2 and XPN2 as its load. Its levels at the
 operating point are listed below, with the 1.8 V input low and high, and with
 the 1.8 V supply and input at 0 V, which leaves the sky130_fd_sc_hd buffer
 unpowered.
@@ -565,36 +577,35 @@ unpowered.
 | EN18, input low (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | EN, input low (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | ENB, input low (V) | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 |
-| EN18, input high (V) | 1.791 | 1.789 | 1.792 | 1.790 | 1.792 | 1.788 | 1.792 |
+| EN18, input high (V) | 1.783 | 1.780 | 1.785 | 1.780 | 1.784 | 1.779 | 1.785 |
 | EN, input high (V) | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 |
 | ENB, input high (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| EN18, 1.8 V at 0 V (V) | -0.000 | -0.000 | -0.000 | -0.000 | 0.000 | -0.000 | -0.000 |
+| EN18, 1.8 V at 0 V (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | EN, 1.8 V at 0 V (V) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | ENB, 1.8 V at 0 V (V) | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 | 1.200 |
 
 With the 1.8 V domain unpowered EN18 is held at VSSA by XPD, and EN reads at
-most 28 uV (ff 85 C) with ENB at VDDA, so the channel stays disabled. With the
-input high XPD draws 3.3 to 6.0 uA from the buffer (section 3.4).
+most 28 uV (ff 85 C) with ENB at VDDA, so the channel stays disabled. With
+the input high the buffer's output stands at 1.78 V against XPD.
 
 The delays run from the 1.8 V input at 0.9 V to EN or ENB at 0.6 V. The input
 rises at 1 ns and falls at 16 ns, with the LO running.
 
 | figure | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
 |---|---|---|---|---|---|---|---|
-| EN rises (ps) | 646 | 840 | 591 | 1164 | 755 | 626 | 501 |
-| ENB falls (ps) | 856 | 800 | 862 | 837 | 1063 | 792 | 861 |
-| EN falls (ps) | 3725 | 5412 | 2881 | 7157 | 3638 | 4208 | 2331 |
-| ENB rises (ps) | 3275 | 4326 | 2753 | 5401 | 3249 | 3507 | 2337 |
-| EN 10-90 % rise (ps) | 1029 | 1383 | 843 | 1853 | 988 | 1050 | 854 |
-| ENB 90-10 % fall (ps) | 3604 | 3185 | 4012 | 3341 | 4199 | 3004 | 3612 |
+| EN rises (ps) | 658 | 850 | 600 | 1177 | 766 | 636 | 509 |
+| ENB falls (ps) | 856 | 811 | 1063 | 849 | 1063 | 802 | 1064 |
+| EN falls (ps) | 3730 | 5418 | 2888 | 7164 | 3645 | 4209 | 2331 |
+| ENB rises (ps) | 3278 | 4330 | 2753 | 5406 | 3256 | 3510 | 2337 |
+| EN 10-90 % rise (ps) | 1015 | 1372 | 840 | 1840 | 1175 | 1044 | 851 |
+| ENB 90-10 % fall (ps) | 3595 | 3176 | 4007 | 3329 | 4182 | 2995 | 3603 |
 
-The enable delay is 0.50 to 1.16 ns to EN, slowest at ss -40 C, and 0.79 to
-1.06 ns to ENB. Run C, which enables the same way, gives the same delays
-within 1 ps (section 6.3). ENB then takes 3.0 to 4.2 ns from 90 % to 10 % of
-its swing. The disable is slower, 2.3 to 7.2 ns to EN and 2.3 to 5.4 ns to
-ENB. On enable node X, which drives ENB through XRB and the second inverter,
-is pulled down by XNA with 1.8 V on its gate. On disable it is pulled up by
-XPA alone, a pfet_01v8 of W 2 um with 1.2 V across it.
+The enable delay is 0.51 to 1.18 ns to EN, slowest at ss -40 C, and 0.80 to
+1.06 ns to ENB. ENB then takes 3.0 to 4.2 ns from 90 % to 10 % of its swing.
+The disable is slower, 2.3 to 7.2 ns to EN and 2.3 to 5.4 ns to ENB. On enable
+node X, which drives ENB through XRB and the second inverter, is pulled down
+by XNA with 1.8 V on its gate. On disable it is pulled up by XPA alone, a
+pfet_01v8 of W 2 um with 1.2 V across it.
 
 ## 9. EN low
 
@@ -647,7 +658,42 @@ V(RF) at 2.41 GHz, for reference.
 The gain runs from -2.73 dB (ss -40 C) to 0.12 dB (ff -40 C). It is lowest at
 ss -40 C, where the pfets' overdrive is least (section 7).
 
-## 11. Margins
+## 11. Drivers and quad extracted
+
+Run H repeats the restart of run A with rp_lodrv and rp_quad taken from their
+"c" extraction, as signoff extracted them in `make test` at 306e571, and with
+rp_biasgen and rp_enls on their schematics (`doc/studies/run.sh e1`, run from a
+checkout of 45dbc28 with the deck added, the narrow pull-down in rp_enls). The
+block's own wiring between the parts is not in it. The rows it reads are
+listed below.
+
+| figure | tt | tt -40 C | tt 85 C | ss -40 C | ss 85 C | ff -40 C | ff 85 C |
+|---|---|---|---|---|---|---|---|
+| GNP duty (%) | 49.41 | 49.95 | 48.25 | 50.39 | 47.23 | 48.92 | 48.06 |
+| GNN duty (%) | 49.41 | 49.95 | 48.28 | 50.39 | 47.26 | 48.92 | 48.05 |
+| GPP duty (%) | 49.22 | 51.11 | 47.94 | 53.71 | 47.27 | 50.46 | 49.41 |
+| GPN duty (%) | 49.22 | 51.11 | 47.94 | 53.71 | 47.26 | 50.45 | 49.41 |
+| k at GNP | 0.924 | 0.925 | 0.924 | 0.938 | 0.934 | 0.906 | 0.910 |
+| k at GPP | 0.943 | 0.948 | 0.938 | 0.964 | 0.952 | 0.930 | 0.922 |
+| pfet_vov_peak, XPP (mV) | 539.7 | 333.2 | 712.1 | 183.1 | 531.5 | 480.0 | 871.4 |
+| vox, GNN on the restart (V) | 1.521 | 1.600 | 1.453 | 1.504 | 1.347 | 1.636 | 1.477 |
+| drift of GNN's average (mV) | 0.222 | 0.185 | 0.309 | 0.198 | 0.529 | 0.170 | 0.248 |
+| drift of the IF common mode (mV) | 0.005 | 0.082 | -0.100 | 0.103 | 0.008 | 0.019 | -0.269 |
+| conversion gain (dB) | -0.60 | -2.17 | -0.74 | -2.94 | -1.06 | -0.63 | -1.12 |
+| both drivers (mA) | 2.28 | 2.21 | 2.34 | 1.88 | 1.97 | 2.52 | 2.71 |
+
+The pfet gates' duty reaches 53.71 % at ss -40 C, 0.71 points over the limit,
+and the nfet gates fall to 47.23 % at ss 85 C, 0.23 points inside it. The
+pfet gates spread over 6.44 points from ss 85 C to ss -40 C, against 4.50 on
+the schematic, so no change of the drivers' centre alone brings both corners
+inside the 6-point window. The spread most likely comes from the first stage
+of the pfet-gate branch, an inverter whose balance of pull-up and pull-down
+moves with temperature, with the extracted wiring on P1 and OP slowing the
+edges that turn this into duty. No run separates the stages. vox, pfet_vov_peak and the settle rule keep their
+margins, and vox falls because the extracted gate wiring lowers k at the nfet
+gates. The drivers draw about 0.5 mA more than on the schematic.
+
+## 12. Margins
 
 The rows of the specification that this study reads are listed below with
 their worst figure on the schematic and its margin.
@@ -663,21 +709,24 @@ their worst figure on the schematic and its margin.
 | pfet_vov_peak, 50 % LO duty | at least 150 mV | 207.3 mV | ss -40 C, XPN | 57.3 mV | A |
 | pfet_vov_peak, shared 47 % LO duty | at least 150 mV | 150.4 mV | ss -40 C, XPN | 0.4 mV | E |
 | settle, restart | 1 mV | -0.483 mV | ff 85 C, IF common mode | 0.517 mV | A |
-| settle, enable edge | 1 mV | 2.633 mV | ss -40 C, GNN | fails by 1.633 mV | C |
+| lo_duty, rp_lodrv and rp_quad extracted | 47 to 53 % | 53.71 % | ss -40 C, GPP | 0.71 points over | H |
+| 1 mV rule read after the enable edge (no row) | 1 mV | 2.633 mV | ss -40 C, GNN | 1.633 mV over | C |
 | cg_off, EN low | at most -40 dB | -85.1 dB | ff 85 C | 45.1 dB | G |
 | cg_off, EN low, 1.8 V supply at 0 V | at most -40 dB | -85.1 dB | ff 85 C | 45.1 dB | G |
 
 lo_duty on the full drivers and pfet_vov_peak at a shared 47 % duty have the
-least margin, both at ss -40 C. The settle rule holds after the restart and
-fails after the enable edge, where the nfet gates' averages need up to 7.14 us
-(GNP, ss -40 C) to come within 1 mV of their final value.
+least margin on the schematic, both at ss -40 C, and with the drivers and the
+quad extracted lo_duty fails there (section 11). The settle rule holds after
+the restart.
+After the enable edge, which no settle rule reads, the nfet gates' averages
+need up to 7.14 us (GNP, ss -40 C) to come within 1 mV of their final value.
 
-## 12. Not run
+## 13. Not run
 
 The following were not run, and no figure above stands for them.
 
-- Extracted layout. Every figure is from the schematic, and the cells' layout
-  is drawn in its own issues.
+- The block's extracted layout. Only section 11 uses extracted cells, and
+  every other figure is from the schematic.
 - Mismatch. No Monte Carlo sample was run. lo_duty and pfet_vov_peak at
   ss -40 C have the least margin for it.
 - The restart from the other standing phase (LOP low, LON high), which by the
