@@ -254,8 +254,9 @@ EN and ENB, each through a res_high_po series resistor of about 4.8 kohm to the 
 gates and the NOR. A long nfet (W 0.78 um, L 4 um, gate on VDDA) pulls EN18 low, so that EN
 reads low when the 1.8 V domain is unpowered.
 
-The ports of the three cells are listed below. The position of each pin is in um from the inner
-corner of the cell's guard ring, and VSSA is the ring itself in every cell.
+The ports of the three cells are listed below. The position of each pin is in um in the cell's
+own coordinates. In rp_quad and rp_lodrv the origin is the inner corner of the guard ring, and in
+rp_enls that corner lies at (0.09, 0.13) um. VSSA is the ring itself in every cell.
 
 | cell | port | meaning | pin |
 |---|---|---|---|
