@@ -72,7 +72,7 @@ carries it.
      - A 0.2 V sine LO cannot be squared at 1.2 V.
      - high
      - The fixture's LO is a CMOS square; the series LO switch passes full swing.
-     - rp_lodrv passes the LO through a transmission gate (nfet_01v8_lvt W 24 um and pfet_01v8_lvt W 72 um) into a two-stage gated driver, and the gates swing 1.15 to 1.17 V at every corner on the schematic (LO path study, section 3.1, ``doc/studies/run.sh l1`` at 3e0f510). rp_lodrv passes drc, lvs and pex in ``make test``.
+     - rp_lodrv passes the LO through a transmission gate (nfet_01v8_lvt W 24 um and pfet_01v8_lvt W 72 um) into a two-stage gated driver, and the gates swing 1.11 to 1.17 V at the seven corners on the schematic (LO path study, section 3.1, ``doc/studies/run.sh l1`` at 3e0f510). rp_lodrv passes drc, lvs and pex in ``make test``.
    * - R8
      - EN low does not turn the channel off.
      - high
