@@ -208,3 +208,8 @@ carries it.
      - medium
      - Where the end's square reaches past o, or its gap past the net's, the segment after the bend keeps the same distance from the end point as any other part of the path (the square's half-width, o and 0.4 um, m3.3d).
      - shield-capped-bend, shield-capped-bend-at-least. rp_shield_route_capped_bend (2.24 um) and rp_shield_route_capped_stub pass drc and pex. After the fix, two sweeps of 40 random routes each (seeds 20261220 and 7) and one of 30 guard rings with inner sides from 1.6 um (seed 41) passed drc and pex in signoff; the sweep scripts were drawn up for this change and are not committed.
+   * - Enable-edge duty
+     - Drivers and quad extracted: VN's enable-edge dip takes the nfet gates' duty under 47 % at 85 C for microseconds.
+     - high
+     - None yet; reworking the drivers alone does not meet it.
+     - Open on rajprim:spec:lo_duty; no committed run.

@@ -303,7 +303,9 @@ requires (run B). The two drivers draw 1.45 to 2.15 mA from VDDA with the LO run
 With rp_lodrv and rp_quad taken from their extraction (run H of the study, the block's wiring
 not included), the pfet gates' duty reaches 53.71 % at ss -40 C and the nfet gates' falls to
 47.23 % at ss 85 C. lo_duty therefore fails after extraction, and the drivers must be reworked
-before the block can be signed off. The other rows keep their margins in that run.
+before the block can be signed off. After an enable edge VN's dip (LO path study, section 6.3)
+also takes the nfet gates' duty under 47 % at 85 C for microseconds, so a rework of the drivers'
+balance alone does not meet the row. The other rows keep their margins in run H.
 
 ### 1.6 Sizes at the limits
 

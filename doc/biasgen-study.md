@@ -6,11 +6,11 @@
 
 rp_biasgen (cells/rp_biasgen.spice) makes VN, VP and VCM for the switch quad
 from the 10 uA reference. VN sits one lifted nfet_01v8_lvt VGS above VCM, so
-that a quad nfet_01v8 at L 0.15 um, body on VCM, is held about 50 mV below its
-threshold at every corner. VCM is held by an nfet_03v3_nvt flipped voltage
-follower fast enough to settle the charge of an LO restart within 35 ns, and
-VP is held at VSSA through about 130 ohm. Every figure here is from the
-schematic. The layout follows in its own issue.
+that a quad nfet_01v8 at L 0.15 um, body on VCM, is held 31 to 61 mV below its
+threshold over the seven corners (section 4). VCM is held by an nfet_03v3_nvt
+flipped voltage follower fast enough to settle the charge of an LO restart
+within 35 ns, and VP is held at VSSA through about 130 ohm. Every figure here
+is from the schematic. The layout follows in its own issue.
 
 ## 1. Runs
 
